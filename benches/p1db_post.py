@@ -1,0 +1,55 @@
+"""Output 1 dB compression from the p1db bench"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.p1db import compression  # noqa: E402
+
+FREQUENCY = 1e9
+PERIODS = 4
+LOAD = 100.0
+
+
+def fundamental(time, signal):
+    """Amplitude of the 1 GHz component over the last whole periods."""
+    start = time[-1] - PERIODS / FREQUENCY
+    keep = time >= start - 1e-15
+    t, v = time[keep], signal[keep]
+    if len(t) < 40 * PERIODS:
+        raise ValueError(f"only {len(t)} points in the last {PERIODS} periods")
+    phase = 2 * np.pi * FREQUENCY * t
+    span = t[-1] - t[0]
+    in_phase = 2 * np.trapezoid(v * np.cos(phase), t) / span
+    quadrature = 2 * np.trapezoid(v * np.sin(phase), t) / span
+    return float(np.hypot(in_phase, quadrature))
+
+
+def dbm(amplitude):
+    """Power of a differential peak amplitude into the load."""
+    return 10 * np.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    paths = sorted(folder.glob("p1db_step_*"), key=lambda path: int(path.name.removeprefix("p1db_step_")))
+    if len(paths) < 6:
+        raise SystemExit(f"p1db: only {len(paths)} steps were written")
+    pin, pout = [], []
+    for path in paths:
+        table = np.loadtxt(path, ndmin=2)
+        # wrdata writes each vector beside its own time column
+        time, vout, vin = table[:, 0], table[:, 1], table[:, 3]
+        pin.append(dbm(fundamental(time, vin)))
+        pout.append(dbm(fundamental(time, vout)))
+        print(f"in {pin[-1]:7.2f} dBm  out {pout[-1]:7.2f} dBm")
+    gain, output = compression(pin, pout)
+    print(f"gain_1g_db = {gain:.3f}")
+    print(f"op1db_dbm = {output:.3f}")
+
+
+if __name__ == "__main__":
+    main()

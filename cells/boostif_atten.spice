@@ -1,0 +1,132 @@
+* boostif tap attenuator
+.subckt boostif_atten vdd vss inp inn busp busn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15
+
+* The ladder is 500 ohm differential rather than 600 ohm because the shunt arms' own
+* capacitance grows with Z0 and slows the deep taps. At 600 ohm the lowest tap bandwidth
+* drops from 1.67 to 1.54 GHz at tt for 0.65 dB more stage-1 gain.
+
+* Attenuate 1 dB a section
+xseriesp1 inp tapp1 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn1 inn tapn1 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp2 tapp1 tapp2 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn2 tapn1 tapn2 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp3 tapp2 tapp3 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn3 tapn2 tapn3 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp4 tapp3 tapp4 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn4 tapn3 tapn4 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp5 tapp4 tapp5 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn5 tapn4 tapn5 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp6 tapp5 tapp6 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn6 tapn5 tapn6 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp7 tapp6 tapp7 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn7 tapn6 tapn7 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp8 tapp7 tapp8 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn8 tapn7 tapn8 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp9 tapp8 tapp9 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn9 tapn8 tapn9 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp10 tapp9 tapp10 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn10 tapn9 tapn10 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp11 tapp10 tapp11 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn11 tapn10 tapn11 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp12 tapp11 tapp12 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn12 tapn11 tapn12 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp13 tapp12 tapp13 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn13 tapn12 tapn13 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp14 tapp13 tapp14 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn14 tapn13 tapn14 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesp15 tapp14 tapp15 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+xseriesn15 tapn14 tapn15 vss rsil w=2u l=6.545u b=0 ; 27.2 ohm series arm, 2 um wide for matching
+
+* Shunt the lines at every tap
+xshunt1 tapp1 tapn1 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt2 tapp2 tapn2 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt3 tapp3 tapn3 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt4 tapp4 tapn4 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt5 tapp5 tapn5 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt6 tapp6 tapn6 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt7 tapp7 tapn7 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt8 tapp8 tapn8 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt9 tapp9 tapn9 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt10 tapp10 tapn10 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt11 tapp11 tapn11 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt12 tapp12 tapn12 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt13 tapp13 tapn13 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt14 tapp14 tapn14 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+xshunt15 tapp15 tapn15 vss rsil w=0.5u l=24.585u b=11 ; 4.10 kohm at the narrowest width for the least capacitance
+
+* Terminate in Z0
+xtermination tapp15 tapn15 vss rsil w=1u l=16.935u b=3 ; 500 ohm, so every section sees Z0
+
+* Select one tap pair
+* Every switch has its drain on the bus, where even finger counts share the drain
+* diffusion and cut its capacitance by a third.
+xswitchp0 busp g0 inp vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn0 busn g0 inn vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp1 busp g1 tapp1 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn1 busn g1 tapn1 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp2 busp g2 tapp2 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn2 busn g2 tapn2 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp3 busp g3 tapp3 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn3 busn g3 tapn3 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp4 busp g4 tapp4 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn4 busn g4 tapn4 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp5 busp g5 tapp5 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn5 busn g5 tapn5 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp6 busp g6 tapp6 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn6 busn g6 tapn6 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp7 busp g7 tapp7 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn7 busn g7 tapn7 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp8 busp g8 tapp8 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn8 busn g8 tapn8 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp9 busp g9 tapp9 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn9 busn g9 tapn9 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp10 busp g10 tapp10 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn10 busn g10 tapn10 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp11 busp g11 tapp11 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn11 busn g11 tapn11 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp12 busp g12 tapp12 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn12 busn g12 tapn12 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp13 busp g13 tapp13 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn13 busn g13 tapn13 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp14 busp g14 tapp14 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn14 busn g14 tapn14 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchp15 busp g15 tapp15 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+xswitchn15 busn g15 tapn15 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+
+* Add estimated wire loads
+xwirebusp busp vss cparasitic c=15f ; bus past 16 switches to the gain pair
+xwirebusn busn vss cparasitic c=15f ; bus past 16 switches to the gain pair
+xwiretapp0 inp vss cparasitic c=2f ; tap to its switch
+xwiretapn0 inn vss cparasitic c=2f ; tap to its switch
+xwiretapp1 tapp1 vss cparasitic c=2f ; tap to its switch
+xwiretapn1 tapn1 vss cparasitic c=2f ; tap to its switch
+xwiretapp2 tapp2 vss cparasitic c=2f ; tap to its switch
+xwiretapn2 tapn2 vss cparasitic c=2f ; tap to its switch
+xwiretapp3 tapp3 vss cparasitic c=2f ; tap to its switch
+xwiretapn3 tapn3 vss cparasitic c=2f ; tap to its switch
+xwiretapp4 tapp4 vss cparasitic c=2f ; tap to its switch
+xwiretapn4 tapn4 vss cparasitic c=2f ; tap to its switch
+xwiretapp5 tapp5 vss cparasitic c=2f ; tap to its switch
+xwiretapn5 tapn5 vss cparasitic c=2f ; tap to its switch
+xwiretapp6 tapp6 vss cparasitic c=2f ; tap to its switch
+xwiretapn6 tapn6 vss cparasitic c=2f ; tap to its switch
+xwiretapp7 tapp7 vss cparasitic c=2f ; tap to its switch
+xwiretapn7 tapn7 vss cparasitic c=2f ; tap to its switch
+xwiretapp8 tapp8 vss cparasitic c=2f ; tap to its switch
+xwiretapn8 tapn8 vss cparasitic c=2f ; tap to its switch
+xwiretapp9 tapp9 vss cparasitic c=2f ; tap to its switch
+xwiretapn9 tapn9 vss cparasitic c=2f ; tap to its switch
+xwiretapp10 tapp10 vss cparasitic c=2f ; tap to its switch
+xwiretapn10 tapn10 vss cparasitic c=2f ; tap to its switch
+xwiretapp11 tapp11 vss cparasitic c=2f ; tap to its switch
+xwiretapn11 tapn11 vss cparasitic c=2f ; tap to its switch
+xwiretapp12 tapp12 vss cparasitic c=2f ; tap to its switch
+xwiretapn12 tapn12 vss cparasitic c=2f ; tap to its switch
+xwiretapp13 tapp13 vss cparasitic c=2f ; tap to its switch
+xwiretapn13 tapn13 vss cparasitic c=2f ; tap to its switch
+xwiretapp14 tapp14 vss cparasitic c=2f ; tap to its switch
+xwiretapn14 tapn14 vss cparasitic c=2f ; tap to its switch
+xwiretapp15 tapp15 vss cparasitic c=2f ; tap to its switch
+xwiretapn15 tapn15 vss cparasitic c=2f ; tap to its switch
+
+.ends boostif_atten

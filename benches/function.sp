@@ -49,11 +49,13 @@ cln outn 0 200f
 
 .control
 option method=gear
-tran 50p 1u 0 100p
+tran 100p 1u 0 200p
 
 * gain of the tone over the last 100 ns
-meas tran input_pp pp v(inp,inn) from=900n to=1u
-meas tran output_pp pp v(outp,outn) from=900n to=1u
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+meas tran input_pp pp vid from=900n to=1u
+meas tran output_pp pp vod from=900n to=1u
 let gain_db = 20 * log10(output_pp / input_pp)
 print gain_db
 

@@ -21,16 +21,16 @@ vsn sn 0 dc {vcm} sin({vcm} {-tone/2} 100e6)
 rsp sp inp 50
 rsn sn inn 50
 
-* 50 MHz clock, reset released at 50 ns
-vclk clk 0 pulse(0 {vddd} 0 100p 100p 9.9n 20n)
+* 50 MHz clock with rising edges at 10 + 20 i ns, reset released at 50 ns
+vclk clk 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 50n 0 50.1n {vddd})
 
-* gain code k is loaded at 120 + 100 k ns; the bits count up as a binary counter
-vg0 gain0 0 pulse(0 {vddd} 200n 100p 100p 99.9n 200n)
-vg1 gain1 0 pulse(0 {vddd} 300n 100p 100p 199.9n 400n)
-vg2 gain2 0 pulse(0 {vddd} 500n 100p 100p 399.9n 800n)
-vg3 gain3 0 pulse(0 {vddd} 900n 100p 100p 799.9n 1600n)
-vload load_gain 0 pulse(0 {vddd} 102n 100p 100p 20n 100n)
+* gain code k is loaded at 110 + 60 k ns; the bits count up as a binary counter
+vg0 gain0 0 pulse(0 {vddd} 160n 100p 100p 59.9n 120n)
+vg1 gain1 0 pulse(0 {vddd} 220n 100p 100p 119.9n 240n)
+vg2 gain2 0 pulse(0 {vddd} 340n 100p 100p 239.9n 480n)
+vg3 gain3 0 pulse(0 {vddd} 580n 100p 100p 479.9n 960n)
+vload load_gain 0 pulse(0 {vddd} 102n 100p 100p 16n 60n)
 vloadt load_trim 0 0
 vt0 trim0 0 0
 vt1 trim1 0 0
@@ -48,16 +48,18 @@ clp outp 0 200f
 cln outn 0 200f
 
 .control
-tran 50p 1.7u 0 50p
+tran 100p 1.06u 0 200p
 
-* output swing of each code over four periods, 30 ns after its load
-meas tran input_pp pp v(inp,inn) from=150n to=190n
+* output swing of each code over three periods, 15 ns after its load
+let vid = v(inp) - v(inn)
+let vod = v(outp) - v(outn)
+meas tran input_pp pp vid from=125n to=155n
 let worst = 0
 let k = 0
 while k < 16
-  let t1 = 150n + 100n * k
-  let t2 = t1 + 40n
-  meas tran out_pp pp v(outp,outn) from=$&t1 to=$&t2
+  let t1 = 125n + 60n * k
+  let t2 = t1 + 30n
+  meas tran out_pp pp vod from=$&t1 to=$&t2
   let code_gain = 20 * log10(out_pp / input_pp)
   if k = 0
     let reference = code_gain

@@ -67,7 +67,7 @@ let g1g = abs(v(outp,outn)/v(xtb.inp,xtb.inn))
 let drive = 0.1414 / g1g
 alterparam vac=$&drive
 reset
-tran 2p 8n 0 5p
+tran 5p 8n 0 10p
   let vce = 0
   let vce = max(vce, vecmax(v(xtb.xdut.xbias.rep) - v(xtb.xdut.tailgate)))
   let vce = max(vce, vecmax(v(xtb.xdut.s1n) - v(xtb.xdut.xinpair.ea)))
@@ -78,7 +78,7 @@ tran 2p 8n 0 5p
   let vce = max(vce, vecmax(v(outp) - v(xtb.xdut.xoutbuf.eb)))
   let worst = max(worst, vce)
 let vswing = vecmax(v(outp,outn))
-echo "swing: drive $&drive V, out peak $&vswing V, vce = $&vce"
+echo "swing: out peak $&vswing V, vce = $&vce"
 
 * supply ramp with the logic unpowered
 alterparam vac=0

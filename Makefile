@@ -1,0 +1,33 @@
+# boostif build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/boostif.toml
+TT_BENCHES = ac steps p1db power headroom noise density trim function_tt
+
+.PHONY: all tt test unit signoff plots clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+# Simulate the macro at the typical corner and print its figures
+tt: rtl
+	@for bench in $(TT_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -E '^\S+ = ' || exit 1; \
+	done
+
+# Unit tests, the logic test, then the whole sign-off
+test: unit logic-test signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,57 @@
+Design notes
+============
+
+Each note records a design failure met while building boostif, its cause and its fix.
+Figures come from plain ngspice runs of the benches at the corner named, on the schematic.
+
+Peak-fT density does not fit the power limit
+--------------------------------------------
+
+The first characterisation of one npn13G2 unit (Nx = 1, Vce = 1 V, fT from
+|h21| at 40 GHz) put the peak at about 2.6 mA a unit at every corner, not near
+1 mA as planned. The macro holds 15 units (four in each of the first two pairs,
+six in the output pair, one replica), so biasing at the peak would draw about
+39 mA, twice what 50 mW allows. The unit current I_u is therefore set to
+1.275 mA (IREF times 25.5), on the low side of the peak. The fraction of peak fT
+there is 0.92 at tt and about 0.90 at fast_hot, the worst corner, because the
+kit's fT curve is steepest there. The density row (at least 0.9) is met with
+little margin, and power at tt is 49.1 mW with the trim at code 0.
+
+Replica feed loses current at slow_cold
+---------------------------------------
+
+The replica leg stacks Vbe and the tail-reference Vgs under the pMOS that feeds
+it, which leaves that pMOS only 0.33 V at 2.25 V and -40 C. With a 260 um
+device the replica current fell 5 % below its tt value. Doubling the width
+(1020 um, 0.5 um long) and halving the mirror's reference branch (50 uA) left a
+4 % drop, which is the channel-length modulation of the pMOS pair at unequal
+drain voltages. The drop is kept: it costs about 0.35 dB of gain at slow_cold
+and raises the density fraction there.
+
+Gain at slow_cold below 18 dB
+-----------------------------
+
+With 27 ohm of degeneration in the gain pair and 8 ohm in the output pair the
+10 MHz gain at slow_cold was 17.5 dB. The kit's self-heating makes every stage's
+gain below about 30 MHz lower than its mid-band gain (the 10 MHz gain is about
+1.4 dB under the 100 MHz gain at every corner), the opposite sign to the plan's
+estimate, so the 10 MHz row is the hard one and the bandwidth row gains margin.
+The gain pair's degeneration was cut to 17 ohm and the output pair's to 4 ohm,
+which gives 19.3 dB at slow_cold with 2.0 GHz of bandwidth.
+
+Peaking capacitor far too small
+-------------------------------
+
+The first gain-pair peaking MIM was 150 fF across 17 ohm, which puts its zero
+near 60 GHz, where it does nothing. Because the degeneration is only tens of
+ohms, a zero near 1 to 3 GHz needs picofarads: the gain pair and the output pair
+now carry 9.6 pF (80 um square) each.
+
+Function transients too slow for CI
+-----------------------------------
+
+The sixteen-code transient through the logic ran for 18 minutes with a 50 ps
+step limit. The logic co-simulation itself takes seconds; the cost is the
+transistor macro at every step. A 200 ps limit (50 points a period of the
+100 MHz tone) and 60 ns a code bring it to about 4 minutes. The slow run ended
+without figures, so the two step limits were not compared.

@@ -31,3 +31,8 @@ signoff: rtl
 
 clean:
 	rm -rf build spec
+
+# Datasheet plot from a steps run at tt (needs matplotlib); the PNG is committed with this rule
+plots:
+	$(SIGNOFF) sim $(CONFIG) steps --corner tt
+	$(PYTHON) doc/plot_gain.py build/signoff/boostif.sim.steps/spec/steps/tt doc/gain_codes_tt.png

@@ -18,16 +18,18 @@ CHARACTERISATION_VCE = 1.0
 BASE_CURRENTS = np.geomspace(0.2e-6, 40e-6, 71)
 COLLECTOR_RANGE = (0.45e-3, 5.5e-3)
 
+# mm_ok=0 keeps the unit at its nominal area when the header draws mismatch
 SWEEP = """* npn13G2 unit fT sweep
 .include {header}
 .param ib={first}
 vce c 0 {vce}
 vc c cx 0
 ib 0 b dc {{ib}} ac 1
-xq cx b 0 0 npn13G2 Nx=1
+xq cx b 0 0 npn13G2 Nx=1 mm_ok=0
 
 .control
 set numdgt=10
+optran 1 1 1 0 1u 0
 {points}
 echo "step = {step}"
 .endc
@@ -182,7 +184,7 @@ def main():
     cells = subcircuits(lines)
     cells[""] = subcircuits(cards(deck))[""]
     devices = pair_devices(cells)
-    say(f"  {len(devices)} pair units: " + ", ".join(f"{pair} {sum(1 for d in devices if d[0] == pair)}" for pair in PAIRS))
+    say(f"  {len(devices)} pair units: " + ", ".join(f"{pair} {[device[0] for device in devices].count(pair)}" for pair in PAIRS))
 
     # Read their operating points
     probes = []
@@ -196,7 +198,7 @@ def main():
     # Compare each pair with a sweep at its own Vce
     least = None
     for pair in PAIRS:
-        members = [(index, units) for index, device in enumerate(devices) if device[0] == pair for units in [device[4]]]
+        members = [(index, device[4]) for index, device in enumerate(devices) if device[0] == pair]
         unit_currents = [found[f"ic_{index}"] / units for index, units in members]
         vces = [found[f"vce_{index}"] for index, _ in members]
         vce = float(np.mean(vces))

@@ -13,8 +13,8 @@ boostif power-up, reset and gain code 0 through the logic
 
 * supplies ramp in 100 ns from a converged low-supply point, because a ramp from
 * zero stalls the kit's self-heating HBTs at -40 C
-vdd vdd 0 dc {vdd} pwl(0 0.9 100n {vdd})
-vddd vddd 0 dc {vddd} pwl(0 0.3 100n {vddd})
+vdd vdd 0 dc {vdd} pwl(0 1.2 100n {vdd})
+vddd vddd 0 dc {vddd} pwl(0 0.6 100n {vddd})
 iref vdd iref 100u
 
 * 100 ohm differential source with a 100 MHz tone

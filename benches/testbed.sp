@@ -1,4 +1,4 @@
-* boostif analog testbed
+* boostif analog testbed (instantiate it as xtb)
 .subckt boostif_testbed vdd vddd vss sp sn outp outn
 xdut vdd vddd vss iref inp inn outp outn
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 m0 m1 m2 m3 m4 sg boostif_analog
@@ -61,3 +61,8 @@ vm4 b4 vss {(floor(mag/16) - 2*floor(mag/32)) * vddd}
 rsg sg bsg 1k
 vsg bsg vss {sgn * vddd}
 .ends boostif_testbed
+
+* starting point for the operating point; the self-heating HBTs can run away from an all-zero start
+.nodeset v(xtb.xdut.tailgate)=0.85 v(xtb.xdut.xbias.rep)=1.75
+.nodeset v(xtb.xdut.s1p)={vdd-0.5} v(xtb.xdut.s1n)={vdd-0.5} v(xtb.xdut.busp)={vdd-0.5} v(xtb.xdut.busn)={vdd-0.5}
+.nodeset v(xtb.xdut.s2p)={vdd-0.55} v(xtb.xdut.s2n)={vdd-0.55} v(outp)={vdd-0.2} v(outn)={vdd-0.2}

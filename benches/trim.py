@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -12,48 +13,56 @@ from measure import ngspice, trim  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("trim_op.sp")
 PARENTS = ("boostif_inpair", "boostif_dac", "boostif_analog")
-NULL_LIMIT = 1e-4
+# The servo leaves an input error of offset / (1 + 30 x macro gain), under 0.4 % of the reading.
+# A gain of 1e3 was tried first; at 125 C its operating point failed to converge.
+SERVO_GAIN = 30
+INPUT_LIMIT = 0.15
 SEARCH_CORNER = dict(process="tt", res="typ", cap="typ", hbt="typ", temp=27, vdd=2.5, params={"vddd": 1.2})
 DRIFT_TEMPS = (-40, 125)
+# Node voltages near the rest point, for a header's first run; the self-heating HBTs can run away from zero
+START = """.nodeset v(xdut.tailgate)=0.85 v(xdut.xbias.rep)=1.75 v(null)=0
+.nodeset v(xdut.s1p)={vdd-0.5} v(xdut.s1n)={vdd-0.5} v(xdut.busp)={vdd-0.5} v(xdut.busn)={vdd-0.5}
+.nodeset v(xdut.s2p)={vdd-0.55} v(xdut.s2n)={vdd-0.55} v(outp)={vdd-0.2} v(outn)={vdd-0.2}"""
 
 
 def say(text):
     print(text, flush=True)
 
 
-def corner_header(root):
+def corner_header(root, folder):
     """The corner's header from signoff, or one written the same way for a run outside signoff."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return Path(given)
 
-    import tomllib
     name = os.environ.get("SIGNOFF_CORNER", "tt")
     limits = tomllib.loads((root / "signoff/boostif.limits.toml").read_text())
     corner = next((entry for entry in limits["corner"] if entry["name"] == name), None)
     if corner is None:
-        raise SystemExit(f"unknown corner {name}")
+        raise ValueError(f"signoff/boostif.limits.toml has no corner {name}")
     seed = os.environ.get("SIGNOFF_SEED") or None
+    configuration = root / "signoff/boostif.toml"
+    options = tomllib.loads(configuration.read_text()).get("spice", {}).get("options", "") if configuration.exists() else ""
     text = ngspice.kit_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),
-                              corner.get("cap", "typ"), corner.get("hbt", "typ"), corner.get("params"), seed)
-    path = work_folder(root) / "header.spice"
+                              corner.get("cap", "typ"), corner.get("hbt", "typ"), corner.get("params"), seed, options)
+    path = folder / "header.spice"
     path.write_text(f"* {name} seed {seed}\n{text}")
     return path
 
 
-def leaf_netlist(root):
+def leaf_netlist(root, folder):
     """$SIGNOFF_NETLIST, or the leaf cells of cells/ for a run outside signoff."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return Path(given)
     leaves = [path for path in sorted((root / "cells").glob("*.spice")) if path.stem not in (*PARENTS, "boostif")]
-    path = work_folder(root) / "cells.spice"
+    path = folder / "cells.spice"
     path.write_text("* leaf cells\n" + "".join(f".include {leaf.resolve()}\n" for leaf in leaves))
     return path
 
 
-def work_folder(root):
-    folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/bench/trim")
+def work_folder(root, bench):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/bench" / bench)
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -67,13 +76,18 @@ class Macro:
         self.netlist = Path(netlist).resolve()
         self.template = TEMPLATE.read_text()
         self.step = 0
+        self.nodesets = {}
+        self.latest = None
 
-    def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints=""):
+    def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START):
         if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
             raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
         high, low = "{vddd}", "0"
-        fill = {"HEADER": str(Path(header).resolve()), "NETLIST": str(self.netlist), "ROOT": str(self.root),
-                "SERVO": "1" if servo else "0", "PRINTS": prints, "STEP": str(self.step),
+        header = Path(header).resolve()
+        fill = {"HEADER": str(header), "NETLIST": str(self.netlist), "ROOT": str(self.root),
+                "SERVO": f"{SERVO_GAIN:g}" if servo else "0", "PRINTS": prints, "STEP": str(self.step),
+                "NODESET": start,
+                "SAVE": f"wrnodev {save}" if save else "",
                 "SIGN": high if sign else low}
 
         # Select one tap, tap 15 by pulling its active-low input down
@@ -83,32 +97,64 @@ class Macro:
         for bit in range(5):
             fill[f"MAG{bit}"] = high if magnitude >> bit & 1 else low
 
-        text = re.sub(r"@(\w+)@", lambda match: fill[match[1]], self.template)
-        return text
+        return re.sub(r"@(\w+)@", lambda match: fill[match[1]], self.template)
 
     def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=()):
+        """One operating point. Each run starts from the node voltages of the last one on its header.
+
+        A header's first run starts from the last solution on any header, or from a few node
+        voltages near the rest point, and its first servo run is preceded by one with the servo
+        off, because from far away Newton often fails, or finds the false null, while the servo
+        already demands a null. Starting every run from the rest point was tried and was slower:
+        at fast_hot it forced gmin stepping at most points, and at 125 C it failed.
+        """
+        header = Path(header).resolve()
+        if servo and header not in self.nodesets:
+            self.solve(header, gain, sign, magnitude, False, "", (), self.last(header))
+        return self.solve(header, gain, sign, magnitude, servo, prints, names, self.last(header))
+
+    def last(self, header):
+        """A nodeset of the last solution on this header, else of the last solution of all."""
+        nodeset = self.nodesets.get(header, self.latest)
+        return f".include {nodeset}" if nodeset else START
+
+    def solve(self, header, gain, sign, magnitude, servo, prints, names, start):
         self.step += 1
-        deck = self.deck(header, gain, sign, magnitude, servo, prints)
-        return ngspice.run(deck, self.folder, self.step, ("vin", "vout", *names), name=f"op{self.step:03d}")
+        name = f"op{self.step:03d}"
+        deck = self.deck(header, gain, sign, magnitude, servo, prints, save=f"{name}.ic", start=start)
+        found = ngspice.run(deck, self.folder, self.step, ("vin", "vout", *names), name=name)
+
+        # Keep the node voltages for a run that fails from the rest point
+        lines = re.findall(r"(?m)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", (self.folder / f"{name}.ic").read_text())
+        if not lines:
+            raise ngspice.SimulationError(f"step {self.step} saved no node voltages")
+        nodeset = self.folder / f"{name}_nodeset.spice"
+        nodeset.write_text(f"* node voltages of step {self.step}\n" + "".join(f".nodeset {node}={value}\n" for node, value in lines))
+        self.nodesets[header] = self.latest = nodeset
+        return found
 
     def offset(self, header, gain=0, sign=0, magnitude=0):
         """Input-referred offset in volts: minus the input that nulls the output."""
         found = self.run(header, gain, sign, magnitude)
-        if abs(found["vout"]) > NULL_LIMIT:
-            raise ngspice.SimulationError(f"step {self.step}: the servo left {found['vout'] * 1e3:.3f} mV at the output, "
-                                          "so the servo did not null it")
+        if abs(found["vin"]) > INPUT_LIMIT:
+            raise ngspice.SimulationError(f"step {self.step}: the servo settled at {found['vin']:.3f} V, "
+                                          "beyond any real offset (a false null)")
         return -found["vin"]
 
-    def output(self, header, gain=0, sign=0, magnitude=0):
-        """Differential output DC in volts with the inputs at common mode."""
-        return self.run(header, gain, sign, magnitude, servo=False)["vout"]
+    def outputs(self, header, sign=0, magnitude=0):
+        """Differential output DC in volts at gain codes 0 to 15, inputs at common mode.
+
+        Each code is its own run. Stepping the codes with alter in one run was tried and took
+        longer, because every op after a tap change fell back to gmin stepping.
+        """
+        return [self.run(header, gain, sign, magnitude, servo=False)["vout"] for gain in range(16)]
 
 
 def main():
     root = Path.cwd()
-    folder = work_folder(root)
-    header = corner_header(root)
-    macro = Macro(root, folder, leaf_netlist(root))
+    folder = work_folder(root, "trim")
+    header = corner_header(root, folder)
+    macro = Macro(root, folder, leaf_netlist(root, folder))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     say(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, in {folder}")
 
@@ -132,10 +178,9 @@ def main():
     say(f"  corner: trimmed {trimmed * 1e3:+.4f} mV, untrimmed {untrimmed * 1e3:+.4f} mV")
 
     # Read the output offset at every gain code
-    outputs = []
-    for gain in range(16):
-        outputs.append(macro.output(header, gain, **held))
-        say(f"  output offset at gain code {gain:2d}: {outputs[-1] * 1e3:+.4f} mV")
+    outputs = macro.outputs(header, **held)
+    for gain, value in enumerate(outputs):
+        say(f"  output offset at gain code {gain:2d}: {value * 1e3:+.4f} mV")
 
     # Take the drift from 27 C to each end at the corner process and supply
     temperature = float(re.search(r"(?im)^\.temp\s+(\S+)", header.read_text())[1])

@@ -4,6 +4,7 @@
 .include @ROOT@/cells/boostif_inpair.spice
 .include @ROOT@/cells/boostif_dac.spice
 .include @ROOT@/cells/boostif_analog.spice
+@NODESET@
 
 * supplies and reference current into the pin
 vvdd vdd 0 {vdd}
@@ -22,9 +23,9 @@ rsp sp inp 50
 rsn sn inn 50
 
 * The servo drives the input until the output difference is nulled, and is off (0) when the
-* output offset is read. It is clamped to 0.2 V because an unbounded servo lets the operating
-* point settle on a second null with the input pair driven into saturation.
-bservo null 0 v = @SERVO@ * 0.2 * tanh(1e2 * (v(outn) - v(outp)) / 0.2)
+* output offset is read. Every run starts from nodesets near the rest point (above), because
+* from zero Newton can settle on a second null with the input pair saturated.
+eservo null 0 outn outp @SERVO@
 
 * 100 ohm differential load and pad capacitance
 rload outp outn 100
@@ -79,11 +80,14 @@ rsign dsign sign 1k
 
 .control
 set numdgt=10
+* Turn off the transient fallback, which hides a failed operating point and can run for minutes
+optran 1 1 1 0 1u 0
 op
 let vin = v(null)
 let vout = v(outp) - v(outn)
 print vin vout
 @PRINTS@
+@SAVE@
 echo "step = @STEP@"
 .endc
 .end

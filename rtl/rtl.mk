@@ -21,3 +21,11 @@ build/boostif_ctrl_tb.vvp: $(CTRL_SOURCES) $(CTRL_TESTBENCH)
 
 logic-test: build/boostif_ctrl_tb.vvp
 	$(VVP) -n build/boostif_ctrl_tb.vvp
+
+# Print the testbench's figures for sign-off; the row judges the failure count, so only a
+# run that printed no count fails here
+.PHONY: logic-figures
+logic-figures: build/boostif_ctrl_tb.vvp
+	@$(VVP) -n build/boostif_ctrl_tb.vvp > build/logic.log || true
+	@cat build/logic.log
+	@grep -q '^failures = ' build/logic.log

@@ -1,0 +1,1 @@
+"""boostif measurement code"""

@@ -55,3 +55,43 @@ step limit. The logic co-simulation itself takes seconds; the cost is the
 transistor macro at every step. A 200 ps limit (50 points a period of the
 100 MHz tone) and 60 ns a code bring it to about 4 minutes. The slow run ended
 without figures, so the two step limits were not compared.
+
+Operating points fail at fast_hot
+---------------------------------
+
+With reltol set to 1e-4 for every bench, the operating points of the steps bench
+at fast_hot fell through gmin and source stepping to ngspice's transient
+fallback, which then stopped on a time step too small at the bias replica's
+self-heating HBT. With the kit's default tolerances and a few nodesets near the rest
+point (tail gate line, replica, stage outputs; in the testbed) every bench's
+operating point converged at all three corners in the CI run. reltol 1e-4 is
+now set nowhere.
+
+Trim servo does not converge at 125 C
+-------------------------------------
+
+The trim bench nulls the output with an ideal servo on the input. With a servo
+gain of 1000 the 125 C drift point at tt (seed 3) did not converge even from the
+servo-off solution, and 25 of the 90 trim runs of the first full sign-off run
+failed at a header's first operating point, which started from zero. A servo
+gain of 30 converges and leaves an error of offset / (1 + 30 G), under 0.4 % of
+the reading; a header's first run now starts from the last solution of any
+header. The trim bench takes about 50 s a sample at tt and slow_cold and 140 to
+190 s at fast_hot, where most operating points still need gmin stepping.
+
+Power-up operating point at slow_cold
+-------------------------------------
+
+The function bench started its supply ramp from 0.9 V (vddd 0.3 V). At
+slow_cold that operating point converged only through ngspice's transient
+fallback. Starting from 1.2 V (vddd 0.6 V) converges by gmin stepping.
+
+Gain pair saturates under input overload
+----------------------------------------
+
+Under the 0.3 V differential input overload both gain-pair tails flow through
+one 208 ohm load, which pulls that collector 1.2 V down at fast_hot and
+saturates the device (Vce 0.22 V). Its emitter then drags the off device's
+emitter down, and the off device reaches 1.505 V, 5 mV above the limit. Not
+fixed in this release; a clamp that limits the gain pair's differential swing
+or a lower load drop with the gain made up elsewhere is the next step.

@@ -124,7 +124,7 @@ Second review of the plan
        exceeds 1.5 V (2.75 V, -40 C, vcm 1.7 V) or saturates (2.25 V,
        125 C, vcm 1.9 V).
      - serious
-     - Held. CROSS_FIGURES Regulating only the
+     - Held. In the CI run, 2.75 V, -40 C and vcm 1.7 V give 1.74 V under the overload, and 2.25 V, 125 C and vcm 1.9 V give 1.26 GHz of bandwidth (26.1 dB of gain). Regulating only the
        stage-1 common mode moves the same spread onto the gain pair, so the
        cure needs a level shift between the stages as well. Not fixed in this
        release.

@@ -31,7 +31,35 @@ This is the first release. Every block is a first-cut transistor circuit, and th
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone, 19 December 2026). Every figure is from the schematic, with estimated wire loads; no layout is extracted yet. Offset rows take the worst of 30 mismatch samples at each corner. Gain and bandwidth rows take the worse of input common modes 1.7 V and 1.9 V.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| gain at code 0, 10 MHz | at least 18 dB | 23.3 dB | 19.2 dB | 26.3 dB | met |
+| bandwidth at code 0 (-3 dB against 10 MHz) | at least 1.5 GHz | 2.16 GHz | 1.97 GHz | 2.14 GHz | met |
+| step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.025 dB | 0.019 dB | 0.044 dB | met |
+| trimmed input offset (code found at tt, held) | at most 1.5 mV | 0.49 mV | 1.38 mV | 0.91 mV | met |
+| output 1 dB compression, 1 GHz | at least -10 dBm | -7.0 dBm | -9.4 dBm | -5.6 dBm | met |
+| power at rest (trim code 0) | at most 50 mW | 49.1 mW | | | met |
+| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload) | at most 1.5 V | 1.41 V | 1.37 V | 1.505 V | missed at fast_hot (pending) |
+| fT at the operating density against peak fT | at least 0.9 | 0.919 | 0.928 | 0.906 | met |
+| gain through the logic, 100 MHz, after power-up | at least 18 dB | 24.9 dB | 20.8 dB | 27.6 dB | met |
+| start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | met |
+| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.126 dB | | | met |
+| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
+| untrimmed input offset (reported) | | 11.6 mV | 13.3 mV | 11.0 mV | reported |
+| output offset over codes 0 to 15 (reported) | | 85 mV | 71 mV | 96 mV | reported |
+| input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.49 | 2.66 | 2.50 | met |
+| trimmed offset drift (stretch) | at most 5 uV/C | 13.1 | 16.0 | 9.9 | missed |
+| Vce at 2.75 V, -40 C, vcm 1.7 V (own row) | at most 1.5 V | 1.74 V | | | missed (pending) |
+| gain at 2.25 V, 125 C, vcm 1.9 V (own row) | at least 18 dB | 26.1 dB | | | met |
+| bandwidth at 2.25 V, 125 C, vcm 1.9 V (own row) | at least 1.5 GHz | 1.26 GHz | | | missed (pending) |
+
+The model agreement and the logic's flow rows are not built yet. With these open items listed in signoff/pending the run ends in SIGNOFF OPEN, which is not a sign-off.
+
+![Gain of every code at tt](doc/gain_codes_tt.png)
+
+The plot is made by `make plots` (doc/plot_gain.py) from a `signoff sim signoff/boostif.toml steps --corner tt` run on the schematic. The gain below about 30 MHz is lower than the mid-band gain because of the HBTs' self-heating.
 
 ## Use
 

@@ -124,7 +124,7 @@ class Macro:
         deck = self.deck(header, gain, sign, magnitude, servo, prints, save=f"{name}.ic", start=start)
         found = ngspice.run(deck, self.folder, self.step, ("vin", "vout", *names), name=name)
 
-        # Keep the node voltages for a run that fails from the rest point
+        # Keep the node voltages as the start of the next run
         lines = re.findall(r"(?m)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", (self.folder / f"{name}.ic").read_text())
         if not lines:
             raise ngspice.SimulationError(f"step {self.step} saved no node voltages")

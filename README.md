@@ -31,7 +31,7 @@ This is the first release. Every block is a first-cut transistor circuit, and th
 
 ## Results
 
-The figures below come from the CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone, 19 December 2026). Every figure is from the schematic, with estimated wire loads; no layout is extracted yet. Offset rows take the worst of 30 mismatch samples at each corner. Gain and bandwidth rows take the worse of input common modes 1.7 V and 1.9 V.
+The figures below come from the CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone, 20 December 2026, 1601 s on 8 cores). Every figure is from the schematic, with estimated wire loads; no layout is extracted yet. Offset rows take the worst of 30 mismatch samples at each corner. Gain and bandwidth rows take the worse of input common modes 1.7 V and 1.9 V.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

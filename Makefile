@@ -15,7 +15,7 @@ include rtl/rtl.mk
 tt: rtl
 	@for bench in $(TT_BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -E '^\S+ = ' || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -E "^($$bench tt|row )" || exit 1; \
 	done
 
 # Unit tests, the logic test, then the whole sign-off

@@ -23,8 +23,9 @@ rsp sp inp 50
 rsn sn inn 50
 
 * The servo drives the input until the output difference is nulled, and is off (0) when the
-* output offset is read. Every run starts from nodesets near the rest point (above), because
-* from zero Newton can settle on a second null with the input pair saturated.
+* output offset is read. Every run starts from the nodesets above (the last solution, or a few
+* voltages near the rest point), because from zero Newton can settle on a second null with the
+* input pair saturated.
 eservo null 0 outn outp @SERVO@
 
 * 100 ohm differential load and pad capacitance

@@ -10,7 +10,8 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.trim import PARENTS, Macro, corner_header, leaf_netlist, work_folder  # noqa: E402
+from benches.trim import Macro  # noqa: E402
+from measure.bench import PARENTS, corner_header, leaf_netlist, work_folder  # noqa: E402
 from measure import ft, ngspice  # noqa: E402
 
 PAIRS = ("xinpair", "xgain2", "xoutbuf")

@@ -4,16 +4,15 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import ngspice, trim  # noqa: E402
+from measure.bench import corner_header, leaf_netlist, work_folder  # noqa: E402
 
 TEMPLATE = Path(__file__).with_name("trim_op.sp")
-PARENTS = ("boostif_inpair", "boostif_dac", "boostif_analog")
 # The servo leaves an input error of offset / (1 + 30 x macro gain), under 0.4 % of the reading.
 # A gain of 1e3 was tried first; at 125 C its operating point failed to converge.
 SERVO_GAIN = 30
@@ -50,44 +49,6 @@ let vcm_last = v(cm)[last]"""
 
 def say(text):
     print(text, flush=True)
-
-
-def corner_header(root, folder):
-    """The corner's header from signoff, or one written the same way for a run outside signoff."""
-    given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return Path(given)
-
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
-    limits = tomllib.loads((root / "signoff/boostif.limits.toml").read_text())
-    corner = next((entry for entry in limits["corner"] if entry["name"] == name), None)
-    if corner is None:
-        raise ValueError(f"signoff/boostif.limits.toml has no corner {name}")
-    seed = os.environ.get("SIGNOFF_SEED") or None
-    configuration = root / "signoff/boostif.toml"
-    options = tomllib.loads(configuration.read_text()).get("spice", {}).get("options", "") if configuration.exists() else ""
-    text = ngspice.kit_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),
-                              corner.get("cap", "typ"), corner.get("hbt", "typ"), corner.get("params"), seed, options)
-    path = folder / "header.spice"
-    path.write_text(f"* {name} seed {seed}\n{text}")
-    return path
-
-
-def leaf_netlist(root, folder):
-    """$SIGNOFF_NETLIST, or the leaf cells of cells/ for a run outside signoff."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return Path(given)
-    leaves = [path for path in sorted((root / "cells").glob("*.spice")) if path.stem not in (*PARENTS, "boostif")]
-    path = folder / "cells.spice"
-    path.write_text("* leaf cells\n" + "".join(f".include {leaf.resolve()}\n" for leaf in leaves))
-    return path
-
-
-def work_folder(root, bench):
-    folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/bench" / bench)
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 class Macro:

@@ -1,7 +1,6 @@
 """boostif current density bench"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,11 +9,35 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.trim import Macro  # noqa: E402
-from measure.bench import PARENTS, corner_header, leaf_netlist, work_folder  # noqa: E402
 from measure import ft, ngspice  # noqa: E402
+from measure.bench import corner_header, leaf_netlist, work_folder  # noqa: E402
+from measure.operating import Macro, say  # noqa: E402
 
 PAIRS = ("xinpair", "xgain2", "xoutbuf")
+# npn13G2 units of each pair as (instance path, collector node, emitter node). Magic renames the
+# units of the drawn input pair, so its units are listed under both names, schematic first.
+INPAIR_UNITS = (
+    (("xdut.xinpair.xcore.xq1", "xdut.s1n", "xdut.xinpair.ea"),
+     ("xdut.xinpair.xcore.xq2", "xdut.s1p", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.xq3", "xdut.s1p", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.xq4", "xdut.s1n", "xdut.xinpair.ea")),
+    (("xdut.xinpair.xcore.x5", "xdut.s1p", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.x6", "xdut.s1p", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.x7", "xdut.s1n", "xdut.xinpair.ea"),
+     ("xdut.xinpair.xcore.x8", "xdut.s1n", "xdut.xinpair.ea")),
+)
+PAIR_UNITS = {
+    "xgain2": (("xdut.xgain2.xq1", "xdut.s2n", "xdut.xgain2.ea"),
+               ("xdut.xgain2.xq2", "xdut.s2p", "xdut.xgain2.eb"),
+               ("xdut.xgain2.xq3", "xdut.s2p", "xdut.xgain2.eb"),
+               ("xdut.xgain2.xq4", "xdut.s2n", "xdut.xgain2.ea")),
+    "xoutbuf": (("xdut.xoutbuf.xq1", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+                ("xdut.xoutbuf.xq2", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
+                ("xdut.xoutbuf.xq3", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+                ("xdut.xoutbuf.xq4", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
+                ("xdut.xoutbuf.xq5", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+                ("xdut.xoutbuf.xq6", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb")),
+}
 CHARACTERISATION_VCE = 1.0
 BASE_CURRENTS = np.geomspace(0.2e-6, 40e-6, 71)
 COLLECTOR_RANGE = (0.45e-3, 5.5e-3)
@@ -47,10 +70,6 @@ let ft_{index} = abs(i(vc)) * 40
 print ft_{index}"""
 
 
-def say(text):
-    print(text, flush=True)
-
-
 class Sweeps:
     """fT of one npn13G2 unit against collector current at a fixed Vce, one ngspice run a sweep."""
 
@@ -76,90 +95,44 @@ class Sweeps:
         return currents[kept], values[kept]
 
 
-def cards(text, folder=None, seen=None):
-    """The lines of a netlist, continuations joined and comments dropped, following includes from folder."""
-    lines = []
+def subcircuit_instances(path, name, seen=None):
+    """Instance names, in lower case, of one subcircuit of a netlist and the files it includes."""
     seen = seen if seen is not None else set()
-    for raw in text.splitlines():
-        line = re.split(r";|\s\$\s", raw, maxsplit=1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-            continue
-        include = re.match(r"\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line)
-        if include and folder is not None:
-            path = (Path(folder) / include[1]).resolve()
-            if path not in seen:
-                seen.add(path)
-                lines += cards(path.read_text(), path.parent, seen)
-            continue
-        lines.append(line)
-    return lines
-
-
-def netlist_cards(path):
-    return cards(Path(path).read_text(), Path(path).resolve().parent)
-
-
-def subcircuits(lines):
-    """{name: (ports, [(instance, nodes, model, parameters)])}, with the top level under ''."""
-    found = {"": ([], [])}
-    current = ""
-    for line in lines:
+    path = Path(path).resolve()
+    seen.add(path)
+    found = None
+    inside = False
+    for line in path.read_text().splitlines():
         words = line.split()
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
-        elif words[0] == ".ends":
-            current = ""
-        elif words[0].startswith("x"):
-            plain = [word for word in words if "=" not in word]
-            parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            found[current][1].append((plain[0], plain[1:-1], plain[-1], parameters))
+        if not words:
+            continue
+        first = words[0].lower()
+        if first in (".include", ".inc") and len(words) > 1:
+            child = (path.parent / words[1].strip("'\"")).resolve()
+            if child not in seen:
+                inner = subcircuit_instances(child, name, seen)
+                found = inner if inner is not None else found
+        elif first == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == name
+            if inside:
+                found = []
+        elif first == ".ends":
+            inside = False
+        elif inside and first[0] == "x":
+            found.append(first)
     return found
 
 
-def pair_devices(cells, top="xdut"):
-    """[(pair, instance path, collector node, emitter node, units)] for the npn13G2 units of each pair."""
-    instances = {name: (nodes, model) for name, nodes, model, _ in cells[""][1]}
-    if top not in instances:
-        raise ngspice.SimulationError(f"the deck has no instance {top}")
-    nodes, model = instances[top]
-    ports = cells[model][0]
-    mapping = dict(zip(ports, nodes))
-
-    def node(name, path, local):
-        if name in local:
-            return local[name]
-        return "0" if name in ("0", "gnd") else f"{path}.{name}"
-
-    def walk(model, path, local, pair, found):
-        for name, nodes, child, parameters in cells[model][1]:
-            outer = [node(each, path, local) for each in nodes]
-            if child == "npn13g2":
-                found.append((pair, f"{path}.{name}", outer[0], outer[2], float(parameters.get("nx", 1))))
-            elif child in cells:
-                walk(child, f"{path}.{name}", dict(zip(cells[child][0], outer)), pair, found)
-
-    found = []
-    children = {name: (nodes, child) for name, nodes, child, _ in cells[model][1]}
-    for pair in PAIRS:
-        if pair not in children:
-            raise ngspice.SimulationError(f"{model} has no instance {pair}")
-        nodes, child = children[pair]
-        if child not in cells:
-            raise ngspice.SimulationError(f"subcircuit {child} of {pair} is not in the netlist")
-        outer = [node(each, top, mapping) for each in nodes]
-        before = len(found)
-        walk(child, f"{top}.{pair}", dict(zip(cells[child][0], outer)), pair, found)
-        if len(found) == before:
-            raise ngspice.SimulationError(f"{pair} holds no npn13G2")
-    return found
-
-
-def voltage(node):
-    return "0" if node == "0" else f"v({node})"
+def pair_devices(netlist):
+    """[(pair, instance path, collector node, emitter node)] of every pair unit in this netlist."""
+    core = subcircuit_instances(netlist, "boostif_inpair_core")
+    if core is None:
+        raise ngspice.SimulationError(f"{netlist} holds no boostif_inpair_core")
+    for units in INPAIR_UNITS:
+        if {path.rsplit(".", 1)[1] for path, _, _ in units} <= set(core):
+            return [("xinpair", *unit) for unit in units] + [(pair, *unit) for pair, units in PAIR_UNITS.items() for unit in units]
+    raise ngspice.SimulationError("boostif_inpair_core holds neither the schematic's nor the drawn units: "
+                                  + " ".join(core))
 
 
 def main():
@@ -176,22 +149,14 @@ def main():
     say(f"  unit at Vce {CHARACTERISATION_VCE} V: peak fT {peak_ft:.2f} GHz at {peak_current * 1e3:.4f} mA "
         f"({len(currents)} points)")
 
-    # Find the pair units in the netlist
+    # Read the operating points of the pair units
     macro = Macro(root, folder, netlist)
-    deck = macro.deck(header, servo=False)
-    lines = netlist_cards(netlist)
-    for parent in PARENTS:
-        lines += netlist_cards(root / "cells" / f"{parent}.spice")
-    cells = subcircuits(lines)
-    cells[""] = subcircuits(cards(deck))[""]
-    devices = pair_devices(cells)
+    devices = pair_devices(netlist)
     say(f"  {len(devices)} pair units: " + ", ".join(f"{pair} {[device[0] for device in devices].count(pair)}" for pair in PAIRS))
-
-    # Read their operating points
     probes = []
-    for index, (_, path, collector, emitter, _) in enumerate(devices):
+    for index, (_, path, collector, emitter) in enumerate(devices):
         probes.append(f"let ic_{index} = @q.{path}.qnpn13g2[ic]")
-        probes.append(f"let vce_{index} = {voltage(collector)} - {voltage(emitter)}")
+        probes.append(f"let vce_{index} = v({collector}) - v({emitter})")
         probes.append(f"print ic_{index} vce_{index}")
     names = [f"{kind}_{index}" for index in range(len(devices)) for kind in ("ic", "vce")]
     found = macro.run(header, servo=False, prints="\n".join(probes), names=names)
@@ -199,9 +164,9 @@ def main():
     # Compare each pair with a sweep at its own Vce
     least = None
     for pair in PAIRS:
-        members = [(index, device[4]) for index, device in enumerate(devices) if device[0] == pair]
-        unit_currents = [found[f"ic_{index}"] / units for index, units in members]
-        vces = [found[f"vce_{index}"] for index, _ in members]
+        members = [index for index, device in enumerate(devices) if device[0] == pair]
+        unit_currents = [found[f"ic_{index}"] for index in members]
+        vces = [found[f"vce_{index}"] for index in members]
         vce = float(np.mean(vces))
         currents, values = sweeps.run(vce)
         fractions = [ft.fraction(currents, values, current) for current in unit_currents]

@@ -22,7 +22,7 @@ xdut vdd vddd 0 iref inp inn outp outn
 bcm cm 0 v = 1.8 + @CMSLOPE@ * (v(vdd) - {vdd})
 ep sp cm null 0 0.5
 en cm sn null 0 0.5
-rsp sp inp 50
+@SOURCE@
 rsn sn inn 50
 
 * The servo drives the input until the output difference is nulled, and is off (0) when the

@@ -15,13 +15,15 @@ def corner_header(root, folder):
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return Path(given)
+    return named_corner_header(root, folder, os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED") or None)
 
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
+
+def named_corner_header(root, folder, name, seed=None):
+    """The header of one corner of signoff/boostif.limits.toml, with mismatch when a seed is given."""
     limits = tomllib.loads((root / "signoff/boostif.limits.toml").read_text())
     corner = next((entry for entry in limits["corner"] if entry["name"] == name), None)
     if corner is None:
         raise ValueError(f"signoff/boostif.limits.toml has no corner {name}")
-    seed = os.environ.get("SIGNOFF_SEED") or None
     configuration = root / "signoff/boostif.toml"
     options = tomllib.loads(configuration.read_text()).get("spice", {}).get("options", "") if configuration.exists() else ""
     text = ngspice.kit_header(corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),

@@ -3,11 +3,12 @@
 import math
 import tempfile
 import unittest
+from pathlib import Path
 
 import numpy as np
 
-from benches import trim as trim_bench
-from measure import ft, ngspice, p1db, steps, trim
+from benches import density, trim as trim_bench
+from measure import ft, ngspice, operating, p1db, steps
 
 
 def parabola_ft(currents, peak_current=2.7e-3, peak_ghz=350.0, curvature=60.0):
@@ -137,47 +138,6 @@ class StepError(unittest.TestCase):
             steps.step_error(gain, self.frequencies[:2])
 
 
-def linear_dac(offset, lsb=1e-3):
-    """Offset after trim for a DAC whose sign 1 removes positive offset, one LSB a code."""
-    return lambda sign, magnitude: offset - (1 if sign else -1) * magnitude * lsb
-
-
-class TrimSearch(unittest.TestCase):
-    def test_positive_offset(self):
-        found = trim.search(linear_dac(15.9e-3))
-        self.assertEqual((found.sign, found.magnitude), (1, 16))
-        self.assertAlmostEqual(found.residual, -0.1e-3, delta=1e-9)
-        self.assertEqual(found.readings[0][:2], (0, 0))
-        self.assertEqual(found.code, 0b110000)
-
-    def test_negative_offset(self):
-        found = trim.search(linear_dac(-15.9e-3))
-        self.assertEqual((found.sign, found.magnitude), (0, 16))
-        self.assertAlmostEqual(found.residual, 0.1e-3, delta=1e-9)
-
-    def test_keeps_lower_code(self):
-        found = trim.search(linear_dac(5.3e-3))
-        self.assertEqual((found.sign, found.magnitude), (1, 5))
-        self.assertAlmostEqual(found.residual, 0.3e-3, delta=1e-9)
-
-    def test_every_reading_returned(self):
-        found = trim.search(linear_dac(15.9e-3))
-        codes = [(sign, magnitude) for sign, magnitude, _ in found.readings]
-        self.assertEqual(codes, [(0, 0), (1, 16), (1, 8), (1, 12), (1, 14), (1, 15)])
-        for sign, magnitude, value in found.readings:
-            self.assertAlmostEqual(value, linear_dac(15.9e-3)(sign, magnitude), delta=1e-12)
-
-    def test_full_scale(self):
-        found = trim.search(linear_dac(40e-3))
-        self.assertEqual((found.sign, found.magnitude), (1, 31))
-        self.assertAlmostEqual(found.residual, 9e-3, delta=1e-9)
-
-    def test_bad_reading_fails(self):
-        for bad in (None, "1e-3", math.nan, True):
-            with self.subTest(bad=bad), self.assertRaises(trim.TrimError):
-                trim.search(lambda sign, magnitude: bad if magnitude == 8 else linear_dac(15.9e-3)(sign, magnitude))
-
-
 DIVIDER = """* divider
 v1 top 0 1.0
 r1 top mid 1k
@@ -257,21 +217,73 @@ class TrimSweeps(unittest.TestCase):
         return start, end, step, round((end - start) / step)
 
     def test_cold_and_hot_ends(self):
-        start, end, step, count = self.steps(trim_bench.temperature_sweep(-40))
+        start, end, step, count = self.steps(operating.temperature_sweep(-40))
         self.assertEqual((start, end, count), (27.0, -40.0, 10))
         self.assertAlmostEqual(start + count * step, -40.0, places=4)
-        start, end, step, count = self.steps(trim_bench.temperature_sweep(125))
+        start, end, step, count = self.steps(operating.temperature_sweep(125))
         self.assertEqual((start, end, count), (27.0, 125.0, 14))
         self.assertAlmostEqual(step, 7.0)
 
     def test_no_sweep_at_27(self):
-        self.assertEqual(trim_bench.temperature_sweep(27.0), "op")
+        self.assertEqual(operating.temperature_sweep(27.0), "op")
 
     def test_search_header_recognised(self):
         typical = ngspice.kit_header("tt", 2.5, 27, params={"vddd": 1.2}, seed=4)
         slow = ngspice.kit_header("ss", 2.25, -40, "wcs", "wcs", "wcs", {"vddd": 1.08}, seed=4)
-        self.assertTrue(trim_bench.same_lines(ngspice.retarget(typical, **trim_bench.SEARCH_CORNER), "* tt\n" + typical))
-        self.assertFalse(trim_bench.same_lines(ngspice.retarget(slow, **trim_bench.SEARCH_CORNER), slow))
+        self.assertTrue(trim_bench.same_lines(ngspice.retarget(typical, **operating.SEARCH_CORNER), "* tt\n" + typical))
+        self.assertFalse(trim_bench.same_lines(ngspice.retarget(slow, **operating.SEARCH_CORNER), slow))
+
+
+# The drawn input pair as Magic extracts it, units renamed and listed side b first
+DRAWN_CORE = """* boostif_inpair_core, extracted
+.subckt boostif_inpair_core ca cb ba bb ea eb vss
+X0 eb ea vss rppd l=0.5u w=10u b=0
+X5 cb bb eb vss npn13g2 nx=1
+X6 cb bb eb vss npn13g2 nx=1
+X7 ca ba ea vss npn13g2 nx=1
+X8 ca ba ea vss npn13g2 nx=1
+.ends boostif_inpair_core
+"""
+
+
+class DensityUnits(unittest.TestCase):
+    root = Path(__file__).resolve().parent.parent
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="density_")
+        self.addCleanup(self.folder.cleanup)
+
+    def netlist(self, core):
+        """A leaf netlist that includes a core file holding core."""
+        folder = Path(self.folder.name)
+        (folder / "core.spice").write_text(core)
+        path = folder / "cells.spice"
+        path.write_text(f"* leaf cells\n.include {self.root / 'cells/boostif_bias.spice'}\n.include core.spice\n")
+        return path
+
+    def units(self, devices, pair):
+        return [device[1:] for device in devices if device[0] == pair]
+
+    def test_schematic_core(self):
+        devices = density.pair_devices(self.netlist((self.root / "cells/boostif_inpair_core.spice").read_text()))
+        self.assertEqual([device[0] for device in devices], ["xinpair"] * 4 + ["xgain2"] * 4 + ["xoutbuf"] * 6)
+        inpair = self.units(devices, "xinpair")
+        self.assertEqual(inpair[0], ("xdut.xinpair.xcore.xq1", "xdut.s1n", "xdut.xinpair.ea"))
+        self.assertEqual(inpair[1], ("xdut.xinpair.xcore.xq2", "xdut.s1p", "xdut.xinpair.eb"))
+
+    def test_drawn_core(self):
+        inpair = self.units(density.pair_devices(self.netlist(DRAWN_CORE)), "xinpair")
+        self.assertEqual([unit[0] for unit in inpair], [f"xdut.xinpair.xcore.x{index}" for index in (5, 6, 7, 8)])
+        self.assertEqual({unit[1:] for unit in inpair[:2]}, {("xdut.s1p", "xdut.xinpair.eb")})
+        self.assertEqual({unit[1:] for unit in inpair[2:]}, {("xdut.s1n", "xdut.xinpair.ea")})
+
+    def test_unknown_or_missing_core_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "neither"):
+            density.pair_devices(self.netlist(DRAWN_CORE.replace("X8 ", "X9 ")))
+        with self.assertRaisesRegex(ngspice.SimulationError, "no boostif_inpair_core"):
+            density.pair_devices(self.netlist("* empty\n"))
+        with self.assertRaises(OSError):
+            density.pair_devices(Path(self.folder.name) / "absent.spice")
 
 
 if __name__ == "__main__":

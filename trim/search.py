@@ -22,13 +22,31 @@ class Trim:
     def code(self):
         return self.sign << 5 | self.magnitude
 
+    @property
+    def beyond_full_scale(self):
+        """True when the reading at full-scale magnitude still has the untrimmed sign."""
+        if self.magnitude != FULL_SCALE or not self.readings:
+            return False
+        untrimmed = self.readings[0][2]
+        return self.residual * untrimmed > 0
+
+
+def checked(value, sign, magnitude):
+    """The reading as a float; a missing, garbled or infinite one raises TrimError."""
+    if value is None:
+        raise TrimError(f"no reading at sign {sign}, magnitude {magnitude}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"reading at sign {sign}, magnitude {magnitude} is {value!r}, not a number")
+    return float(value)
+
 
 def search(reading):
     """Find the trim code that nulls the offset.
 
-    reading(sign, magnitude) returns the signed input-referred offset in volts with that
-    code applied; sign = 1 cancels a positive offset. Every reading is kept in order as
-    (sign, magnitude, offset).
+    reading(sign, magnitude) returns the signed offset with that code applied, input-referred
+    or at the output, as long as its sign is the input offset's; sign = 1 cancels a positive
+    offset. Every reading is kept in order as (sign, magnitude, value). A part beyond full scale
+    ends at magnitude 31 and is flagged by beyond_full_scale; the caller decides what that means.
     """
     readings = []
     known = {}
@@ -36,10 +54,7 @@ def search(reading):
     def read(sign, magnitude):
         if (sign, magnitude) in known:
             return known[sign, magnitude]
-        value = reading(sign, magnitude)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise TrimError(f"reading at sign {sign}, magnitude {magnitude} is {value!r}, not an offset")
-        value = float(value)
+        value = checked(reading(sign, magnitude), sign, magnitude)
         readings.append((sign, magnitude, value))
         known[sign, magnitude] = value
         return value

@@ -1,0 +1,177 @@
+"""Operating points of the macro"""
+
+import math
+import re
+from pathlib import Path
+
+from measure import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches/trim_op.sp"
+
+# The servo leaves an input error of offset / (1 + 30 x macro gain), under 0.4 % of the reading.
+# A gain of 1e3 was tried first; at 125 C its operating point failed to converge.
+SERVO_GAIN = 30
+INPUT_LIMIT = 0.15
+SEARCH_CORNER = dict(process="tt", res="typ", cap="typ", hbt="typ", temp=27, vdd=2.5, params={"vddd": 1.2})
+MAX_TEMPERATURE_STEP = 7.0
+
+# Node voltages near the rest point, for a header's first run; the self-heating HBTs can run away from zero
+START = """.nodeset v(xdut.tailgate)=0.9 v(xdut.xbias.rep)=1.74 v(null)=0 v(xdut.makeup)={vdd-0.61}
+.nodeset v(xdut.s1p)={vdd-0.59} v(xdut.s1n)={vdd-0.59} v(xdut.busp)={vdd-0.59} v(xdut.busn)={vdd-0.59}
+.nodeset v(xdut.s2p)={vdd-0.55} v(xdut.s2n)={vdd-0.55} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
+.nodeset v(xdut.xcmloop.error)={vdd-0.8} v(xdut.xoutbuf.ka)={vdd-0.78} v(xdut.xoutbuf.kb)={vdd-0.78}"""
+
+NOMINAL = "nominal"
+OP_READ = """let vin = v(null)
+let vout = v(outp) - v(outn)
+let vin_first = v(null)
+let vdd_last = v(vdd)
+let vcm_last = v(cm)"""
+# A sweep reaches a hot or cold point from a converged 27 C one; its last point is the reading
+SWEEP_READ = """let last = length(v(null)) - 1
+let vin = v(null)[last]
+let vout = v(outp)[last] - v(outn)[last]
+let vin_first = v(null)[0]
+let vdd_last = v(vdd)[last]
+let vcm_last = v(cm)[last]"""
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def temperature_sweep(end, start=27.0):
+    """A DC temperature sweep from start to end in steps of at most 7 K, or an op when they are equal."""
+    if abs(end - start) < 1e-9:
+        return "op"
+    count = max(1, math.ceil(abs(end - start) / MAX_TEMPERATURE_STEP))
+    return f"dc temp {start:g} {end:g} {(end - start) / count:.6g}"
+
+
+class Macro:
+    """Operating points of boostif_analog, each its own ngspice run."""
+
+    def __init__(self, root, folder, netlist, search=None, template=TEMPLATE):
+        self.root = Path(root).resolve()
+        self.search = Path(search).resolve() if search else None
+        self.folder = Path(folder)
+        self.netlist = Path(netlist).resolve()
+        self.template = Path(template).read_text()
+        self.step = 0
+        self.nodesets = {}
+        self.latest = None
+        self.recent = {}
+        self.previous = None
+
+    def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START,
+             analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0):
+        if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
+            raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
+        if not math.isfinite(offset):
+            raise ValueError(f"input offset {offset!r} is not a number")
+        high, low = "{vddd}", "0"
+        header = Path(header).resolve()
+        fill = {"HEADER": str(header), "NETLIST": str(self.netlist), "ROOT": str(self.root),
+                "SERVO": f"{SERVO_GAIN:g}" if servo else "0", "PRINTS": prints, "STEP": str(self.step),
+                "NODESET": start, "ANALYSIS": analysis, "READ": OP_READ if analysis == "op" else SWEEP_READ,
+                "CMSLOPE": f"{cm_slope:.6g}", "VDDSLOPE": f"{vdd_slope:.6g}", "SOURCE": "rsp sp inp 50",
+                "SAVE": f"wrnodev {save}" if save else "",
+                "SIGN": high if sign else low}
+
+        # Put a known input offset in series with inp; without one the deck stays as the benches had it
+        if offset:
+            fill["SOURCE"] = f"* known input offset\nvoffset so sp {offset:.9g}\nrsp so inp 50"
+
+        # Select one tap, tap 15 by pulling its active-low input down
+        for tap in range(15):
+            fill[f"SEL{tap}"] = high if tap == gain else low
+        fill["SEL15"] = low if gain == 15 else high
+        for bit in range(5):
+            fill[f"MAG{bit}"] = high if magnitude >> bit & 1 else low
+
+        return re.sub(r"@(\w+)@", lambda match: fill[match[1]], self.template)
+
+    def starts(self, code, header=None):
+        """Starting points to try in turn: the 27 C solution of this code, the latest one of this header,
+        the latest one at 27 C, the rest point, and last the solution without mismatch."""
+        found = []
+        for nodeset in (self.nodesets.get(code), self.recent.get(header), self.latest):
+            if nodeset and f".include {nodeset}" not in found:
+                found.append(f".include {nodeset}")
+        return found + [START, NOMINAL]
+
+    def nominal_start(self, header):
+        """Node voltages of the circuit without mismatch at 27 C, a start for a sample whose own
+        operating point fails from the rest point."""
+        path = self.folder / "header_nominal.spice"
+        path.write_text(ngspice.nominal(ngspice.retarget(Path(header).read_text(), **SEARCH_CORNER)))
+        self.solve(path, 0, 0, 0, False, "", (), START, "op", (0.0, 0.0))
+        return f".include {self.latest}"
+
+    def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=(), analysis="op",
+            slopes=(0.0, 0.0), offset=0.0):
+        """One operating point, or the last point of a DC sweep that starts at 27 C.
+
+        Each try starts from a converged solution of the same header, or one at 27 C, when there is
+        one. A servo run from the rest point is preceded by one with the servo off, because from far
+        away Newton often fails, or finds the false null, while the servo already demands a null. A hot operating point found
+        directly needs gmin stepping and takes four times as long as a temperature sweep from 27 C,
+        so readings away from 27 C are sweeps. Only a run that fails from every start is a failure.
+        """
+        header = Path(header).resolve()
+        code = (gain, sign, magnitude)
+        errors = []
+        for start in self.starts(code, header):
+            try:
+                far = start in (START, NOMINAL)
+                if start == NOMINAL:
+                    start = self.nominal_start(header)
+                if far and servo:
+                    self.solve(self.search or header, gain, sign, magnitude, False, "", (), start, "op", (0.0, 0.0),
+                               offset)
+                    start = f".include {self.previous}"
+                return self.solve(header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset)
+            except ngspice.SimulationError as error:
+                errors.append(str(error))
+                say(f"  step {self.step} failed, trying another start: {error}")
+        raise ngspice.SimulationError(f"no start converged at {code}: " + " | ".join(errors))
+
+    def solve(self, header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset=0.0):
+        self.step += 1
+        name = f"op{self.step:03d}"
+        deck = self.deck(header, gain, sign, magnitude, servo, prints, f"{name}.ic", start, analysis, *slopes,
+                         offset=offset)
+        found = ngspice.run(deck, self.folder, self.step, ("vin", "vout", "vin_first", "vdd_last", "vcm_last", *names),
+                            name=name)
+
+        # Keep the node voltages of an operating point as the start of later runs of its header, and
+        # of every later run when it is at 27 C
+        if analysis != "op":
+            return found
+        lines = re.findall(r"(?m)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", (self.folder / f"{name}.ic").read_text())
+        if not lines:
+            raise ngspice.SimulationError(f"step {self.step} saved no node voltages")
+        nodeset = self.folder / f"{name}_nodeset.spice"
+        nodeset.write_text(f"* node voltages of step {self.step}\n" + "".join(f".nodeset {node}={value}\n" for node, value in lines))
+        self.previous = nodeset
+        self.recent[header] = nodeset
+        if ngspice.header_temperature(header.read_text()) != 27.0:
+            return found
+        self.latest = nodeset
+        if servo:
+            self.nodesets[gain, sign, magnitude] = nodeset
+        return found
+
+    def offset(self, header, gain=0, sign=0, magnitude=0, analysis="op", slopes=(0.0, 0.0), offset=0.0):
+        """Input-referred offsets in volts at the first and last point: minus the input that nulls the output."""
+        found = self.run(header, gain, sign, magnitude, analysis=analysis, slopes=slopes, offset=offset)
+        for value in (found["vin"], found["vin_first"]):
+            if abs(value) > INPUT_LIMIT:
+                raise ngspice.SimulationError(f"step {self.step}: the servo settled at {value:.3f} V, "
+                                              "beyond any real offset (a false null)")
+        return -found["vin_first"], -found["vin"], found
+
+    def output(self, header, gain, sign=0, magnitude=0, analysis="op", offset=0.0):
+        """Differential output DC in volts at one gain code, inputs at common mode."""
+        return self.run(header, gain, sign, magnitude, servo=False, analysis=analysis, offset=offset)["vout"]

@@ -1,0 +1,1 @@
+"""boostif production offset trim"""

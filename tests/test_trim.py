@@ -1,0 +1,193 @@
+"""Trim search and procedure tests"""
+
+import argparse
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from measure.operating import Macro
+from trim import search as trim
+from trim.__main__ import volts
+from trim.procedure import trim_part
+from trim.tester import TableTester
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+
+
+def quiet(text):
+    pass
+
+
+def linear_dac(offset, lsb=1e-3):
+    """Offset after trim for a DAC whose sign 1 removes positive offset, one LSB a code."""
+    return lambda sign, magnitude: offset - (1 if sign else -1) * magnitude * lsb
+
+
+class TrimSearch(unittest.TestCase):
+    def test_positive_offset(self):
+        found = trim.search(linear_dac(15.9e-3))
+        self.assertEqual((found.sign, found.magnitude), (1, 16))
+        self.assertAlmostEqual(found.residual, -0.1e-3, delta=1e-9)
+        self.assertEqual(found.readings[0][:2], (0, 0))
+        self.assertEqual(found.code, 0b110000)
+
+    def test_negative_offset(self):
+        found = trim.search(linear_dac(-15.9e-3))
+        self.assertEqual((found.sign, found.magnitude), (0, 16))
+        self.assertAlmostEqual(found.residual, 0.1e-3, delta=1e-9)
+
+    def test_keeps_lower_code(self):
+        found = trim.search(linear_dac(5.3e-3))
+        self.assertEqual((found.sign, found.magnitude), (1, 5))
+        self.assertAlmostEqual(found.residual, 0.3e-3, delta=1e-9)
+
+    def test_every_reading_returned(self):
+        found = trim.search(linear_dac(15.9e-3))
+        codes = [(sign, magnitude) for sign, magnitude, _ in found.readings]
+        self.assertEqual(codes, [(0, 0), (1, 16), (1, 8), (1, 12), (1, 14), (1, 15)])
+        for sign, magnitude, value in found.readings:
+            self.assertAlmostEqual(value, linear_dac(15.9e-3)(sign, magnitude), delta=1e-12)
+
+    def test_full_scale(self):
+        found = trim.search(linear_dac(40e-3))
+        self.assertEqual((found.sign, found.magnitude), (1, 31))
+        self.assertAlmostEqual(found.residual, 9e-3, delta=1e-9)
+        self.assertTrue(found.beyond_full_scale)
+
+    def test_beyond_full_scale_either_sign(self):
+        self.assertTrue(trim.search(linear_dac(-31.4e-3)).beyond_full_scale)
+        self.assertTrue(trim.search(linear_dac(31.4e-3)).beyond_full_scale)
+        inside = trim.search(linear_dac(-30.6e-3))
+        self.assertEqual((inside.sign, inside.magnitude, inside.beyond_full_scale), (0, 31, False))
+        self.assertFalse(trim.search(linear_dac(30.4e-3)).beyond_full_scale)
+
+    def test_bad_reading_fails(self):
+        for bad in (None, "1e-3", math.nan, math.inf, True):
+            with self.subTest(bad=bad), self.assertRaises(trim.TrimError):
+                trim.search(lambda sign, magnitude: bad if magnitude == 8 else linear_dac(15.9e-3)(sign, magnitude))
+
+
+class TableProcedure(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="trim_")
+        self.addCleanup(self.folder.cleanup)
+        self.code = Path(self.folder.name) / "code.txt"
+
+    def trim(self, case):
+        return trim_part(TableTester(case, self.code), quiet)
+
+    def variant(self, value):
+        """The positive case with its reading at sign 1, magnitude 12 replaced."""
+        path = Path(self.folder.name) / "variant.txt"
+        path.write_text((CASES / "trim_positive.txt").read_text().replace("1 12 -0.040", f"1 12 {value}"))
+        return path
+
+    def test_positive_part(self):
+        result = self.trim(CASES / "trim_positive.txt")
+        self.assertEqual((result.sign, result.magnitude, result.code), (1, 9, 41))
+        self.assertAlmostEqual(result.residual, 5e-3, delta=1e-12)
+        self.assertAlmostEqual(result.lsb, 15e-3, delta=1e-12)
+        self.assertEqual(self.code.read_text(), "trim_sign = 1\ntrim_magnitude = 9\ntrim_code = 41\n")
+
+    def test_negative_part(self):
+        result = self.trim(CASES / "trim_negative.txt")
+        self.assertEqual((result.sign, result.magnitude, result.code), (0, 9, 9))
+        self.assertAlmostEqual(result.residual, -5e-3, delta=1e-12)
+        self.assertIn("trim_code = 9\n", self.code.read_text())
+
+    def test_beyond_full_scale_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "beyond full scale"):
+            self.trim(CASES / "trim_beyond.txt")
+        self.assertFalse(self.code.exists())
+
+    def test_missing_reading_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "no reading at sign 1, magnitude 12"):
+            self.trim(CASES / "trim_missing.txt")
+        self.assertFalse(self.code.exists())
+
+    def test_garbled_reading_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "not a number"):
+            self.trim(CASES / "trim_garbled.txt")
+        for value in ("nan", "inf", "-inf", "1e-3V", ""):
+            with self.subTest(value=value), self.assertRaises(trim.TrimError):
+                self.trim(self.variant(value))
+        self.assertFalse(self.code.exists())
+
+    def test_garbled_line_fails(self):
+        for line in ("1 x 0.1", "1", "1 12 0.1 0.2"):
+            with self.subTest(line=line), self.assertRaises(trim.TrimError):
+                self.trim(self.variant(f"-0.040\n{line}"))
+
+    def test_stale_code_removed(self):
+        self.code.write_text("trim_code = 63\n")
+        with self.assertRaises(trim.TrimError):
+            self.trim(CASES / "trim_missing.txt")
+        self.assertFalse(self.code.exists())
+
+
+class Command(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="trim_")
+        self.addCleanup(self.folder.cleanup)
+        self.code = Path(self.folder.name) / "code.txt"
+
+    def run_trim(self, *words):
+        return subprocess.run([sys.executable, "-m", "trim", "--code", str(self.code), *words], cwd=ROOT,
+                              capture_output=True, text=True)
+
+    def test_positive_part(self):
+        done = self.run_trim("--readings", str(CASES / "trim_positive.txt"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("trim code 41: sign 1, magnitude 9", done.stdout)
+        self.assertIn("residual +5.000 mV at the output, +0.33 LSB", done.stdout)
+        self.assertIn("trim_code = 41", self.code.read_text())
+
+    def test_failures_exit_non_zero(self):
+        for case, message in (("trim_missing.txt", "no reading"), ("trim_garbled.txt", "not a number"),
+                              ("trim_beyond.txt", "beyond full scale"), ("trim_absent.txt", "No such file")):
+            with self.subTest(case=case):
+                done = self.run_trim("--readings", str(CASES / case))
+                self.assertEqual(done.returncode, 1)
+                self.assertIn(message, done.stderr)
+                self.assertIn("no code written", done.stderr)
+                self.assertFalse(self.code.exists())
+
+    def test_unknown_corner_fails(self):
+        done = self.run_trim("--corner", "nokit", "--folder", self.folder.name)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("no corner nokit", done.stderr)
+        self.assertFalse(self.code.exists())
+
+
+class Voltages(unittest.TestCase):
+    def test_known_values(self):
+        for text, value in (("8m", 8e-3), ("-8mV", -8e-3), ("0.008", 8e-3), ("1.5e-3", 1.5e-3), ("250u", 250e-6),
+                            ("+.5m", 0.5e-3)):
+            with self.subTest(text=text):
+                self.assertAlmostEqual(volts(text), value, delta=1e-15)
+
+    def test_garbled_fails(self):
+        for text in ("eight", "8x", "nan", "", "8 m", "1e999"):
+            with self.subTest(text=text), self.assertRaises(argparse.ArgumentTypeError):
+                volts(text)
+
+
+class OffsetSource(unittest.TestCase):
+    def test_source_in_series_with_inp(self):
+        macro = Macro(ROOT, tempfile.gettempdir(), "cells.spice")
+        plain = macro.deck("header.spice", servo=False)
+        self.assertIn("\nrsp sp inp 50\n", plain)
+        self.assertNotIn("voffset", plain)
+        shifted = macro.deck("header.spice", servo=False, offset=-8e-3)
+        self.assertIn("\nvoffset so sp -0.008\nrsp so inp 50\n", shifted)
+        self.assertNotIn("rsp sp inp", shifted)
+        with self.assertRaises(ValueError):
+            macro.deck("header.spice", offset=math.nan)
+
+
+if __name__ == "__main__":
+    unittest.main()

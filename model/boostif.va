@@ -20,7 +20,7 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     electrical mag0, mag1, mag2, mag3, mag4, sign;
 
     // Stage states, in volts against vss
-    electrical s1, th, bus, z2, s2, z3, s3;
+    electrical z1, s1, th, bus, z2, s2, z3, s3;
 
     // Gain, in dB at DC under the thermal shelf
     parameter real gain0_db = 23.3;
@@ -45,7 +45,9 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     parameter real att15_db = 15.0;
 
     // Poles and peaking zeros
-    parameter real p1_hz = 3.0e9 from (0:inf);
+    parameter real z1_hz = 2.5e9 from (0:inf);
+    parameter real p1_hz = 1.5e9 from (0:inf);
+    parameter real p1b_hz = 6.0e9 from (0:inf);
     parameter real pbus_hz = 2.5e9 from (0:inf);
     parameter real z2_hz = 0.6e9 from (0:inf);
     parameter real pz2_hz = 1.2e9 from (0:inf);
@@ -139,9 +141,11 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
         // Load the input pins
         I(inp, inn) <+ V(inp, inn) / rin;
 
-        // Input pair into the ladder
-        I(s1, vss) <+ V(s1, vss) - pow(10.0, g1_db / 20.0) * (V(inp, inn) + offset)
-                   + ddt(V(s1, vss)) / (`M_TWO_PI * p1_hz);
+        // Input pair into the ladder, its load zero and two poles
+        I(z1, vss) <+ V(z1, vss) + ddt(V(z1, vss)) / (`M_TWO_PI * p1_hz)
+                   - pow(10.0, g1_db / 20.0) * (V(inp, inn) + offset
+                                                 + ddt(V(inp, inn)) / (`M_TWO_PI * z1_hz));
+        I(s1, vss) <+ V(s1, vss) - V(z1, vss) + ddt(V(s1, vss)) / (`M_TWO_PI * p1b_hz);
 
         // Self-heating shelf, a zero at thermal_hz over the rise and a pole at thermal_hz
         I(th, vss) <+ V(th, vss) + ddt(V(th, vss)) / (`M_TWO_PI * thermal_hz)

@@ -1,0 +1,310 @@
+"""Model fit and comparison tests"""
+
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from benches import model as model_bench
+from benches.p1db_post import dbm
+from measure import model
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCIES = np.geomspace(1e3, 5e9, 135)
+
+
+def say(text):
+    print(text, flush=True)
+
+
+class Fits(unittest.TestCase):
+    def test_known_response(self):
+        say("fit: a known gain, zero and two poles")
+        data = model.response(FREQUENCIES, 3.2, (0.6e9,), (1.4e9, 3e9))
+        found = model.fit_response(FREQUENCIES, data, (1e9,), (2e9, 5e9))
+        self.assertAlmostEqual(found["gain"], 3.2, places=6)
+        self.assertAlmostEqual(found["zeros"][0] / 0.6e9, 1, places=5)
+        self.assertEqual(sorted(round(pole / 1e6) for pole in found["poles"]), [1400, 3000])
+        self.assertLess(found["worst_db"], 1e-6)
+
+    def test_gain_doubled_and_inverted(self):
+        say("fit: a doubled and an inverted gain")
+        once = model.fit_response(FREQUENCIES, model.response(FREQUENCIES, 2.0, (), (2e9,)), (), (3e9,))
+        twice = model.fit_response(FREQUENCIES, model.response(FREQUENCIES, 4.0, (), (2e9,)), (), (3e9,))
+        inverted = model.fit_response(FREQUENCIES, model.response(FREQUENCIES, -2.0, (), (2e9,)), (), (3e9,))
+        self.assertAlmostEqual(twice["gain"] / once["gain"], 2.0, places=6)
+        self.assertAlmostEqual(inverted["gain"], -2.0, places=6)
+
+    def test_stage_with_shelf(self):
+        say("fit: a stage with a 0.7 dB shelf at 14 MHz")
+        data = model.response(FREQUENCIES, 4.0, (13.0e6, 2.4e9), (14.1e6, 1.5e9, 6e9))
+        found = model.fit_stage(FREQUENCIES, data, (3e9,), (1e9, 8e9))
+        rise = 20 * math.log10(found["poles"][0] / found["zeros"][0])
+        self.assertAlmostEqual(rise, 20 * math.log10(14.1 / 13.0), places=4)
+        self.assertLess(found["worst_db"], 1e-4)
+
+    def test_garbled_response_fails(self):
+        say("fit: missing, garbled and unsorted responses")
+        data = model.response(FREQUENCIES, 2.0, (), (2e9,))
+        broken = data.copy()
+        broken[10] = np.nan
+        for frequencies, values in ((FREQUENCIES, broken), (FREQUENCIES[:-1], data), (FREQUENCIES[::-1], data),
+                                    (FREQUENCIES[:5], data[:5])):
+            with self.assertRaises(model.FitError):
+                model.fit_response(frequencies, values, (), (3e9,))
+
+    def test_combined_shelves(self):
+        say("shelf: two shelves make one with their rises added")
+        rise, pole = model.combine_shelves([(10e6, 11e6), (12e6, 13e6)])
+        self.assertAlmostEqual(rise, 20 * math.log10(1.1 * 13 / 12), places=2)
+        self.assertTrue(10e6 < pole < 14e6, pole)
+        alone, alone_pole = model.combine_shelves([(10e6, 12e6)])
+        self.assertAlmostEqual(alone, 20 * math.log10(1.2), places=4)
+        self.assertAlmostEqual(alone_pole / 12e6, 1, places=3)
+        with self.assertRaises(model.FitError):
+            model.combine_shelves([])
+
+
+class Figures(unittest.TestCase):
+    def test_least_gain(self):
+        say("least gain: under the shelf, and a curve that stops short")
+        gain = 20 * np.log10(np.abs(model.response(FREQUENCIES, 10.0, (10e6,), (20e6, 2e9))))
+        self.assertAlmostEqual(model.least_gain(FREQUENCIES, gain), 20.0, places=6)
+        with self.assertRaises(model.FitError):
+            model.least_gain(FREQUENCIES[FREQUENCIES > 1e4], gain[FREQUENCIES > 1e4])
+        broken = gain.copy()
+        broken[3] = np.nan
+        with self.assertRaises(model.FitError):
+            model.least_gain(FREQUENCIES, broken)
+
+    def test_bandwidth_of_one_pole(self):
+        say("bandwidth: one pole at 1 GHz")
+        frequencies = np.geomspace(1e3, 5e9, 2000)
+        gain = 20 * np.log10(np.abs(model.response(frequencies, 10.0, (), (1e9,))))
+        self.assertAlmostEqual(model.bandwidth(frequencies, gain) / 1e9, 0.99763, places=3)
+        half = 20 * np.log10(np.abs(model.response(frequencies, 10.0, (), (0.5e9,))))
+        self.assertAlmostEqual(model.bandwidth(frequencies, gain) / model.bandwidth(frequencies, half), 2.0, places=2)
+
+    def test_bandwidth_from_the_peak(self):
+        say("bandwidth: 3 dB under a peak, not under the DC gain")
+        frequencies = np.geomspace(1e3, 10e9, 2000)
+        peaked = 20 * np.log10(np.abs(model.response(frequencies, 1.0, (0.5e9,), (0.7e9, 2e9))))
+        found = model.bandwidth(frequencies, peaked)
+        under_dc = frequencies[np.nonzero(peaked >= -3.0)[0][-1]]
+        self.assertLess(found, 0.95 * under_dc)
+        at = 20 * np.log10(abs(model.response(found, 1.0, (0.5e9,), (0.7e9, 2e9))))
+        self.assertAlmostEqual(float(at), float(np.max(peaked)) - 3.0, places=3)
+
+    def test_bandwidth_needs_a_fall(self):
+        say("bandwidth: a flat curve fails")
+        with self.assertRaises(model.FitError):
+            model.bandwidth(FREQUENCIES, np.full(len(FREQUENCIES), 20.0))
+
+    def test_step_difference_in_either_order(self):
+        say("steps: the largest difference, wherever it lies")
+        transistor = np.array([[-code] * 4 for code in range(16)], dtype=float)
+        low = transistor.copy()
+        low[3, 1] -= 0.1
+        high = transistor.copy()
+        high[12, 2] += 0.05
+        both = low.copy()
+        both[12, 2] += 0.05
+        self.assertEqual(model.step_difference(low, transistor)[1:], (3, 1))
+        self.assertEqual(model.step_difference(high, transistor)[1:], (12, 2))
+        self.assertAlmostEqual(model.step_difference(both, transistor)[0], 0.1, places=9)
+        self.assertAlmostEqual(model.step_difference(transistor, both)[0], 0.1, places=9)
+
+    def test_step_difference_fails_on_bad_tables(self):
+        say("steps: a missing code or a garbled gain fails")
+        table = np.zeros((16, 3))
+        with self.assertRaises(model.FitError):
+            model.step_difference(table[:15], table[:15])
+        broken = table.copy()
+        broken[4, 1] = np.nan
+        with self.assertRaises(model.FitError):
+            model.step_difference(broken, table)
+
+
+class Compression(unittest.TestCase):
+    def test_knee_of_one_is_tanh(self):
+        say("knee: 1 is the plain tanh, slope 1, limit 1")
+        drive = np.linspace(-4, 4, 81)
+        self.assertTrue(np.allclose(model.knee_shape(drive, 1.0), np.tanh(drive), atol=1e-12))
+        self.assertAlmostEqual(float(model.knee_shape(1e-4, 4.0)) / 1e-4, 1.0, places=9)
+        self.assertAlmostEqual(float(model.knee_shape(50.0, 4.0)), 1.0, places=9)
+        self.assertAlmostEqual(float(model.knee_shape(-50.0, 4.0)), -1.0, places=9)
+
+    def test_knee_round_trip(self):
+        say("knee: the knee that gives a compressed output is found again")
+        for knee in (1.3, 2.0, 5.0):
+            self.assertAlmostEqual(model.fit_knee(model.compressed_output(knee)), knee, places=4)
+        self.assertLess(model.compressed_output(1.0), model.compressed_output(4.0))
+
+    def test_knee_out_of_reach_fails(self):
+        say("knee: a compressed output no knee reaches fails")
+        for share in (0.3, 2.0, math.nan, -1.0):
+            with self.assertRaises(model.FitError):
+                model.fit_knee(share)
+
+    def test_tone_compression_of_tanh(self):
+        say("tones: a tanh limiter of known limit compresses where the model says")
+        limit = 1.0
+        amplitudes = model_bench.TONES
+        with tempfile.TemporaryDirectory() as folder:
+            time = np.arange(0, 8e-9 + 1e-15, 5e-12)
+            for amplitude in amplitudes:
+                vin = amplitude * np.sin(2 * np.pi * 1e9 * time)
+                vout = limit * np.tanh(vin / 0.5)
+                np.savetxt(Path(folder) / f"model_tone_{amplitude:.2f}", np.column_stack((time, vout, time, vin)))
+            gain, output = model_bench.tone_compression(folder, amplitudes)
+        self.assertAlmostEqual(gain, 20 * math.log10(2.0), delta=0.05)
+        expected = dbm(limit * model.compressed_output(1.0))
+        self.assertAlmostEqual(output, expected, delta=0.2)
+
+    def test_missing_tone_fails(self):
+        say("tones: a missing tone file fails")
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(OSError):
+            model_bench.tone_compression(folder, model_bench.TONES)
+
+
+class Offsets(unittest.TestCase):
+    temperatures = np.arange(-40.0, 126.0, 7.0)
+
+    def test_line(self):
+        say("offset line: value at 27 C and relative slope")
+        values = 2e-3 * (1 + 1.4e-3 * (self.temperatures - 27))
+        value, slope = model.offset_line(self.temperatures, values)
+        self.assertAlmostEqual(value, 2e-3, places=12)
+        self.assertAlmostEqual(slope, 1.4e-3, places=9)
+        negative, negative_slope = model.offset_line(self.temperatures, -values)
+        self.assertAlmostEqual(negative, -2e-3, places=12)
+        self.assertAlmostEqual(negative_slope, 1.4e-3, places=9)
+
+    def test_tiny_offset_has_no_slope(self):
+        say("offset line: no slope from a null offset")
+        self.assertIsNone(model.offset_line(self.temperatures, np.full(len(self.temperatures), 1e-12))[1])
+
+    def test_bad_readings_fail(self):
+        say("offset line: one temperature, a missing or garbled reading")
+        with self.assertRaises(model.FitError):
+            model.offset_line([27.0, 27.0], [1e-3, 1e-3])
+        with self.assertRaises(model.FitError):
+            model.offset_line([27.0, 50.0], [1e-3, math.nan])
+        with self.assertRaises(model.FitError):
+            model.offset_line([27.0, 50.0, 80.0], [1e-3, 2e-3])
+
+
+class StageOne(unittest.TestCase):
+    """The offset and the trim step referred to the input from the sweeps' files."""
+
+    class Files:
+        def __init__(self, folder):
+            self.folder = Path(folder)
+
+        def path(self, name):
+            return self.folder / name
+
+    def write(self, folder, vos, lsb, first_gain=3.9, second_gain=13.0, trim_sign=-1):
+        """Sweep files of a stage pair with a known offset and trim step at every temperature."""
+        cold = np.arange(27.0, -40.1, -6.7)
+        hot = np.arange(27.0, 125.1, 7.0)
+        for side, temperatures in (("cold", cold), ("hot", hot)):
+            scale = 1 + 1e-3 * (temperatures - 27)
+            settings = {
+                "untrimmed": (first_gain * vos * scale, second_gain * vos * scale),
+                "gain": (first_gain * (vos * scale + model_bench.GAIN_STEP), second_gain * (vos * scale + model_bench.GAIN_STEP)),
+                "trimmed": (first_gain * (vos * scale + trim_sign * model_bench.TRIM_CODE * lsb * scale),
+                            second_gain * (vos * scale + trim_sign * model_bench.TRIM_CODE * lsb * scale)),
+            }
+            for name, (first, second) in settings.items():
+                np.savetxt(Path(folder) / f"model_{name}_{side}",
+                           np.column_stack((temperatures, first, temperatures, second)))
+
+    def read(self, folder):
+        bench = self.Files(folder)
+        frequencies = np.geomspace(1e3, 5e9, 135)
+        stage1 = model.response(frequencies, 3.9, (13.0e6, 2.4e9), (14.1e6, 1.5e9, 6e9))
+        ladder = model.response(frequencies, 0.98, (), (2e9,))
+        table = [frequencies]
+        for vector in (stage1, ladder):
+            table += [vector.real, vector.imag, frequencies]
+        np.savetxt(Path(folder) / "model_stage1", np.column_stack(table[:-1]))
+        bench.run = lambda deck, names=(), **values: {"s1_cm": 1.92, "s2_cm": 2.04}
+        bench.vcm = 1.8
+        return model_bench.fit_stage1(bench)[0]
+
+    def test_known_offset_and_step(self):
+        say("stage one: a 3 mV offset and a 0.8 mV step, then the offset reversed")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 3e-3, 0.8e-3)
+            found = self.read(folder)
+            self.assertAlmostEqual(found["vos"], 3e-3, places=9)
+            self.assertAlmostEqual(found["trim_lsb"], 0.8e-3, places=9)
+            self.assertAlmostEqual(found["trim_tc"], 1e-3, places=6)
+            self.write(folder, -3e-3, 0.8e-3)
+            self.assertAlmostEqual(self.read(folder)["vos"], -3e-3, places=9)
+
+    def test_reversed_trim_fails(self):
+        say("stage one: a trim that adds to a positive offset fails")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 3e-3, 0.8e-3, trim_sign=1)
+            with self.assertRaises(model.FitError):
+                self.read(folder)
+
+    def test_missing_sweep_fails(self):
+        say("stage one: a missing sweep fails")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, 3e-3, 0.8e-3)
+            (Path(folder) / "model_trimmed_hot").unlink()
+            with self.assertRaises(OSError):
+                self.read(folder)
+
+
+class Files(unittest.TestCase):
+    def test_parameter_round_trip(self):
+        say("parameters: written and read back")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "fit.params"
+            model.write_parameters(path, {"gain0_db": 23.385, "trim_lsb": 8.048e-4}, "a test")
+            self.assertEqual(model.read_parameters(path), {"gain0_db": 23.385, "trim_lsb": 8.048e-4})
+
+    def test_parameter_cases(self):
+        say("parameters: the cases in tests/cases")
+        self.assertEqual(model.read_parameters(CASES / "model_good.params")["g1_db"], 11.8)
+        for name in ("model_garbled.params", "model_repeated.params"):
+            with self.subTest(name=name), self.assertRaises(model.FitError):
+                model.read_parameters(CASES / name)
+        with self.assertRaises(OSError):
+            model.read_parameters(CASES / "model_missing.params")
+
+    def test_complex_table_needs_its_columns(self):
+        say("tables: a complex table with a column short fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table"
+            np.savetxt(path, np.column_stack((FREQUENCIES, FREQUENCIES, FREQUENCIES, FREQUENCIES, FREQUENCIES)))
+            with self.assertRaises(model.FitError):
+                model.read_complex(path, 2)
+            np.savetxt(path, np.column_stack((FREQUENCIES, FREQUENCIES, FREQUENCIES,
+                                              2 * FREQUENCIES, FREQUENCIES, FREQUENCIES)))
+            with self.assertRaises(model.FitError):
+                model.read_complex(path, 2)
+
+    def test_template_left_over_fails(self):
+        say("decks: a placeholder left over fails")
+        self.assertEqual(model_bench.fill("a @X@ b", X=1), "a 1 b")
+        with self.assertRaises(ValueError):
+            model_bench.fill("a @X@ @Y@", X=1)
+
+    def test_testbed_takes_the_model(self):
+        say("testbed: the model replaces the macro once, and the nodesets go")
+        root = Path(__file__).resolve().parent.parent
+        text = model_bench.model_testbed(root, {"gain0_db": 23.0})
+        self.assertIn("boostif_model gain0_db=23", text)
+        self.assertNotIn("boostif_analog", text)
+        self.assertNotIn(".nodeset", text.lower())
+
+
+if __name__ == "__main__":
+    unittest.main()

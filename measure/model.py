@@ -236,7 +236,8 @@ def fit_knee(share, low=1.0, high=30.0):
 def offset_line(temperatures, values, reference=27.0):
     """(value at reference, relative slope per kelvin) of a straight line through the readings.
 
-    The relative slope is None when the value at reference is too small to scale (under 1 nV)."""
+    The relative slope is None when the value at reference is too small to scale (under 1 uV),
+    as the offset of a run without mismatch is."""
     t = np.asarray(temperatures, dtype=float)
     v = np.asarray(values, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
@@ -246,7 +247,7 @@ def offset_line(temperatures, values, reference=27.0):
     if np.ptp(t) <= 0:
         raise FitError("the offset readings are all at one temperature")
     slope, at_reference = np.polyfit(t - reference, v, 1)
-    if abs(at_reference) < 1e-9:
+    if abs(at_reference) < 1e-6:
         return float(at_reference), None
     return float(at_reference), float(slope / at_reference)
 

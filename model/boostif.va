@@ -22,6 +22,8 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     // Stage states, in volts against vss
     electrical z1, s1, th, bus, z2, s2, z3, s3;
 
+    // The subcircuit in boostif_model.spice sets every parameter; the defaults here are round values.
+
     // Gain, in dB at DC under the thermal shelf
     parameter real gain0_db = 23.3;
     parameter real g1_db = 10.5;

@@ -1,28 +1,25 @@
 * boostif behavioural model, ports as boostif_analog
-* The defaults are estimates from the release-2 ac and steps benches at tt, to be replaced by the tt fit.
+* Written by model/defaults.py from the parameter file of a tt run of the model bench
+* (make model-defaults); edit the generator, not this file.
 .subckt boostif_model vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mag0 mag1 mag2 mag3 mag4 sign
-+ gain0_db=23.3 g1_db=10.5 g2_db=12.5
-+ att1_db=1 att2_db=2 att3_db=3 att4_db=4 att5_db=5 att6_db=6 att7_db=7 att8_db=8
-+ att9_db=9 att10_db=10 att11_db=11 att12_db=12 att13_db=13 att14_db=14 att15_db=15
-+ z1_hz=2.5e9 p1_hz=1.5e9 p1b_hz=6e9 pbus_hz=2.5e9 z2_hz=0.6e9 pz2_hz=1.2e9 p2_hz=4e9 z3_hz=8e9 pz3_hz=10e9 p3_hz=10e9
-+ thermal_db=1.7 thermal_hz=33e6
-+ i3=3.8e-3 knee3=2 rout=50 cout=30e-15
-+ vos=0 vos_tc=0 trim_lsb=1e-3 trim_tc=0
-+ idd=19e-3 rin=20e3 viref=0.9 riref=1e3
++ gain0_db=23.38484 g1_db=11.80088 g2_db=10.33493 att1_db=1.008531 att2_db=2.015276 att3_db=3.020603
++ att4_db=4.024804 att5_db=5.02811 att6_db=6.030703 att7_db=7.032728 att8_db=8.034298 att9_db=9.035503
++ att10_db=10.03641 att11_db=11.03708 att12_db=12.03755 att13_db=13.03785 att14_db=14.038 att15_db=15.03801
++ z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.762984e+08 pz2_hz=8.179442e+08
++ p2_hz=6.168382e+09 z3_hz=1.014062e+10 pz3_hz=1.370838e+10 p3_hz=1.370838e+10 thermal_db=1.207462 thermal_hz=1.515626e+07
++ i3=0.00393876 knee3=1.665544 rout=49.20745 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
++ trim_tc=0.001448616 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
 nmodel vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mag0 mag1 mag2 mag3 mag4 sign boostif_va
 .model boostif_va boostif_model
-+ gain0_db={gain0_db} g1_db={g1_db} g2_db={g2_db}
-+ att1_db={att1_db} att2_db={att2_db} att3_db={att3_db} att4_db={att4_db} att5_db={att5_db}
-+ att6_db={att6_db} att7_db={att7_db} att8_db={att8_db} att9_db={att9_db} att10_db={att10_db}
-+ att11_db={att11_db} att12_db={att12_db} att13_db={att13_db} att14_db={att14_db} att15_db={att15_db}
-+ z1_hz={z1_hz} p1_hz={p1_hz} p1b_hz={p1b_hz} pbus_hz={pbus_hz} z2_hz={z2_hz} pz2_hz={pz2_hz} p2_hz={p2_hz}
-+ z3_hz={z3_hz} pz3_hz={pz3_hz} p3_hz={p3_hz}
-+ thermal_db={thermal_db} thermal_hz={thermal_hz}
-+ i3={i3} knee3={knee3} rout={rout} cout={cout}
-+ vos={vos} vos_tc={vos_tc} trim_lsb={trim_lsb} trim_tc={trim_tc}
-+ idd={idd} rin={rin} viref={viref} riref={riref}
++ gain0_db={gain0_db} g1_db={g1_db} g2_db={g2_db} att1_db={att1_db} att2_db={att2_db} att3_db={att3_db}
++ att4_db={att4_db} att5_db={att5_db} att6_db={att6_db} att7_db={att7_db} att8_db={att8_db} att9_db={att9_db}
++ att10_db={att10_db} att11_db={att11_db} att12_db={att12_db} att13_db={att13_db} att14_db={att14_db} att15_db={att15_db}
++ z1_hz={z1_hz} p1_hz={p1_hz} p1b_hz={p1b_hz} pbus_hz={pbus_hz} z2_hz={z2_hz} pz2_hz={pz2_hz}
++ p2_hz={p2_hz} z3_hz={z3_hz} pz3_hz={pz3_hz} p3_hz={p3_hz} thermal_db={thermal_db} thermal_hz={thermal_hz}
++ i3={i3} knee3={knee3} rout={rout} vos={vos} vos_tc={vos_tc} trim_lsb={trim_lsb}
++ trim_tc={trim_tc} cout={cout} idd={idd} rin={rin} viref={viref} riref={riref}
 .ends boostif_model

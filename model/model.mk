@@ -12,3 +12,16 @@ build/model/boostif.osdi: model/boostif.va
 
 # The model bench runs inside sign-off, so build the model first
 signoff tt: model
+
+# Fit the model at tt and write the fit into the subcircuit's defaults
+.PHONY: model-defaults iip3 model-codes
+model-defaults: model gds
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model/defaults
+	$(PYTHON) model/defaults.py build/model/defaults/spec/model/tt/model.params model/boostif_model.spice
+
+# Records too long for CI, on the tt defaults or on a fitted file (make iip3 PARAMS=path)
+iip3: model
+	$(PYTHON) model/records.py iip3 $(if $(PARAMS),--params $(PARAMS))
+
+model-codes: model
+	$(PYTHON) model/records.py codes $(if $(PARAMS),--params $(PARAMS))

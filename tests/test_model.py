@@ -184,7 +184,7 @@ class Offsets(unittest.TestCase):
 
     def test_tiny_offset_has_no_slope(self):
         say("offset line: no slope from a null offset")
-        self.assertIsNone(model.offset_line(self.temperatures, np.full(len(self.temperatures), 1e-12))[1])
+        self.assertIsNone(model.offset_line(self.temperatures, np.full(len(self.temperatures), 3e-9))[1])
 
     def test_bad_readings_fail(self):
         say("offset line: one temperature, a missing or garbled reading")

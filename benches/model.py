@@ -160,10 +160,10 @@ def fit_output(bench, levels):
     gain, output = tone_compression(bench.folder, TONES)
     limit = 2 * side * rout * (LOAD / 2) / (rout + LOAD / 2)
     amplitude = math.sqrt(2 * LOAD * 1e-3 * 10 ** (output / 10))
-    knee = model.fit_knee(amplitude / limit)
+    degeneration = model.fit_degeneration(amplitude / limit)
     say(f"  side current {side * 1e3:.3f} mA, back-termination {rout:.2f} ohm, output compression "
-        f"{output:.3f} dBm (gain {gain:.3f} dB), knee {knee:.3f}")
-    return {"i3": side, "rout": rout, "knee3": knee}, output
+        f"{output:.3f} dBm (gain {gain:.3f} dB), degeneration {degeneration:.3f}")
+    return {"i3": side, "rout": rout, "deg3": degeneration}, output
 
 
 def fit(bench):

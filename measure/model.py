@@ -183,52 +183,63 @@ def step_difference(model_db, transistor_db):
 
 # Output compression
 
-def knee_shape(drive, knee):
-    """The model's output-pair curve: a tanh sharpened by knee, slope 1 and limit 1."""
+NEWTON_STEPS = 8
+
+
+def pair_shape(drive, degeneration):
+    """The model's output-pair curve, slope 1 and limit 1: y = tanh((1 + b) x - b y) for b the
+    degeneration over the device slope, solved by the same eight Newton steps as the model."""
     x = np.asarray(drive, dtype=float)
-    power = np.abs(x) ** knee
-    small = power < 1e-6
-    safe = np.where(small, 1.0, power)
-    return x * np.where(small, 1 - power ** 2 / (3 * knee), (np.tanh(safe) / safe) ** (1 / knee))
+    b = float(degeneration)
+    if not 0 <= b <= 10:
+        raise FitError(f"degeneration {b} lies outside 0 to 10, where eight Newton steps converge")
+    u = (1 + b) * x
+    y = np.tanh(x)
+    for _ in range(NEWTON_STEPS):
+        t = np.tanh(u - b * y)
+        y = y - (y - t) / (1 + b * (1 - t * t))
+    if np.max(np.abs(y - np.tanh(u - b * y)), initial=0) > 1e-9:
+        raise FitError(f"the output-pair curve did not converge at degeneration {b}")
+    return y
 
 
-def fundamental_gain(amplitude, knee, points=256):
-    """Fundamental of knee_shape(amplitude sin) over amplitude."""
+def fundamental_gain(amplitude, degeneration, points=256):
+    """Fundamental of pair_shape(amplitude sin) over amplitude."""
     phase = 2 * np.pi * (np.arange(points) + 0.5) / points
-    out = knee_shape(amplitude * np.sin(phase), knee)
+    out = pair_shape(amplitude * np.sin(phase), degeneration)
     return float(2 * np.mean(out * np.sin(phase)) / amplitude)
 
 
-def compressed_output(knee):
+def compressed_output(degeneration):
     """Fundamental output amplitude at 1 dB compression, as a share of the limit."""
     target = 10 ** (-1 / 20)
     low, high = 1e-3, 50.0
-    if fundamental_gain(high, knee) > target:
-        raise FitError(f"knee {knee:g} does not compress by 1 dB")
+    if fundamental_gain(high, degeneration) > target:
+        raise FitError(f"degeneration {degeneration:g} does not compress by 1 dB")
     for _ in range(80):
         middle = math.sqrt(low * high)
-        if fundamental_gain(middle, knee) > target:
+        if fundamental_gain(middle, degeneration) > target:
             low = middle
         else:
             high = middle
     return target * math.sqrt(low * high)
 
 
-def fit_knee(share, low=1.0, high=30.0):
-    """The knee whose 1 dB compressed output is share of the limit."""
+def fit_degeneration(share, low=0.0, high=10.0):
+    """The degeneration whose 1 dB compressed output is share of the limit."""
     if not math.isfinite(share) or share <= 0:
         raise FitError(f"compressed output share {share} is not a positive number")
     least, most = compressed_output(low), compressed_output(high)
     if not least <= share <= most:
         raise FitError(f"compressed output {share:.4f} of the limit lies outside {least:.4f} to {most:.4f}, "
-                       f"the reach of knee {low:g} to {high:g}")
+                       f"the reach of degeneration {low:g} to {high:g}")
     for _ in range(60):
-        middle = math.sqrt(low * high)
+        middle = (low + high) / 2
         if compressed_output(middle) < share:
             low = middle
         else:
             high = middle
-    return math.sqrt(low * high)
+    return (low + high) / 2
 
 
 # Offset against temperature

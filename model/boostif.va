@@ -62,9 +62,9 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     parameter real thermal_db = 1.7 from [0:inf);
     parameter real thermal_hz = 33e6 from (0:inf);
 
-    // Output pair: side current, sharpness of its knee, back-termination, wire load
+    // Output pair: side current, degeneration over the device slope, back-termination, wire load
     parameter real i3 = 3.8e-3 from (0:inf);
-    parameter real knee3 = 2.0 from [1:inf);
+    parameter real deg3 = 2.0 from [0:10];
     parameter real rout = 50.0 from (0:inf);
     parameter real cout = 30e-15 from [0:inf);
 
@@ -86,7 +86,8 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     real b0, b1, b2, b3, b4, b5, b6, b7, b8, b9, b10, b11, b12, b13, b14, b15;
     real k0, k1, k2, k3, k4, k5, k6, k7, k8, k9, k10, k11, k12, k13, k14, k15;
     real valid, att_db, polarity, magnitude, celsius;
-    real offset, g3_db, zside, gm3, limit, drive, power, shape, steer;
+    real offset, g3_db, zside, gm3, limit, drive, steer, swing;
+    integer step;
 
     analog begin
         celsius = $temperature - `P_CELSIUS0;
@@ -167,19 +168,19 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
                    - V(s2, vss) - ddt(V(s2, vss)) / (`M_TWO_PI * z3_hz);
         I(s3, vss) <+ V(s3, vss) - V(z3, vss) + ddt(V(s3, vss)) / (`M_TWO_PI * p3_hz);
 
-        // Output pair, a tanh sharpened by knee3 so that a degenerated pair's flat top is followed;
-        // knee3 = 1 is the plain tanh of an undegenerated pair
+        // Degenerated output pair, steer = tanh((1 + deg3) drive - deg3 steer). Eight Newton
+        // steps from the undegenerated curve converge for deg3 up to 10; a node for steer made
+        // the operating point fail while the control inputs were still settling.
         g3_db = gain0_db - g1_db - g2_db;
         zside = rout * 50.0 / (rout + 50.0);
         gm3 = pow(10.0, g3_db / 20.0) / zside;
         limit = 2.0 * i3;
         drive = gm3 * V(s3, vss) / limit;
-        power = pow(abs(drive) + 1e-30, knee3);
-        if (power < 1e-6)
-            shape = 1.0 - power * power / (3.0 * knee3);
-        else
-            shape = pow(tanh(power) / power, 1.0 / knee3);
-        steer = drive * shape;
+        steer = tanh(drive);
+        for (step = 0; step < 8; step = step + 1) begin
+            swing = tanh((1.0 + deg3) * drive - deg3 * steer);
+            steer = steer - (steer - swing) / (1.0 + deg3 * (1.0 - swing * swing));
+        end
 
         // Side currents into the 50 ohm back-terminations
         I(outp, vss) <+ i3 * (1.0 - steer);

@@ -9,7 +9,7 @@
 + att10_db=10.03641 att11_db=11.03708 att12_db=12.03755 att13_db=13.03785 att14_db=14.038 att15_db=15.03801
 + z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.762984e+08 pz2_hz=8.179442e+08
 + p2_hz=6.168382e+09 z3_hz=1.014062e+10 pz3_hz=1.370838e+10 p3_hz=1.370838e+10 thermal_db=1.207462 thermal_hz=1.515626e+07
-+ i3=0.00393876 knee3=1.665544 rout=49.20745 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
++ i3=0.00393876 deg3=1.88402 rout=49.20745 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
 + trim_tc=0.001448616 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
 nmodel vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -20,6 +20,6 @@ nmodel vdd vddd vss iref inp inn outp outn
 + att10_db={att10_db} att11_db={att11_db} att12_db={att12_db} att13_db={att13_db} att14_db={att14_db} att15_db={att15_db}
 + z1_hz={z1_hz} p1_hz={p1_hz} p1b_hz={p1b_hz} pbus_hz={pbus_hz} z2_hz={z2_hz} pz2_hz={pz2_hz}
 + p2_hz={p2_hz} z3_hz={z3_hz} pz3_hz={pz3_hz} p3_hz={p3_hz} thermal_db={thermal_db} thermal_hz={thermal_hz}
-+ i3={i3} knee3={knee3} rout={rout} vos={vos} vos_tc={vos_tc} trim_lsb={trim_lsb}
++ i3={i3} deg3={deg3} rout={rout} vos={vos} vos_tc={vos_tc} trim_lsb={trim_lsb}
 + trim_tc={trim_tc} cout={cout} idd={idd} rin={rin} viref={viref} riref={riref}
 .ends boostif_model

@@ -14,7 +14,7 @@ PORTS = ("vdd vddd vss iref inp inn outp outn\n"
 # Every parameter in the module's order; the fit must give each of the first group
 FITTED = ("gain0_db", "g1_db", "g2_db", *(f"att{code}_db" for code in range(1, 16)),
           "z1_hz", "p1_hz", "p1b_hz", "pbus_hz", "z2_hz", "pz2_hz", "p2_hz", "z3_hz", "pz3_hz", "p3_hz",
-          "thermal_db", "thermal_hz", "i3", "knee3", "rout", "vos", "vos_tc", "trim_lsb", "trim_tc")
+          "thermal_db", "thermal_hz", "i3", "deg3", "rout", "vos", "vos_tc", "trim_lsb", "trim_tc")
 
 # Set by hand: the output wire load of boostif_outbuf, the supply current at rest from the power
 # bench, the input resistance of the common-mode sense, and the reference pin near 1 V

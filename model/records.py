@@ -23,7 +23,7 @@ SETTLE = 20e-9
 WINDOW = 200e-9
 TIME_STEP = 5e-12
 # Per-tone input amplitude at code 0, in volts differential at the pins, raised by each code's attenuation
-START_AMPLITUDE = 2e-3
+START_AMPLITUDE = 1e-3
 AMPLITUDE_STEPS_DB = (0.0, 2.0, 4.0, 6.0)
 
 DECK = """* boostif model @TITLE@

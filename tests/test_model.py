@@ -128,25 +128,34 @@ class Figures(unittest.TestCase):
 
 
 class Compression(unittest.TestCase):
-    def test_knee_of_one_is_tanh(self):
-        say("knee: 1 is the plain tanh, slope 1, limit 1")
+    def test_undegenerated_pair_is_tanh(self):
+        say("pair curve: no degeneration is the plain tanh; slope 1 and limit 1 with it")
         drive = np.linspace(-4, 4, 81)
-        self.assertTrue(np.allclose(model.knee_shape(drive, 1.0), np.tanh(drive), atol=1e-12))
-        self.assertAlmostEqual(float(model.knee_shape(1e-4, 4.0)) / 1e-4, 1.0, places=9)
-        self.assertAlmostEqual(float(model.knee_shape(50.0, 4.0)), 1.0, places=9)
-        self.assertAlmostEqual(float(model.knee_shape(-50.0, 4.0)), -1.0, places=9)
+        self.assertTrue(np.allclose(model.pair_shape(drive, 0.0), np.tanh(drive), atol=1e-12))
+        self.assertAlmostEqual(float(model.pair_shape(1e-4, 4.0)) / 1e-4, 1.0, places=7)
+        self.assertAlmostEqual(float(model.pair_shape(50.0, 4.0)), 1.0, places=9)
+        self.assertAlmostEqual(float(model.pair_shape(-50.0, 4.0)), -1.0, places=9)
 
-    def test_knee_round_trip(self):
-        say("knee: the knee that gives a compressed output is found again")
-        for knee in (1.3, 2.0, 5.0):
-            self.assertAlmostEqual(model.fit_knee(model.compressed_output(knee)), knee, places=4)
+    def test_pair_keeps_a_cubic_term(self):
+        say("pair curve: at equal small-signal gain the cubic term falls as 1 + b, and it stays")
+        drive = 1e-2
+        for b in (0.0, 1.0, 3.0):
+            cubic = (drive - float(model.pair_shape(drive, b))) / drive ** 3
+            self.assertAlmostEqual(cubic * (1 + b), 1 / 3, places=3)
+
+    def test_degeneration_round_trip(self):
+        say("pair curve: the degeneration that gives a compressed output is found again")
+        for b in (0.4, 2.0, 6.0):
+            self.assertAlmostEqual(model.fit_degeneration(model.compressed_output(b)), b, places=4)
         self.assertLess(model.compressed_output(1.0), model.compressed_output(4.0))
 
-    def test_knee_out_of_reach_fails(self):
-        say("knee: a compressed output no knee reaches fails")
+    def test_degeneration_out_of_reach_fails(self):
+        say("pair curve: a compressed output no degeneration reaches fails")
         for share in (0.3, 2.0, math.nan, -1.0):
             with self.assertRaises(model.FitError):
-                model.fit_knee(share)
+                model.fit_degeneration(share)
+        with self.assertRaises(model.FitError):
+            model.pair_shape(1.0, 30.0)
 
     def test_tone_compression_of_tanh(self):
         say("tones: a tanh limiter of known limit compresses where the model says")
@@ -160,7 +169,7 @@ class Compression(unittest.TestCase):
                 np.savetxt(Path(folder) / f"model_tone_{amplitude:.2f}", np.column_stack((time, vout, time, vin)))
             gain, output = model_bench.tone_compression(folder, amplitudes)
         self.assertAlmostEqual(gain, 20 * math.log10(2.0), delta=0.05)
-        expected = dbm(limit * model.compressed_output(1.0))
+        expected = dbm(limit * model.compressed_output(0.0))
         self.assertAlmostEqual(output, expected, delta=0.2)
 
     def test_missing_tone_fails(self):

@@ -16,6 +16,7 @@ xtb vdd vddd 0 sp sn outp outn boostif_testbed
 * start at 1 kHz so that the gain under the self-heating shelf is seen
 ac dec 20 1e3 5e9
 let gain = db(v(outp,outn)/v(xtb.inp,xtb.inn))
+wrdata ac_gain gain
 
 * least gain up to 100 MHz, and the gains at the usual reference points
 meas ac gain_least_db min gain from=1e3 to=100e6

@@ -1,0 +1,136 @@
+"""Datasheet curves"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.p1db_post import dbm, fundamental  # noqa: E402
+from measure.p1db import compression  # noqa: E402
+
+SIZE = (6, 3.6)
+DPI = 100
+NOTE = "tt, 2.5 V, 27 C, vcm 1.8 V, drawn core extracted"
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    say(f"wrote {path}")
+
+
+def read_table(path):
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] < 2:
+        raise ValueError(f"{path} holds no sweep")
+    return table[:, 0], table[:, 1]
+
+
+def gain_codes(runs, output):
+    """Gain of every code against frequency, from the ac bench swept over code."""
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for code in range(16):
+        frequency, gain = read_table(runs / f"codes/spec/ac/tt_code_{code}.0_vcm_1.8/ac_gain")
+        axes.semilogx(frequency, gain, color=plt.cm.viridis(code / 15), label=str(code) if code % 5 == 0 else None)
+    axes.set_xlim(1e3, 5e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(f"Gain of codes 0 to 15 ({NOTE})", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="code", fontsize=8, loc="lower left")
+    save(figure, output)
+
+
+def step_errors(runs, output):
+    """Error of each code against gain(0) minus code dB, from the steps bench."""
+    folder = runs / "tt/spec/steps/tt"
+    frequency, first = read_table(folder / "steps_code_0")
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for code in range(1, 16):
+        these, gain = read_table(folder / f"steps_code_{code}")
+        if not np.allclose(these, frequency):
+            raise ValueError(f"code {code} was swept at other frequencies than code 0")
+        axes.semilogx(frequency, gain - (first - code), color=plt.cm.viridis(code / 15), label=str(code) if code % 5 == 0 else None)
+    axes.axhline(0.25, color="red", linewidth=0.8)
+    axes.axhline(-0.25, color="red", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("step error (dB)")
+    axes.set_title(f"Gain of each code minus (gain of code 0 - code dB) ({NOTE})", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(title="code", fontsize=8)
+    save(figure, output)
+
+
+def compression_curve(runs, output):
+    """Output power and gain against input power at 1 GHz, from the p1db bench."""
+    folder = runs / "tt/spec/p1db/tt"
+    paths = sorted(folder.glob("p1db_step_*"), key=lambda path: int(path.name.removeprefix("p1db_step_")))
+    if len(paths) < 6:
+        raise ValueError(f"only {len(paths)} p1db steps in {folder}")
+    pin, pout = [], []
+    for path in paths:
+        table = np.loadtxt(path, ndmin=2)
+        pin.append(dbm(fundamental(table[:, 0], table[:, 3])))
+        pout.append(dbm(fundamental(table[:, 0], table[:, 1])))
+    pin, pout = np.array(pin), np.array(pout)
+    small, point = compression(pin, pout)
+
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(pout, pout - pin, marker="o", markersize=3)
+    axes.axhline(small - 1, color="grey", linewidth=0.8)
+    axes.axvline(point, color="red", linewidth=0.8)
+    axes.annotate(f"1 dB compression at {point:.1f} dBm", (point, small - 1), textcoords="offset points", xytext=(-150, -25), fontsize=8)
+    axes.set_xlabel("output power into 100 ohm (dBm)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title(f"Gain against output power, 1 GHz, code 0 ({NOTE})", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    save(figure, output)
+
+
+def offsets(runs, output):
+    """Input offset of the 30 mismatch samples before and after trim, from the trim bench."""
+    untrimmed, trimmed = [], []
+    for folder in sorted((runs / "trim/spec/trim").glob("tt_sample_*")):
+        text = "".join(path.read_text() for path in folder.glob("*.log"))
+        found = dict(re.findall(r"(?m)^(vos_untrimmed_mv|vos_trimmed_mv|trim_sign) = (\S+)$", text))
+        if len(found) != 3:
+            raise ValueError(f"{folder} holds no trim result")
+        # Sign 1 cancels a positive offset
+        sign = 1.0 if found["trim_sign"] == "1" else -1.0
+        untrimmed.append(sign * float(found["vos_untrimmed_mv"]))
+        trimmed.append(float(found["vos_trimmed_mv"]))
+    if len(untrimmed) < 30:
+        raise ValueError(f"only {len(untrimmed)} trim samples")
+
+    figure, (before, after) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    before.hist(untrimmed, bins=12, color="grey")
+    before.set_xlabel("untrimmed offset (mV)")
+    before.set_ylabel("samples")
+    after.hist(trimmed, bins=np.linspace(0, 1.5, 16), color="tab:blue")
+    after.set_xlabel("trimmed offset magnitude (mV)")
+    figure.suptitle(f"Input offset of {len(untrimmed)} mismatch samples ({NOTE})", fontsize=9)
+    save(figure, output)
+
+
+def main(runs, folder):
+    runs, folder = Path(runs), Path(folder)
+    say(f"reading the runs in {runs}")
+    gain_codes(runs, folder / "gain_codes_tt.png")
+    step_errors(runs, folder / "step_error_tt.png")
+    compression_curve(runs, folder / "compression_tt.png")
+    offsets(runs, folder / "offset_trim_tt.png")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

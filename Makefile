@@ -11,6 +11,7 @@ all: rtl
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # Simulate the macro at the typical corner and print its figures
 tt: rtl

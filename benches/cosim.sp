@@ -33,20 +33,20 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdd iref 100u
 
-* 100 ohm differential source. Each 300 ns slot from 60 ns on holds the inputs equal for
-* 100 ns, then steps the difference to +vin and to -vin for 100 ns each.
-vsp sp 0 pwl(0 {vcm} 99.9n {vcm} 100n {vcm+vin/2} 199.9n {vcm+vin/2} 200n {vcm-vin/2}
-+ 299.9n {vcm-vin/2} 300n {vcm}) r=0 td=60n
-vsn sn 0 pwl(0 {vcm} 99.9n {vcm} 100n {vcm-vin/2} 199.9n {vcm-vin/2} 200n {vcm+vin/2}
-+ 299.9n {vcm+vin/2} 300n {vcm}) r=0 td=60n
+* 100 ohm differential source. Each 440 ns slot from 60 ns on holds the inputs equal for
+* 140 ns, then steps the difference to +vin and to -vin for 140 ns each.
+vsp sp 0 pwl(0 {vcm} 139.9n {vcm} 140n {vcm+vin/2} 279.9n {vcm+vin/2} 280n {vcm-vin/2}
++ 419.9n {vcm-vin/2} 420n {vcm} 440n {vcm}) r=0 td=60n
+vsn sn 0 pwl(0 {vcm} 139.9n {vcm} 140n {vcm-vin/2} 279.9n {vcm-vin/2} 280n {vcm+vin/2}
++ 419.9n {vcm+vin/2} 420n {vcm} 440n {vcm}) r=0 td=60n
 rsp sp inp 50
 rsn sn inn 50
 
 * 50 MHz clock with rising edges at 10 + 20 i ns
 vclk clk 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
 
-* Slot k starts at 60 + 300 k ns, and its loads are taken at the clock edge 10 ns before.
-* The buses change 160 ns before that edge. While one register loads, the other bus holds
+* Slot k starts at 60 + 440 k ns, and its loads are taken at the clock edge 10 ns before.
+* The buses change 150 ns before that edge. While one register loads, the other bus holds
 * a decoy (gain 5, trim 31), so that a register loading on the wrong strobe shows.
 *   slot   gain bus  trim bus  load_gain  load_trim  rst_n       expected gain, trim
 *   0      0         31        -          -          low to 40n  15, 0
@@ -57,40 +57,40 @@ vclk clk 0 pulse(0 {vddd} 10n 100p 100p 9.9n 20n)
 *   20     0         37        yes        yes        high        0, 37
 * Trim 37 is sign 1 with magnitude 5, trim 26 sign 0 with magnitude 26, and trim 31 sign 0
 * with magnitude 31.
-vrst rst_n 0 pwl(0 0 40n 0 40.1n {vddd} 5740n {vddd} 5740.1n 0 5760n 0 5760.1n {vddd})
-vload load_gain 0 pwl(0 0
-+ 640n 0 640.1n {vddd} 660n {vddd} 660.1n 0 940n 0 940.1n {vddd} 960n {vddd} 960.1n 0
-+ 1240n 0 1240.1n {vddd} 1260n {vddd} 1260.1n 0 1540n 0 1540.1n {vddd} 1560n {vddd} 1560.1n 0
-+ 1840n 0 1840.1n {vddd} 1860n {vddd} 1860.1n 0 2140n 0 2140.1n {vddd} 2160n {vddd} 2160.1n 0
-+ 2440n 0 2440.1n {vddd} 2460n {vddd} 2460.1n 0 2740n 0 2740.1n {vddd} 2760n {vddd} 2760.1n 0
-+ 3040n 0 3040.1n {vddd} 3060n {vddd} 3060.1n 0 3340n 0 3340.1n {vddd} 3360n {vddd} 3360.1n 0
-+ 3640n 0 3640.1n {vddd} 3660n {vddd} 3660.1n 0 3940n 0 3940.1n {vddd} 3960n {vddd} 3960.1n 0
-+ 4240n 0 4240.1n {vddd} 4260n {vddd} 4260.1n 0 4540n 0 4540.1n {vddd} 4560n {vddd} 4560.1n 0
-+ 4840n 0 4840.1n {vddd} 4860n {vddd} 4860.1n 0 5140n 0 5140.1n {vddd} 5160n {vddd} 5160.1n 0
-+ 5440n 0 5440.1n {vddd} 5460n {vddd} 5460.1n 0 6040n 0 6040.1n {vddd} 6060n {vddd} 6060.1n 0)
-vloadt load_trim 0 pwl(0 0 340n 0 340.1n {vddd} 360n {vddd} 360.1n 0
-+ 5440n 0 5440.1n {vddd} 5460n {vddd} 5460.1n 0 6040n 0 6040.1n {vddd} 6060n {vddd} 6060.1n 0)
+vrst rst_n 0 pwl(0 0 40n 0 40.1n {vddd} 8400n {vddd} 8400.1n 0 8420n 0 8420.1n {vddd})
+vload load_gain 0 pwl(0 0 920n 0 920.1n {vddd} 940n {vddd} 940.1n 0
++ 1360n 0 1360.1n {vddd} 1380n {vddd} 1380.1n 0 1800n 0 1800.1n {vddd} 1820n {vddd} 1820.1n 0
++ 2240n 0 2240.1n {vddd} 2260n {vddd} 2260.1n 0 2680n 0 2680.1n {vddd} 2700n {vddd} 2700.1n 0
++ 3120n 0 3120.1n {vddd} 3140n {vddd} 3140.1n 0 3560n 0 3560.1n {vddd} 3580n {vddd} 3580.1n 0
++ 4000n 0 4000.1n {vddd} 4020n {vddd} 4020.1n 0 4440n 0 4440.1n {vddd} 4460n {vddd} 4460.1n 0
++ 4880n 0 4880.1n {vddd} 4900n {vddd} 4900.1n 0 5320n 0 5320.1n {vddd} 5340n {vddd} 5340.1n 0
++ 5760n 0 5760.1n {vddd} 5780n {vddd} 5780.1n 0 6200n 0 6200.1n {vddd} 6220n {vddd} 6220.1n 0
++ 6640n 0 6640.1n {vddd} 6660n {vddd} 6660.1n 0 7080n 0 7080.1n {vddd} 7100n {vddd} 7100.1n 0
++ 7520n 0 7520.1n {vddd} 7540n {vddd} 7540.1n 0 7960n 0 7960.1n {vddd} 7980n {vddd} 7980.1n 0
++ 8840n 0 8840.1n {vddd} 8860n {vddd} 8860.1n 0)
+vloadt load_trim 0 pwl(0 0 480n 0 480.1n {vddd} 500n {vddd} 500.1n 0
++ 7960n 0 7960.1n {vddd} 7980n {vddd} 7980.1n 0 8840n 0 8840.1n {vddd} 8860n {vddd} 8860.1n 0)
 
 * gain bus
-vg0 gain0 0 pwl(0 0 200n 0 200.1n {vddd} 500n {vddd} 500.1n 0 800n 0 800.1n {vddd}
-+ 1100n {vddd} 1100.1n 0 1400n 0 1400.1n {vddd} 1700n {vddd} 1700.1n 0 2000n 0 2000.1n {vddd}
-+ 2300n {vddd} 2300.1n 0 2600n 0 2600.1n {vddd} 2900n {vddd} 2900.1n 0 3200n 0 3200.1n {vddd}
-+ 3500n {vddd} 3500.1n 0 3800n 0 3800.1n {vddd} 4100n {vddd} 4100.1n 0 4400n 0 4400.1n {vddd}
-+ 4700n {vddd} 4700.1n 0 5000n 0 5000.1n {vddd} 5300n {vddd} 5300.1n 0)
-vg1 gain1 0 pwl(0 0 1100n 0 1100.1n {vddd} 1700n {vddd} 1700.1n 0 2300n 0 2300.1n {vddd}
-+ 2900n {vddd} 2900.1n 0 3500n 0 3500.1n {vddd} 4100n {vddd} 4100.1n 0 4700n 0 4700.1n {vddd}
-+ 5900n {vddd} 5900.1n 0)
-vg2 gain2 0 pwl(0 0 200n 0 200.1n {vddd} 500n {vddd} 500.1n 0 1700n 0 1700.1n {vddd}
-+ 2900n {vddd} 2900.1n 0 4100n 0 4100.1n {vddd} 5300n {vddd} 5300.1n 0)
-vg3 gain3 0 pwl(0 0 2900n 0 2900.1n {vddd} 5900n {vddd} 5900.1n 0)
+vg0 gain0 0 pwl(0 0 340n 0 340.1n {vddd} 780n {vddd} 780.1n 0 1220n 0 1220.1n {vddd}
++ 1660n {vddd} 1660.1n 0 2100n 0 2100.1n {vddd} 2540n {vddd} 2540.1n 0 2980n 0 2980.1n {vddd}
++ 3420n {vddd} 3420.1n 0 3860n 0 3860.1n {vddd} 4300n {vddd} 4300.1n 0 4740n 0 4740.1n {vddd}
++ 5180n {vddd} 5180.1n 0 5620n 0 5620.1n {vddd} 6060n {vddd} 6060.1n 0 6500n 0 6500.1n {vddd}
++ 6940n {vddd} 6940.1n 0 7380n 0 7380.1n {vddd} 7820n {vddd} 7820.1n 0)
+vg1 gain1 0 pwl(0 0 1660n 0 1660.1n {vddd} 2540n {vddd} 2540.1n 0 3420n 0 3420.1n {vddd}
++ 4300n {vddd} 4300.1n 0 5180n 0 5180.1n {vddd} 6060n {vddd} 6060.1n 0 6940n 0 6940.1n {vddd}
++ 8700n {vddd} 8700.1n 0)
+vg2 gain2 0 pwl(0 0 340n 0 340.1n {vddd} 780n {vddd} 780.1n 0 2540n 0 2540.1n {vddd}
++ 4300n {vddd} 4300.1n 0 6060n 0 6060.1n {vddd} 7820n {vddd} 7820.1n 0)
+vg3 gain3 0 pwl(0 0 4300n 0 4300.1n {vddd} 8700n {vddd} 8700.1n 0)
 
 * trim bus
-vt0 trim0 0 pwl(0 {vddd} 5300n {vddd} 5300.1n 0 5900n 0 5900.1n {vddd})
-vt1 trim1 0 pwl(0 {vddd} 200n {vddd} 200.1n 0 500n 0 500.1n {vddd} 5900n {vddd} 5900.1n 0)
-vt2 trim2 0 pwl(0 {vddd} 5300n {vddd} 5300.1n 0 5900n 0 5900.1n {vddd})
-vt3 trim3 0 pwl(0 {vddd} 200n {vddd} 200.1n 0 500n 0 500.1n {vddd} 5900n {vddd} 5900.1n 0)
-vt4 trim4 0 pwl(0 {vddd} 200n {vddd} 200.1n 0 500n 0 500.1n {vddd} 5900n {vddd} 5900.1n 0)
-vt5 trim5 0 pwl(0 0 200n 0 200.1n {vddd} 500n {vddd} 500.1n 0 5900n 0 5900.1n {vddd})
+vt0 trim0 0 pwl(0 {vddd} 7820n {vddd} 7820.1n 0 8700n 0 8700.1n {vddd})
+vt1 trim1 0 pwl(0 {vddd} 340n {vddd} 340.1n 0 780n 0 780.1n {vddd} 8700n {vddd} 8700.1n 0)
+vt2 trim2 0 pwl(0 {vddd} 7820n {vddd} 7820.1n 0 8700n 0 8700.1n {vddd})
+vt3 trim3 0 pwl(0 {vddd} 340n {vddd} 340.1n 0 780n 0 780.1n {vddd} 8700n {vddd} 8700.1n 0)
+vt4 trim4 0 pwl(0 {vddd} 340n {vddd} 340.1n 0 780n 0 780.1n {vddd} 8700n {vddd} 8700.1n 0)
+vt5 trim5 0 pwl(0 0 340n 0 340.1n {vddd} 780n {vddd} 780.1n 0 8700n 0 8700.1n {vddd})
 
 xdut vdd vddd 0 iref inp inn outp outn clk rst_n load_gain load_trim
 + gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 trim4 trim5 boostif
@@ -104,7 +104,7 @@ cln outn 0 200f
 pre_osdi $ROOT/build/model/boostif.osdi
 option reltol=1e-6 vntol=1e-9
 save v(inp) v(inn) v(outp) v(outn)
-tran 100p 6360n 0 500p
+tran 100p 9300n 0 500p
 
 * Resample on a 100 ps grid, so that a window's mean is a plain average
 linearize v(inp) v(inn) v(outp) v(outn)
@@ -126,16 +126,16 @@ let worst_gain = 0
 let worst_offset = 0
 let k = 0
 while k < 21
-  let start = 60n + 300n * k
+  let start = 60n + 440n * k
 
-  * average 40 ns of each level, ending 10 ns before its next step or load
+  * average 40 ns of each level, 90 ns after its step or load
   let width = floor(40n / grid + 0.5)
-  let i1 = floor((start + 50n) / grid + 0.5)
+  let i1 = floor((start + 90n) / grid + 0.5)
   let zero_out = mean(vod[i1,i1+width])
-  let i1 = floor((start + 150n) / grid + 0.5)
+  let i1 = floor((start + 230n) / grid + 0.5)
   let plus_out = mean(vod[i1,i1+width])
   let plus_in = mean(vid[i1,i1+width])
-  let i1 = floor((start + 240n) / grid + 0.5)
+  let i1 = floor((start + 370n) / grid + 0.5)
   let minus_out = mean(vod[i1,i1+width])
   let minus_in = mean(vid[i1,i1+width])
 

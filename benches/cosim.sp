@@ -102,6 +102,8 @@ cln outn 0 200f
 
 .control
 pre_osdi $ROOT/build/model/boostif.osdi
+
+* Tighten the tolerances, because the offsets checked are microvolts on a common mode of volts
 option reltol=1e-6 vntol=1e-9
 save v(inp) v(inn) v(outp) v(outn)
 tran 100p 9300n 0 500p

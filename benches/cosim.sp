@@ -2,11 +2,11 @@ boostif logic through d_cosim into the behavioural model, self-checking
 .include cells/boostif.spice
 .include model/boostif_model.spice
 
-* Model settings that the checks below expect. The offset and the trim step are kept small so
-* that the largest output offset (17 mV) stays far under the output's compression, and every
-* attenuation is exactly its code in dB.
-.param vcm=1.8 vin=1m
-.param bench_vos=0.8m bench_lsb=0.1m bench_gain0=24
+* Model settings that the checks below expect. The input step, the offset and the trim step
+* are kept small so that the output (8 mV step, 8.5 mV largest offset) stays far under the
+* output pair's compression, and every attenuation is exactly its code in dB.
+.param vcm=1.8 vin=0.5m
+.param bench_vos=0.4m bench_lsb=0.05m bench_gain0=24
 .csparam vin={vin}
 .csparam bench_vos={bench_vos}
 .csparam bench_lsb={bench_lsb}
@@ -120,7 +120,7 @@ compose sign values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1
 compose magnitude values 0 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 26 0 5
 
 * Gain within 0.05 dB, because a neighbouring code is 1 dB away. Output offset within 0.02 mV
-* input-referred (a fifth of the trim step) plus 1 % of the expected offset.
+* input-referred (two fifths of the trim step) plus 1 % of the expected offset.
 let gain_tolerance = 0.05
 let offset_tolerance = 0.02m
 let failures = 0

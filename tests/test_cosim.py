@@ -6,6 +6,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from measure import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "cosim.sp"
 INSTANCE = "vos={bench_vos} trim_lsb={bench_lsb} gain0_db={bench_gain0}"
@@ -20,7 +22,8 @@ def run_deck(text):
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "cosim.sp"
         deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                                env=ngspice.environment(folder))
     return result.stdout + result.stderr
 
 

@@ -13,6 +13,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include trim/trim.mk
 include model/model.mk
+include flow/flow.mk
 
 # Simulate the macro at the typical corner and print its figures
 tt: rtl

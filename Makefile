@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/boostif.toml
-TT_BENCHES = ac steps p1db power headroom noise density trim function_tt
+TT_BENCHES = ac steps p1db power headroom noise density trim cmloop function function_tt model cosim logic flow
 
 .PHONY: all tt test unit signoff plots clean box
 
@@ -15,12 +15,14 @@ include trim/trim.mk
 include model/model.mk
 include flow/flow.mk
 
-# Simulate the macro at the typical corner and print its figures
-tt: rtl
-	@for bench in $(TT_BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | grep -E "^($$bench tt|row )" || exit 1; \
-	done
+# Simulate the nominal macro at the typical corner and print each row with its limit and figure
+tt: rtl gds
+	@mkdir -p build
+	@echo "== every bench at tt, nominal devices, 8 cores; log in build/tt.log"
+	@$(SIGNOFF) sim $(CONFIG) $(TT_BENCHES) --corner tt --samples 0 -j 8 --out build/tt > build/tt.log 2>&1; \
+	  status=$$?; grep -E "^(row |Not a sign-off)" build/tt.log; \
+	  echo "The offset rows are judged over 30 mismatch samples at every corner by make signoff, and are left out here."; \
+	  exit $$status
 
 # Unit tests, the logic test, then the whole sign-off
 test: unit logic-test signoff

@@ -6,11 +6,11 @@ xrcb vdd outp vss rsil w=6u l=40u      ; 50 ohm back-termination
 
 * Collector resistors lower Vce and make each unit's power nearly stationary against its own
 * current below the thermal corner, which cuts the output pair's self-heating shelf. 150 ohm
-* nulled the shelf but left Vce at 0.33 V at 2.25 V and 125 C, where the output compressed at
-* -10.2 dBm, so they are 120 ohm.
-* The MIM bypass takes them out above about 180 MHz so that the 1 GHz swing stays off the collectors.
-xrka outn ka vss rsil w=6u l=96u       ; 120 ohm, Vce 0.47 V at 2.25 V and 125 C
-xrkb outp kb vss rsil w=6u l=96u       ; 120 ohm, matched to the other side
+* nulled the shelf, and 120 ohm left the slow process at 2.25 V and 125 C compressing at
+* -10.7 dBm because Vce fell to about 0.45 V, so they are 100 ohm (-8.3 dBm there).
+* The MIM bypass takes them out above about 270 MHz so that the 1 GHz swing stays off the collectors.
+xrka outn ka vss rsil w=6u l=80u       ; 100 ohm
+xrkb outp kb vss rsil w=6u l=80u       ; 100 ohm, matched to the other side
 xcka outn ka cap_cmim w=63u l=63u      ; 6 pF bypass
 xckb outp kb cap_cmim w=63u l=63u      ; 6 pF bypass
 

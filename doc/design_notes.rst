@@ -243,3 +243,73 @@ through ngspice's transient fallback. The bench starts its supply ramp from a
 low-supply point, and the startup row is judged after the ramp, where the
 output common mode settles (0 ns at every corner). The fallback itself is not
 removed yet.
+
+p1db bench read compression high
+--------------------------------
+
+The p1db bench stepped its input from 4 mV and took the small-signal gain as the mean of its
+first three steps. At 24 dB of gain the third step (16 mV) was already about 2 dB compressed,
+so the reference gain was low and op1db read about 1.7 dB high (-6.76 dBm at tt against
+-8.08 dBm for the output pair block alone, found by the model bench's fit). The sweep now
+starts at 1 mV and steps about 1.5 dB apart from 5 mV, which gives -8.47 dBm at tt and
+-9.20 dBm at slow_cold.
+
+Stage-1 model missed the band edge
+----------------------------------
+
+The model's first input-pair response had one pole. It missed the transistor response by
+0.8 dB near the band edge and put the model's band 0.22 GHz high, because the ladder load adds a
+zero near 2.4 GHz. Stage 1 now has a zero and two poles, and each stage's thermal shelf is
+fitted first below 300 MHz. The bandwidth error is now under 0.01 GHz at every corner.
+
+Sharpened tanh had no cubic term
+--------------------------------
+
+The model's first output pair was a tanh sharpened by a knee exponent. It matched the
+compression point, but its third-order products rose 4.2 dB per dB, and the IIP3 record failed
+its slope check. It was replaced by a degenerated tanh, y = tanh((1 + deg3) x - deg3 y), solved
+by eight Newton steps inside the model. Solving it on an internal node had stopped the
+operating point from converging.
+
+Cosim windows ran into the next load
+------------------------------------
+
+In the first cut of the cosim bench the last measuring window of each slot ran past the next
+load edge, so gains came out 0.08 to 8 dB wrong. Windows now end 10 ns before the next step or
+load, and the slots are 440 ns so that every window starts 90 ns after a step, well past the
+model's 15 MHz thermal shelf. The first step and offsets (1 mV, 0.8 mV) also reached the
+model's output compression, so they were halved.
+
+Trim servo away from 27 C started from nothing
+----------------------------------------------
+
+The production procedure's first run of a simulated part at slow_cold started its servo run
+from an empty nodeset file, because only 27 C solutions were kept. The shared operating-point
+code now keeps each header's latest solution and chains the servo run from its own first run.
+The benches always start at the 27 C search header and were not affected.
+
+An offset source changed the trim bench's figures
+-------------------------------------------------
+
+A 0 V offset source left in every trim deck moved the tt figures at the level of numerical
+noise (5.478e-08 became 5.474e-08 mV). The source is now written only when an offset is given,
+so the benches' decks are unchanged.
+
+Collector resistors on the input and gain pairs
+-----------------------------------------------
+
+80 ohm collector resistors between the stage-1 loads and the core cut the input pair's share of
+the thermal shelf from 0.93 to 0.57 dB, and tt flatness from 1.75 to 1.23 dB. The same on the
+gain pair brought tt flatness to 0.84 dB. Both lower the pair's Vce, and at 2.25 V and 125 C the
+gain pair went into quasi-saturation (1.36 GHz at the typical hot crossing, 1.40 GHz with a
+6 pF bypass). Neither is kept. Figures are from signoff sim runs of the ac bench with the core
+extracted, recorded in signoff/pending.
+
+A wider tap-0 switch broke the step error
+-----------------------------------------
+
+A 32 um tap-0 switch (16 um on every other tap) raised the band to 1.55 GHz at the slow process
+on the hot crossing and to 2.0 GHz at slow_cold, but the step from code 0 to code 1 then
+departed from 1 dB by 0.75 dB at 1 GHz, because code 0's bus pole no longer matched the other
+codes'. Widening every switch to 24 um lowered the band instead, because the off switches'
+capacitance on the bus grows faster than the on switch's conductance. The 16 um switches stay.

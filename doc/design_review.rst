@@ -101,13 +101,17 @@ Findings of the plan's review
      - moderate
      - Every trim operating point is its own ngspice run that must converge
        and print a fresh step token; offsets are measured by nulling.
-     - unit tests of measure.ngspice and measure.trim
+     - unit tests of measure.ngspice and trim.search
    * - 13
      - The production procedure would return magnitude 31 for a part beyond
        full scale.
      - moderate
-     - The production trim procedure is not built yet.
-     - pending (trim procedure)
+     - The search flags a part whose output at magnitude 31 still has the
+       untrimmed sign. The production procedure then stops with an error
+       and writes no code; the trim bench prints a line and keeps its
+       figures.
+     - tests/test_trim.py (both signs, and a case just inside full scale)
+       and tests/test_trim_part.py (40 mV on the transistor macro)
 
 Second review of the plan
 -------------------------
@@ -178,10 +182,12 @@ input pair core and the DAC units were extracted in every run of the macro.
      - serious
      - gain_max now reads the least gain from 1 kHz to 100 MHz and
        bandwidth the 3 dB point under the response's largest gain. The
-       output pair's share of the rise is cut at its source by 120 ohm
+       output pair's share of the rise is cut at its source by 100 ohm
        collector resistors that make each unit's power nearly stationary
-       against its own current. The input and gain pairs' share is not yet
-       treated, so flatness stays above its 0.5 dB target (pending).
+       against its own current. Collector resistors on the input and gain
+       pairs cut the rest (0.84 dB at tt) but put the gain pair in
+       quasi-saturation at the hot crossing (1.36 to 1.40 GHz), so flatness
+       stays above its 0.5 dB target (pending with three attempts).
      - ac bench at every corner and both crossings (gain_least_db, bw3_ghz,
        flatness_db)
    * - 15
@@ -223,9 +229,13 @@ input pair core and the DAC units were extracted in every run of the macro.
      - The density bench imports the trim bench's operating-point code and
        parses netlists itself.
      - moderate
-     - Not changed in this release; the shared code moves to measure/ with
-       the production trim procedure.
-     - pending (trim procedure)
+     - Release 3 moved the shared operating-point code to
+       measure/operating.py, which the trim bench, the density bench and
+       the production procedure's simulated part use. The density bench
+       lists its 14 pair units by instance path, with the schematic and the
+       extracted names of the drawn core, and fails if neither is there.
+     - density and trim benches (same figures at tt before and after the
+       move, and on two mismatch samples); tests/test_measure.py
    * - 21
      - Under the 0.3 V overload the gain pair's off device reaches 1.62 V at
        the cold crossing and its on device saturates at the hot one.
@@ -278,4 +288,38 @@ input pair core and the DAC units were extracted in every run of the macro.
        comparable with its own 2/gm (about 50 ohm), so its gain is only
        partly a resistor ratio, and the ss, hbt wcs, passives bcs case still
        misses 18 dB (pending with its figures).
+     - make box, recorded in doc/box.rst
+
+Findings of release 3
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The p1db bench's third amplitude step (16 mV) was already about
+       2 dB compressed at tt, and the small-signal gain is the mean of the
+       first three steps, so op1db read about 1.7 dB high (-6.76 dBm
+       against -8.47 dBm at tt).
+     - serious
+     - The sweep starts at 1 mV and steps about 1.5 dB apart from 5 mV.
+       The locked row still holds (-9.20 dBm at slow_cold), but the slow
+       process at the hot crossing now compresses at -10.68 dBm.
+     - p1db bench at every corner and p1db_cross_hot; the model bench's
+       comparison with the output pair block; box_slow_hot_crossing in
+       signoff/pending
+   * - 27
+     - The cold crossing with hbt wcs and the passives at bcs loses 2.3 dB
+       of its low-frequency gain to self-heating; without self-heating it
+       would have 18.68 dB.
+     - serious
+     - Three attempts are recorded in signoff/pending. Each cuts the shelf
+       or raises the gain by less than the miss, or costs the hot-crossing
+       bandwidth, so the case stands unmet with 16.38 dB.
      - make box, recorded in doc/box.rst

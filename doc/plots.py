@@ -53,22 +53,30 @@ def gain_codes(runs, output):
 
 
 def step_errors(runs, output):
-    """Error of each code against gain(0) minus code dB, from the steps bench."""
+    """Departure of each code step from 1 dB, and of each code from its nominal gain, from the steps bench."""
     folder = runs / "tt/spec/steps/tt"
-    frequency, first = read_table(folder / "steps_code_0")
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    frequency, previous = read_table(folder / "steps_code_0")
+    first = previous
+    figure, (steps, total) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
     for code in range(1, 16):
         these, gain = read_table(folder / f"steps_code_{code}")
         if not np.allclose(these, frequency):
             raise ValueError(f"code {code} was swept at other frequencies than code 0")
-        axes.semilogx(frequency, gain - (first - code), color=plt.cm.viridis(code / 15), label=str(code) if code % 5 == 0 else None)
-    axes.axhline(0.25, color="red", linewidth=0.8)
-    axes.axhline(-0.25, color="red", linewidth=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("step error (dB)")
-    axes.set_title(f"Gain of each code minus (gain of code 0 - code dB) ({NOTE})", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(title="code", fontsize=8)
+        colour = plt.cm.viridis(code / 15)
+        label = str(code) if code % 5 == 0 else None
+        steps.semilogx(frequency, previous - gain - 1.0, color=colour, label=label)
+        total.semilogx(frequency, first - gain - code, color=colour)
+        previous = gain
+    for axes in (steps, total):
+        axes.axhline(0.25, color="red", linewidth=0.8)
+        axes.axhline(-0.25, color="red", linewidth=0.8)
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+    steps.set_ylabel("error (dB)")
+    steps.set_title("step from code k-1 to k, minus 1 dB", fontsize=8)
+    total.set_title("attenuation of code k, minus k dB", fontsize=8)
+    steps.legend(title="code k", fontsize=7)
+    figure.suptitle(f"Attenuator error ({NOTE})", fontsize=9)
     save(figure, output)
 
 
@@ -93,7 +101,7 @@ def compression_curve(runs, output):
     axes.annotate(f"1 dB compression at {point:.1f} dBm", (point, small - 1), textcoords="offset points", xytext=(-150, -25), fontsize=8)
     axes.set_xlabel("output power into 100 ohm (dBm)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"Gain against output power, 1 GHz, code 0 ({NOTE})", fontsize=9)
+    axes.set_title(f"Gain against output power, 1 GHz, code 0\n({NOTE})", fontsize=9)
     axes.grid(True, alpha=0.3)
     save(figure, output)
 

@@ -1,0 +1,251 @@
+boostif datasheet
+=================
+
+boostif is a DC-coupled differential IF variable-gain amplifier for IHP SG13G2, delivered as a
+hard macro. You place it between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar
+receiver. It gives at least 18 dB of gain with at least 1.5 GHz of bandwidth, 0 to 15 dB of
+attenuation in 1 dB steps, and a 6-bit offset trim that your production test sets once, so
+that the input-referred offset at maximum gain stays under 1.5 mV over supply and temperature.
+
+Every npn13G2 differential pair runs at a fixed fraction of the kit's own peak-fT current
+density. A replica HBT, fed from the 100 uA reference current, sets the gate line of every tail,
+so the density holds at every corner without trimming.
+
+Block diagram
+-------------
+
+::
+
+               rppd split-tail                      16 taps, hv pMOS mux
+    inp ──┬──► input pair ──► rppd loads ──► L-ladder ──► gain pair ──► output pair ──► outp
+    inn ──┘   (2 units a side,  + make-up,   (1 dB a section, (2 units a   (3 units a side,  outn
+          │    drawn core)      clamp)        Z0 500 ohm)     side, MIM     50 ohm back-
+          │                      ▲   ▲                        peaking)      terminations)
+          └── vcm sense ──► common-mode loop  │ current into one load
+    iref ──► bias (replica HBT) ──► offset DAC (6-bit sign-magnitude, 31 cascoded units, drawn)
+               │ tail gate line of every pair
+    clk, rst_n, load_gain, load_trim, gain[3:0], trim[5:0] ──► boostif_ctrl (vddd) ──► 22 level shifters (vdd)
+
+The input pair drives a 15-section rsil ladder. One hv pMOS switch a side connects the selected
+tap to the bus of the gain pair, and the output pair drives the pads through 50 ohm
+back-terminations. A common-mode loop holds the input pair's load drop at
+0.225 V + (vdd - vcm) / 2, so that the spread of supply and input common mode is shared between
+the input pair and the gain pair. The offset DAC injects its current into one of the input
+pair's loads, ahead of the attenuator, so one trim code serves every gain code at the input.
+
+Ports
+-----
+
+=============  =========  =============================  ==================================================
+port           direction  level                          description
+=============  =========  =============================  ==================================================
+vdd            supply     2.5 V (2.25 to 2.75 V)         analog supply
+vddd           supply     1.2 V (1.08 to 1.32 V)         logic supply
+vss            ground     0 V                            ground and substrate
+inp, inn       input      common mode 1.7 to 1.9 V       from the mixer, 100 ohm differential source
+outp, outn     output     common mode about vdd - 0.2 V  50 ohm back-terminated, into 100 ohm differential
+iref           input      pin near 1.05 V                100 uA reference current into the pin
+clk            input      vddd CMOS                      register clock, up to 100 MHz
+rst_n          input      vddd CMOS                      asynchronous reset, active low
+load_gain      input      vddd CMOS                      loads gain[3:0] at the rising clk edge while high
+load_trim      input      vddd CMOS                      loads trim[5:0] at the rising clk edge while high
+gain[3:0]      input      vddd CMOS                      attenuation in dB below maximum gain
+trim[5:0]      input      vddd CMOS                      trim[5] is the sign, trim[4:0] the magnitude
+=============  =========  =============================  ==================================================
+
+Control interface
+-----------------
+
+boostif_ctrl holds two registers. Both are cleared by rst_n and written at the rising edge of
+clk while their load input is high. The gain register drives a 4-to-16 decoder, whose one-hot
+output selects one tap pair. The trim register drives the DAC's sign and magnitude switches
+directly.
+
+=========  ==========  ========  ========================================================
+register   width       reset     meaning
+=========  ==========  ========  ========================================================
+gain       4 bits      15        attenuation in dB; 0 is the maximum gain, 15 the least
+trim       6 bits      0         bit 5 is the sign (1 cancels a positive input offset),
+                                 bits 4 to 0 the magnitude in DAC units
+=========  ==========  ========  ========================================================
+
+A gain write leaves the trim alone, and a trim write leaves the gain alone. Both can be
+written at the same edge. Reset sets gain code 15, so the macro wakes at its least gain, and
+clears the trim, so your controller must reload the stored trim code after every reset.
+
+The logic is constrained for a 100 MHz clock with its inputs launched by registers on the same
+clock. Every input, rst_n included, must be stable from 4 ns after a rising edge of clk until
+the next rising edge, and may change at the edge itself (a hold of 0 ns). The routed logic meets
+these constraints at the slow corner (1.08 V, 125 C) and at the fast corner (1.32 V, -40 C)
+with a 5 % derate on every cell and wire; see the electrical characteristics for its slack.
+
+While vdd is up and vddd is not, the level shifters hold tap 15 (the least gain) on and the
+trim at 0. vdd can therefore come up before vddd.
+
+Operating conditions
+--------------------
+
+The macro is specified over the whole box below, in any combination. Signed-off runs cover
+three corners and the two crossings of the box that the corners do not pair.
+
+=====================  ===========================================================
+condition              range
+=====================  ===========================================================
+analog supply vdd      2.25 to 2.75 V
+logic supply vddd      1.08 to 1.32 V
+temperature            -40 to 125 C
+input common mode      1.7 to 1.9 V
+source                 100 ohm differential
+load                   100 ohm differential plus 200 fF a side
+reference current      100 uA into iref
+=====================  ===========================================================
+
+==========  =======  =====  ======  =======================  ===========
+corner      process  vdd    temp    HBT, resistors, MIM      vddd
+==========  =======  =====  ======  =======================  ===========
+tt          tt       2.5 V  27 C    typical                  1.2 V
+slow_cold   ss       2.25   -40 C   worst case               1.08 V
+fast_hot    ff       2.75   125 C   best case                1.32 V
+cold cross  tt       2.75   -40 C   typical, vcm 1.7 V       1.2 V
+hot cross   tt       2.25   125 C   typical, vcm 1.9 V       1.2 V
+==========  =======  =====  ======  =======================  ===========
+
+Electrical characteristics
+--------------------------
+
+ELECTRICAL_TABLE
+
+Gain codes
+----------
+
+The table gives the gain of each code at tt with vcm 1.8 V, from one run of the ac bench over
+every code (``signoff sim signoff/boostif.toml ac --corner tt --at code=0,...,15 --at vcm=1.8``,
+20 December 2026, drawn core extracted). The least gain is the gain at 1 kHz, under the
+self-heating shelf.
+
+=====  ==============  ==============  ===============  ===============  ===========
+code   1 kHz (dB)      10 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GHz)
+=====  ==============  ==============  ===============  ===============  ===========
+0      23.39           23.78           24.60            23.08            1.780
+1      22.39           22.78           23.61            22.11            1.783
+2      21.39           21.78           22.61            21.14            1.784
+3      20.39           20.79           21.61            20.15            1.783
+4      19.39           19.79           20.61            19.16            1.781
+5      18.40           18.79           19.61            18.16            1.778
+6      17.40           17.79           18.61            17.16            1.774
+7      16.40           16.79           17.61            16.15            1.770
+8      15.40           15.79           16.62            15.15            1.766
+9      14.40           14.79           15.62            14.14            1.763
+10     13.40           13.79           14.62            13.14            1.759
+11     12.40           12.79           13.62            12.13            1.756
+12     11.40           11.79           12.62            11.13            1.753
+13     10.40           10.79           11.62            10.13            1.751
+14     9.40            9.79            10.62            9.13             1.749
+15     8.40            8.79            9.62             8.13             1.748
+=====  ==============  ==============  ===============  ===============  ===========
+
+.. image:: gain_codes_tt.png
+
+.. image:: step_error_tt.png
+
+The left plot is the quantity that the step error row judges. The right one shows that the
+deeper taps lose up to 0.12 dB more than their nominal attenuation at 1 GHz, because the ladder's
+deeper sections add capacitance ahead of the bus.
+
+.. image:: compression_tt.png
+
+All three plots are made by ``make plots`` from runs at tt with the drawn core extracted
+(the ac bench over every code, and ``signoff sim signoff/boostif.toml steps p1db --corner tt``).
+
+Offset trim
+-----------
+
+Each part is trimmed once in production, at gain code 0, and you store its code in your chip's
+non-volatile memory. The procedure is a binary search on the output DC:
+
+1. Short the inputs through the source, so that both see 50 ohm to the same common mode
+   (1.8 V), and load gain code 0.
+2. Read the differential output DC at sign 0, magnitude 0. A positive reading gives sign 1.
+3. Set the magnitude bits from the MSB (16) down. Keep each bit while the output keeps the sign
+   of the first reading.
+4. Compare the final magnitude with the next one up and keep the one whose output is nearer
+   zero.
+5. Write the code. If the output at magnitude 31 still has the sign of the first reading, the
+   offset is beyond full scale and the part fails.
+
+One DAC unit moves the input by about 0.8 mV at tt (0.68 mV at fast_hot, 0.92 mV at slow_cold),
+so full scale is about +-25 mV at the input, and the search leaves at most half a unit at 27 C.
+The code then holds over supply, temperature and common mode, as the trimmed offset rows show.
+
+The project's own procedure is ``python3 -m trim``. Give it your tester's readings as a text
+file of lines ``sign magnitude volts``, or let it trim a simulated part::
+
+    python3 -m trim --readings readings.txt --code code.txt
+    make trim-part OFFSET=8m               # boostif_analog in ngspice at tt, 8 mV in series with inp
+    make trim-part OFFSET=-8m SEED=3       # with the kit's mismatch, draw 3
+
+It prints each reading as it is taken, then the code and the residual::
+
+    sign 1 magnitude 10: output -1.090 mV
+    sign 1 magnitude  9: output +14.746 mV
+    trim code 42: sign 1, magnitude 10, written to build/trim/part/code.txt
+    residual -1.090 mV at the output, -0.07 LSB (one LSB moves the output 15.836 mV)
+    input-referred residual -0.055 mV
+
+The code file holds trim_sign, trim_magnitude and trim_code (sign x 32 + magnitude). A missing
+or garbled reading, or a part beyond full scale, stops the procedure with a message and exit
+status 1, and no code is written. The simulated part is the schematic macro (the drawn core is
+not extracted there), and its input-referred residual, which needs a servo that a tester does
+not have, is printed only with ``--input-referred``.
+
+.. image:: offset_trim_tt.png
+
+The histogram is from 30 mismatch samples of the trim bench at tt
+(``signoff sim signoff/boostif.toml trim --corner tt --samples 30``, drawn core extracted, made
+by ``make plots``). The trim bench uses the same search as the procedure, with input-referred
+readings from a servo.
+
+Behavioural model
+-----------------
+
+model/boostif.va is a Verilog-A model of boostif_analog for OpenVAF, with the same ports. It has
+the three stage gains, the attenuation of each code, the poles and peaking zeros, the thermal
+shelf, tanh compression in the output pair and the offset against trim code with its
+temperature slopes. Its defaults are the fit at tt. doc/model.rst describes its use, its fit
+and its records, including the two-tone IIP3 at every code (``make iip3``).
+
+Layout
+------
+
+The input pair core and the DAC unit array are drawn with the kit's npn13G2 cell and PCells,
+DRC clean and LVS matched, and are simulated extracted (capacitance only) in every bench of the
+macro. The other blocks are schematics with estimated wire loads.
+
+.. image:: layout_inpair_core.png
+
+boostif_inpair_core: four npn13G2 in an ABBA row between dummy ends, with the 10 ohm rppd
+degeneration split and interleaved.
+
+.. image:: layout_dac_units.png
+
+boostif_dac_units: 31 unit current sources of about 27 uA (10 um by 1.5 um) and end dummies,
+each bit centred on the array.
+
+The control logic is placed and routed by the kit's stock OpenROAD flow (``make flow``) on a
+103 um by 103 um die with 106 standard cells.
+
+Limitations
+-----------
+
+* Gain changes are not glitch-free. The old tap turns off and the new one turns on at the same
+  clock edge with no break-before-make control, so the output can glitch while the taps change.
+  Change the gain while the ADC's samples are not used.
+* The trim register is cleared by reset. Reload the stored code after every reset.
+* The gain at low frequency is lower than the gain at 100 MHz, by 0.3 dB at 2.25 V and 125 C
+  up to 2.6 dB at 2.75 V and -40 C, because of the HBTs' self-heating. The thermal shelf's pole
+  is near 15 MHz. The gain rows are judged on the least gain from 1 kHz to 100 MHz.
+* The crossed process and passives corners of the box (HBT at its worst with the resistors at
+  their best, and the slow process at 2.25 V and 125 C) miss some limits. The figures and
+  their analysis are in doc/box.rst.
+* The output 1 dB compression and the transient figures come from schematic-level transistor
+  runs with the drawn core extracted. Nothing but the two drawn cells has been extracted.

@@ -126,22 +126,22 @@ self-heating shelf.
 =====  ==============  ==============  ===============  ===============  ===========
 code   1 kHz (dB)      10 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GHz)
 =====  ==============  ==============  ===============  ===============  ===========
-0      23.39           23.78           24.60            23.08            1.780
-1      22.39           22.78           23.61            22.11            1.783
-2      21.39           21.78           22.61            21.14            1.784
-3      20.39           20.79           21.61            20.15            1.783
-4      19.39           19.79           20.61            19.16            1.781
-5      18.40           18.79           19.61            18.16            1.778
-6      17.40           17.79           18.61            17.16            1.774
-7      16.40           16.79           17.61            16.15            1.770
-8      15.40           15.79           16.62            15.15            1.766
-9      14.40           14.79           15.62            14.14            1.763
-10     13.40           13.79           14.62            13.14            1.759
-11     12.40           12.79           13.62            12.13            1.756
-12     11.40           11.79           12.62            11.13            1.753
-13     10.40           10.79           11.62            10.13            1.751
-14     9.40            9.79            10.62            9.13             1.749
-15     8.40            8.79            9.62             8.13             1.748
+0      23.21           23.66           24.61            23.08            1.779
+1      22.21           22.66           23.61            22.11            1.783
+2      21.22           21.67           22.61            21.14            1.784
+3      20.22           20.67           21.61            20.15            1.783
+4      19.22           19.67           20.61            19.16            1.781
+5      18.22           18.67           19.61            18.16            1.778
+6      17.22           17.67           18.61            17.16            1.774
+7      16.22           16.67           17.62            16.16            1.770
+8      15.22           15.67           16.62            15.15            1.766
+9      14.22           14.67           15.62            14.14            1.762
+10     13.22           13.67           14.62            13.14            1.759
+11     12.22           12.67           13.62            12.13            1.756
+12     11.22           11.67           12.62            11.13            1.753
+13     10.22           10.67           11.62            10.13            1.751
+14     9.22            9.67            10.62            9.13             1.749
+15     8.22            8.67            9.62             8.13             1.748
 =====  ==============  ==============  ===============  ===============  ===========
 
 .. image:: gain_codes_tt.png

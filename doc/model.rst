@@ -106,24 +106,25 @@ Results
 -------
 
 The runs below are ``signoff sim signoff/boostif.toml model --corner CORNER`` on
-20 December 2026, with the drawn core extracted and the other blocks as schematics, at input
-common mode 1.8 V.
+20 December 2026 (tt through ``make model-defaults``), with the drawn core extracted and the
+other blocks as schematics, at input common mode 1.8 V, on the design with 100 ohm output-pair
+collector resistors.
 
 ============================================ ========= ========= =========
 figure                                       tt        slow_cold fast_hot
 ============================================ ========= ========= =========
-least gain, transistors (dB)                 23.387    20.872    24.610
-least gain, model (dB)                       23.385    20.870    24.608
+least gain, transistors (dB)                 23.213    20.743    24.395
+least gain, model (dB)                       23.211    20.741    24.393
 gain_error_db                                0.0021    0.0018    0.0020
-bandwidth, transistors (GHz)                 1.779     1.619     1.862
-bw3_error_ghz                                0.002     0.008     -0.010
+bandwidth, transistors (GHz)                 1.778     1.618     1.864
+bw3_error_ghz                                0.002     0.008     -0.009
 step_error_difference_db                     0.038     0.041     0.029
-output pair block compression (dBm)          -8.08     -8.66     -8.32
-p1db_error_db                                0.124     0.044     0.325
-thermal shelf rise (dB)                      1.21      1.28      0.96
+output pair block compression (dBm)          -8.07     -8.66     -7.74
+p1db_error_db                                0.044     0.078     0.178
+thermal shelf rise (dB)                      1.39      1.41      1.19
 trim step at 27 C (mV)                       0.805     0.923     0.680
-trim step slope (ppm/K)                      1449      1245      1770
-deg3                                         1.88      2.70      0.77
+trim step slope (ppm/K)                      1449      1244      1770
+deg3                                         1.89      2.71      1.18
 ============================================ ========= ========= =========
 
 The thermal shelf's pole comes out at 15.2 MHz at every corner, not near the 33 MHz first
@@ -142,16 +143,16 @@ reads the fundamental and the third-order products at 985 and 1015 MHz over a 20
 after 20 ns. The tone power is the differential amplitude at the pins of each tone into
 100 ohms. The IIP3 is taken from the lowest of four tone levels 2 dB apart, and the run fails
 if the products do not rise 3 +- 0.2 dB per dB. Run on 20 December 2026 with the tt defaults
-(about 2 minutes):
+of the design with 100 ohm output-pair collector resistors (about 2 minutes):
 
 ===== ============== ============== ============ ==========
 code  tone (dBm)     gain (dB)      IIP3 (dBm)   spread (dB)
 ===== ============== ============== ============ ==========
-0     -53.03         24.54          -21.18       0.13
-1     -52.03         23.54          -20.17       0.13
-5     -48.03         19.52          -16.15       0.13
-10    -43.03         14.51          -11.14       0.13
-15    -38.03         9.51           -6.14        0.13
+0     -53.03         24.55          -21.17       0.13
+1     -52.03         23.54          -20.16       0.13
+5     -48.03         19.52          -16.14       0.13
+10    -43.03         14.51          -11.13       0.13
+15    -38.03         9.51           -6.13        0.13
 ===== ============== ============== ============ ==========
 
 The products rise 3.03 dB per dB at every code, and the IIP3 rises by the attenuation of each
@@ -160,7 +161,7 @@ readings' intercepts.
 
 ``make model-codes`` (model/records.py codes) sweeps the gain of every code from 1 kHz to
 5 GHz. Run on 20 December 2026 with the tt defaults, every code has the same band (1.781 GHz)
-and a least gain from 23.38 dB at code 0 to 8.35 dB at code 15. The transistor ladder's deeper
+and a least gain from 23.21 dB at code 0 to 8.17 dB at code 15. The transistor ladder's deeper
 taps are slower than its first, which the model does not follow.
 
 An earlier output pair curve, a tanh sharpened by a knee exponent, matched the compression

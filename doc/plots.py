@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.p1db_post import dbm, fundamental  # noqa: E402
+from benches.p1db_post import read_steps  # noqa: E402
 from measure.p1db import compression  # noqa: E402
 
 SIZE = (6, 3.6)
@@ -82,16 +82,7 @@ def step_errors(runs, output):
 
 def compression_curve(runs, output):
     """Output power and gain against input power at 1 GHz, from the p1db bench."""
-    folder = runs / "tt/spec/p1db/tt"
-    paths = sorted(folder.glob("p1db_step_*"), key=lambda path: int(path.name.removeprefix("p1db_step_")))
-    if len(paths) < 6:
-        raise ValueError(f"only {len(paths)} p1db steps in {folder}")
-    pin, pout = [], []
-    for path in paths:
-        table = np.loadtxt(path, ndmin=2)
-        pin.append(dbm(fundamental(table[:, 0], table[:, 3])))
-        pout.append(dbm(fundamental(table[:, 0], table[:, 1])))
-    pin, pout = np.array(pin), np.array(pout)
+    pin, pout = (np.array(values) for values in read_steps(runs / "tt/spec/p1db/tt"))
     small, point = compression(pin, pout)
 
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)

@@ -4,12 +4,12 @@
 .subckt boostif_model vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mag0 mag1 mag2 mag3 mag4 sign
-+ gain0_db=23.38484 g1_db=11.80088 g2_db=10.33493 att1_db=1.008531 att2_db=2.015276 att3_db=3.020603
-+ att4_db=4.024804 att5_db=5.02811 att6_db=6.030703 att7_db=7.032728 att8_db=8.034298 att9_db=9.035503
++ gain0_db=23.21062 g1_db=11.80088 g2_db=10.33888 att1_db=1.008531 att2_db=2.015276 att3_db=3.020604
++ att4_db=4.024805 att5_db=5.028111 att6_db=6.030704 att7_db=7.032729 att8_db=8.0343 att9_db=9.035504
 + att10_db=10.03641 att11_db=11.03708 att12_db=12.03755 att13_db=13.03785 att14_db=14.038 att15_db=15.03801
-+ z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.762984e+08 pz2_hz=8.179442e+08
-+ p2_hz=6.168382e+09 z3_hz=1.014062e+10 pz3_hz=1.370838e+10 p3_hz=1.370838e+10 thermal_db=1.207462 thermal_hz=1.515626e+07
-+ i3=0.00393876 deg3=1.88402 rout=49.20745 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
++ z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.752492e+08 pz2_hz=8.161405e+08
++ p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412782e+10 p3_hz=1.412782e+10 thermal_db=1.385753 thermal_hz=1.538503e+07
++ i3=0.003938919 deg3=1.891701 rout=49.18518 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
 + trim_tc=0.001448616 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
 nmodel vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15

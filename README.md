@@ -2,7 +2,9 @@
 
 boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair.
 
-This is the second release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the input pair core and the offset DAC's unit array are drawn (DRC clean, LVS matched) and simulated extracted in every bench of the macro. The Verilog-A model, the OpenROAD flow of the logic, the production trim procedure and the datasheet are still to come (see signoff/pending).
+This is the third release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the input pair core and the offset DAC's unit array are drawn (DRC clean, LVS matched) and simulated extracted in every bench of the macro. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
+
+The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, operating conditions, electrical characteristics, curves, the trim procedure and the limitations.
 
 ## Block diagram
 
@@ -10,7 +12,7 @@ This is the second release. Every block is a transistor circuit, the supply, tem
             rppd split-tail                      16 taps, hv pMOS mux
  inp ──┬──► input pair ──► rppd loads ──► L-ladder ──► gain pair ──► output pair ──► outp
  inn ──┘   (2 units a side, + lv pMOS     (1 dB a section, (2 units a   (3 units a side,  outn
-       │    drawn core)     make-up,       Z0 500 ohm)      side, rppd,  120 ohm collector
+       │    drawn core)     make-up,       Z0 500 ohm)      side, rppd,  100 ohm collector
        │                    clamp)                          MIM, clamp)  resistors, 50 ohm)
        │                      ▲   ▲
        └── vcm sense ──► boostif_cmloop   │ current into one load
@@ -31,9 +33,11 @@ This is the second release. Every block is a transistor circuit, the supply, tem
 | boostif_dac_units (drawn) | 31 unit current sources of about 27 uA (10 um by 1.5 um), each bit centred on the array, with end dummies |
 | boostif_atten | 15-section rsil L-ladder, Z0 500 ohm differential, 32 hv pMOS tap switches |
 | boostif_gain2 | four npn13G2, 176 ohm rppd loads, 42 ohm rppd degeneration with a 9.6 pF MIM peaking zero, replica-biased clamp |
-| boostif_outbuf | six npn13G2, 120 ohm rsil collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
+| boostif_outbuf | six npn13G2, 100 ohm rsil collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
 | boostif_lvlshift | 1.2 V to 2.5 V latch with a keeper that gives a defined state without the 1.2 V supply |
-| boostif_ctrl (rtl/) | gain and trim registers, 4-to-16 decoder |
+| boostif_ctrl (rtl/) | gain and trim registers, 4-to-16 decoder; placed and routed by the kit's stock OpenROAD flow (flow/) |
+| boostif_model (model/) | Verilog-A model of boostif_analog for OpenVAF, with the same ports |
+| trim/ | production trim procedure (`python3 -m trim`) |
 
 The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, so the spread of the supply and the input common mode is shared between the input pair and the gain pair. The output pair's collector resistors make each device's power nearly independent of its own current below the thermal corner, which removes most of the output pair's self-heating rise in the gain.
 
@@ -83,33 +87,16 @@ layout/draw.py draws both cells with the kit's npn13G2 cell and PCells, and `mak
 
 ## Use
 
-You need the sign-off command `signoff` on the PATH; the project uses it as its sign-off tool, and only a last line of `SIGNOFF PASS` from it is signed off. You also need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, KLayout with a Python that has the klayout module (named by PYTHON_EXE), Magic and netgen, GNU make and Python 3 with NumPy.
+You need the sign-off command `signoff` on the PATH; the project uses it as its sign-off tool, and only a last line of `SIGNOFF PASS` from it is signed off. You also need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (FLOW_HOME), KLayout with a Python that has the klayout module (named by PYTHON_EXE), Magic and netgen, GNU make and Python 3 with NumPy. `make plots` also needs matplotlib.
 
-Simulate the macro at the typical corner and print its figures:
-
-    make tt
-
-Run the tests (unit tests, the logic testbench, the drawn core's own sign-off, then the whole sign-off):
-
-    make test
+| command | what it does |
+|---|---|
+| `make tt` | every bench at the typical corner on the nominal macro, printing each row with its limit and figure (about 4 minutes on 8 cores) |
+| `make test` | unit tests, the logic testbench, the drawn cells' own sign-off, then the whole sign-off; this is what CI runs |
+| `make trim-part OFFSET=8m` | the production trim procedure on a simulated part |
+| `make model`, `make iip3`, `make model-codes` | build the Verilog-A model, and run its records (doc/model.rst) |
+| `make flow` | the OpenROAD flow of boostif_ctrl, with its slack and routing violations |
+| `make plots` | the datasheet's curves from runs at tt, and the layout pictures |
+| `make box` | the supply, temperature and common-mode box with process and passives crossed (doc/box.rst) |
 
 `.ci/run` installs what is missing and runs `make test` from a clean build.
-
-## Ports
-
-| port | direction | level | description |
-|---|---|---|---|
-| vdd | supply | 2.5 V (2.25 to 2.75 V) | analog supply |
-| vddd | supply | 1.2 V (1.08 to 1.32 V) | logic supply |
-| vss | ground | 0 V | ground and substrate |
-| inp, inn | input | common mode 1.7 to 1.9 V | from the mixer, 100 ohm differential source |
-| outp, outn | output | common mode about vdd - 0.2 V | 50 ohm back-terminated, into 100 ohm differential and 200 fF a side |
-| iref | input | pin near 1.05 V | 100 uA reference current into the pin |
-| clk | input | 1.2 V CMOS | register clock, 50 MHz at most |
-| rst_n | input | 1.2 V CMOS | asynchronous reset, active low: gain code 15, trim code 0 |
-| load_gain | input | 1.2 V CMOS | gain is taken at the rising clk edge while load_gain is high |
-| load_trim | input | 1.2 V CMOS | trim is taken at the rising clk edge while load_trim is high |
-| gain[3:0] | input | 1.2 V CMOS | attenuation in dB below the maximum gain; 0 is the maximum gain |
-| trim[5:0] | input | 1.2 V CMOS | trim[5] is the sign, trim[4:0] the magnitude |
-
-A gain write leaves the trim alone. Reset clears the trim, so your controller must reload the stored trim code after every reset. Gain changes are not glitch-free. While vdd is up and vddd is not, the level shifters hold tap 15 (the least gain) on and the trim at 0.

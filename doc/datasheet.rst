@@ -113,7 +113,176 @@ hot cross   tt       2.25   125 C   typical, vcm 1.9 V       1.2 V
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+Every figure below is from the release-3 CI sign-off run (``signoff run signoff/boostif.toml``
+from ``make test`` in a clean clone, 20 December 2026) unless its source says otherwise. Those
+runs simulate the transistor macro with the drawn input pair core and DAC units extracted
+(capacitance only) and the other blocks as schematics with estimated wire loads. Min and max
+are taken over the three corners at input common modes 1.7 and 1.9 V and, where the source says
+so, over the two crossings and 30 mismatch samples at every corner. Typical is tt at
+vcm 1.7 V, or the median of the 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - gain at code 0 (least from 1 kHz to 100 MHz)
+     - into 100 ohm differential
+     - 20.71
+     - 23.14
+     - 24.48
+     - dB
+     - corners, crossings (21.74, 23.36)
+   * - gain at code 0, 100 MHz
+     - vcm 1.8 V
+     -
+     - 24.61
+     -
+     - dB
+     - ac bench over every code, tt
+   * - -3 dB bandwidth at code 0
+     - below the response's largest gain
+     - 1.578
+     - 1.744
+     - 1.984
+     - GHz
+     - corners, crossings
+   * - attenuation range, code 15 against code 0
+     - 10 MHz to 1 GHz
+     - 14.78
+     - 14.97
+     - 15.22
+     - dB
+     - corners
+   * - step error, codes 1 to 15
+     - 10 MHz to 1 GHz
+     -
+     - 0.030
+     - 0.045
+     - dB
+     - corners
+   * - input offset, untrimmed
+     - code 0
+     -
+     - 3.9
+     - 18.1
+     - mV
+     - corners, 30 samples
+   * - input offset, trimmed
+     - code found at tt, 2.5 V, 27 C, held
+     -
+     - 0.20
+     - 0.93
+     - mV
+     - corners, crossings (0.67), 30 samples
+   * - trimmed offset drift
+     - 27 C to -40 C and to 125 C
+     -
+     - 1.1
+     - 3.75
+     - uV/C
+     - corners, 30 samples
+   * - output offset, trimmed
+     - any of codes 0 to 15
+     -
+     - 16.5
+     - 56.6
+     - mV
+     - corners, 30 samples
+   * - trim step, input-referred
+     - one magnitude unit, 27 C
+     - 0.68
+     - 0.80
+     - 0.92
+     - mV
+     - model bench fit at each corner
+   * - output 1 dB compression
+     - 1 GHz, code 0, into 100 ohm
+     - -9.19
+     - -8.46
+     - -8.16
+     - dBm
+     - corners, hot crossing (-8.20)
+   * - input IIP3, two tones at 995 and 1005 MHz
+     - code 0
+     -
+     - -21.2
+     -
+     - dBm
+     - model record (``make iip3``), tt
+   * - input noise density
+     - 100 MHz, code 0, source noise excluded
+     -
+     - 2.22
+     - 2.29
+     - nV/rtHz
+     - corners, from .noise
+   * - power
+     - trim at full scale, code 0, at rest
+     -
+     - 49.87
+     -
+     - mW
+     - tt
+   * - largest HBT collector-emitter voltage
+     - rest, -10 dBm swing, 0.3 V overload, supply ramp
+     -
+     - 1.282
+     - 1.494
+     - V
+     - corners, crossings
+   * - fT at the operating density against peak fT
+     - every pair
+     - 0.910
+     - 0.923
+     - 0.937
+     -
+     - corners
+   * - common-mode loop phase margin
+     - loop broken at the make-up gates
+     - 68.5
+     - 71.7
+     - 80.8
+     - deg
+     - corners, crossings
+   * - start-up
+     - end of the supply ramp to a settled output common mode
+     -
+     - 0
+     - 0
+     - ns
+     - corners
+   * - gain through the logic after power-up
+     - 100 MHz, code 0 loaded after reset
+     - 22.18
+     - 24.56
+     - 25.44
+     - dB
+     - corners, transistor macro with the logic in d_cosim
+   * - register clock
+     - setup slack 3.395 ns at the slow corner, hold slack 0.197 ns at the fast corner
+     -
+     -
+     - 100
+     - MHz
+     - routed logic, OpenSTA with 5 % derate
+   * - model minus transistors, least gain at code 0
+     - model fitted from the block benches
+     -
+     - 0.0021
+     - 0.0021
+     - dB
+     - corners (model bench)
+
+The flatness of the gain at code 0 from 1 kHz to 1 GHz is 1.93 dB at tt, 2.06 dB at slow_cold,
+1.49 dB at fast_hot, 2.99 dB at the cold crossing and 0.92 dB at the hot crossing (ac bench in
+the same run). It misses its design target of 0.5 dB, mostly through the self-heating shelf.
 
 Gain codes
 ----------

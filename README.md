@@ -43,36 +43,39 @@ The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, 
 
 ## Results
 
-The figures below come from the release-2 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone with an empty HOME, 20 December 2026, 923 s on 8 cores for the whole of CI). In every run of the macro boostif_inpair_core and boostif_dac_units are the netlists that Magic extracted from the drawn layout (capacitance only), and the other blocks are schematics with estimated wire loads. signoff's own table labels these figures "on the schematic" because most blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot).
+The figures below come from the release-3 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone with an empty HOME, 20 December 2026). It ended in SIGNOFF PASS for boostif, with all 29 rows met and the four planted faults caught, and in SIGNOFF PASS for both drawn cells. In every run of the macro boostif_inpair_core and boostif_dac_units are the netlists that Magic extracted from the drawn layout (capacitance only), and the other blocks are schematics with estimated wire loads. signoff's own table labels these figures "on the schematic" because most blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot).
 
 | row | limit | tt | slow_cold | fast_hot | cold crossing | hot crossing | status |
 |---|---|---|---|---|---|---|---|
-| least gain at code 0, 1 kHz to 100 MHz | at least 18 dB | 23.31 dB | 20.84 dB | 24.51 dB | 21.89 dB | 23.53 dB | met |
-| bandwidth, 3 dB under the largest gain | at least 1.5 GHz | 1.744 GHz | 1.578 GHz | 1.836 GHz | 1.984 GHz | 1.542 GHz | met |
+| least gain at code 0, 1 kHz to 100 MHz | at least 18 dB | 23.14 dB | 20.71 dB | 24.30 dB | 21.74 dB | 23.36 dB | met |
+| bandwidth, 3 dB under the largest gain | at least 1.5 GHz | 1.744 GHz | 1.578 GHz | 1.837 GHz | 1.984 GHz | 1.543 GHz | met |
 | step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.030 dB | 0.045 dB | 0.023 dB | | | met |
-| trimmed input offset (code found at tt, held) | at most 1.5 mV | 0.39 mV | 0.94 mV | 0.51 mV | 0.67 mV (worse of the two) | | met |
-| output 1 dB compression, 1 GHz | at least -10 dBm | -6.76 dBm | -8.32 dBm | -6.49 dBm | | -7.73 dBm | met |
-| power, trim at full scale, gain code 0 | at most 50 mW | 49.85 mW | | | | | met |
-| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.298 V | 1.494 V | 1.351 V | 1.435 V | 1.305 V | met |
+| trimmed input offset (code found at tt, held) | at most 1.5 mV | 0.40 mV | 0.93 mV | 0.51 mV | 0.67 mV (worse of the two) | | met |
+| output 1 dB compression, 1 GHz | at least -10 dBm | -8.46 dBm | -9.19 dBm | -8.16 dBm | | -8.20 dBm | met |
+| power, trim at full scale, gain code 0 | at most 50 mW | 49.87 mW | | | | | met |
+| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.298 V | 1.494 V | 1.351 V | 1.435 V | 1.228 V | met |
 | fT at the operating density against peak fT | at least 0.9 | 0.923 | 0.937 | 0.910 | | | met |
 | stage-1 common-mode loop phase margin | at least 45 deg | 71.7 deg | 74.2 deg | 71.2 deg | 68.5 deg | 80.8 deg | met |
-| gain through the logic, 100 MHz, after power-up | at least 18 dB | 24.56 dB | 22.19 dB | 24.90 dB | | | met |
+| gain through the logic, 100 MHz, after power-up | at least 18 dB | 24.56 dB | 22.18 dB | 25.44 dB | | | met |
 | start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | | | met |
-| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.151 dB | | | | | met |
+| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.150 dB | | | | | met |
+| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.0021 dB | 0.0018 dB | 0.0020 dB | | | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | met |
+| logic through d_cosim into the model, failed checks | 0 | 0 | | | | | met |
+| routed logic: setup slack, hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, 0 ns; 0 | 3.395 ns, 0.197 ns, 0 | | | | | met |
 | untrimmed input offset (reported) | | 16.8 mV | 18.1 mV | 16.7 mV | | | reported |
-| output offset over codes 0 to 15 (reported) | | 55 mV | 53 mV | 54 mV | | | reported |
+| output offset over codes 0 to 15 (reported) | | 56.0 mV | 53.9 mV | 56.6 mV | | | reported |
 | input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.22 | 2.29 | 2.29 | | | met |
-| trimmed offset drift (stretch) | at most 5 uV/C | 2.66 | 3.73 | 2.22 | | | met |
-| flatness, 1 kHz to 1 GHz (ac bench, no row) | 0.5 dB target | 1.75 dB | 1.93 dB | 1.26 dB | 2.83 dB | 0.92 dB | target missed (pending) |
+| trimmed offset drift (stretch) | at most 5 uV/C | 2.69 | 3.75 | 2.23 | | | met |
+| flatness, 1 kHz to 1 GHz (ac bench, no row) | 0.5 dB target | 1.93 dB | 2.06 dB | 1.49 dB | 2.99 dB | 0.92 dB | target missed (pending) |
 
-The model agreement and the logic's flow rows are not built yet. With these items listed in signoff/pending the run ends in SIGNOFF OPEN, which is not a sign-off. The planted faults (a decade slip in a ladder arm, the trim register loading on load_gain, and a degeneration width slip in the layout script) are each caught. The drawn cells' own configurations end in SIGNOFF PASS: boostif_inpair_core (1048 um², one side's transconductance 13.7 to 15.0 mS) and boostif_dac_units (1826 um², full scale 878 to 925 uA).
+The planted faults are a decade slip in a ladder arm (caught by step_error), a decade slip in the gain pair's peaking capacitor, which moves the gain pair's zero that the model fits (caught by bandwidth), a degeneration width slip in the layout script (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations end in SIGNOFF PASS: boostif_inpair_core and boostif_dac_units, each DRC clean and LVS matched with one row on the cell alone. CI_TIME
 
-Note that vce_max at slow_cold (1.494 V, in the vdd-first supply ramp) keeps only 6 mV to its limit, and that power keeps 0.15 mW. A 30-sample trim run of the same design on the schematic core (other mismatch draws, because the extracted netlist orders its devices differently) gave 1.19 mV at the crossings, so the trim's margin to 1.5 mV depends on the population.
+signoff/pending holds only design targets and crossed corners of the box that three recorded attempts did not meet: the flatness target, the slow_cold bandwidth target of 1.6 GHz, and the hbt wcs with passives bcs cases and the slow process at the hot crossing (see below). Note that vce_max at slow_cold (1.494 V, in the vdd-first supply ramp) keeps only 6 mV to its limit, and that power keeps 0.13 mW.
 
 ![Gain of every code at tt](doc/gain_codes_tt.png)
 
-The plot is made by `make plots` (doc/plot_gain.py) from a `signoff sim signoff/boostif.toml steps --corner tt` run of the first release's schematic; it is not redrawn for this release. The gain below about 30 MHz is lower than the mid-band gain because of the HBTs' self-heating.
+The curves in doc/ are made by `make plots` from runs at tt with the drawn core extracted; the [datasheet](doc/datasheet.rst) lists them with their runs.
 
 ## Drawn core
 
@@ -83,7 +86,7 @@ layout/draw.py draws both cells with the kit's npn13G2 cell and PCells, and `mak
 
 ## Supply, temperature and common-mode box
 
-`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst. Both crossings hold at tt. With hbt wcs and the passives at bcs the least gain falls to 16.4 dB and the output compresses at -10.4 dBm at the cold crossing, and the band ends at 1.497 GHz at the hot one; these cases are listed in signoff/pending with their analysis.
+`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst. Both crossings hold at tt. With hbt wcs and the passives at bcs the least gain falls to 16.3 dB and the output compresses at -10.1 dBm at the cold crossing, and the band ends at 1.4993 GHz at the hot one. The slow process at the hot crossing has 1.33 GHz of band. These cases are listed in signoff/pending with their analysis and three attempts each.
 
 ## Use
 
@@ -91,7 +94,7 @@ You need the sign-off command `signoff` on the PATH; the project uses it as its 
 
 | command | what it does |
 |---|---|
-| `make tt` | every bench at the typical corner on the nominal macro, printing each row with its limit and figure (about 4 minutes on 8 cores) |
+| `make tt` | every bench at the typical corner on the nominal macro, printing each row with its limit and figure (4.5 minutes on 8 cores, measured on 20 December 2026) |
 | `make test` | unit tests, the logic testbench, the drawn cells' own sign-off, then the whole sign-off; this is what CI runs |
 | `make trim-part OFFSET=8m` | the production trim procedure on a simulated part |
 | `make model`, `make iip3`, `make model-codes` | build the Verilog-A model, and run its records (doc/model.rst) |

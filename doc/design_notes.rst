@@ -313,3 +313,14 @@ on the hot crossing and to 2.0 GHz at slow_cold, but the step from code 0 to cod
 departed from 1 dB by 0.75 dB at 1 GHz, because code 0's bus pole no longer matched the other
 codes'. Widening every switch to 24 um lowered the band instead, because the off switches'
 capacitance on the bus grows faster than the on switch's conductance. The 16 um switches stay.
+
+Output pair compressed at the slow process on the hot crossing
+--------------------------------------------------------------
+
+With the p1db sweep from 1 mV, the slow_cold process and passives at 2.25 V, 125 C and
+vcm 1.9 V compressed at -10.68 dBm, and hbt bcs with the passives at wcs at the same point at
+-10.17 dBm. The output pair's 120 ohm collector resistors left it about 0.45 V of Vce there.
+With 100 ohm the two cases compress at -8.29 and -7.90 dBm, and vce_max is unchanged at every
+corner and crossing (1.494 V at slow_cold, in the supply ramp). The price is about 0.17 dB of
+gain under the thermal shelf and 0.18 dB of flatness at tt. Figures are from signoff sim runs
+of the p1db, headroom and ac benches with the core extracted.

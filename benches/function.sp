@@ -11,10 +11,12 @@ boostif power-up, reset and gain code 0 through the logic
 .model boostif_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/boostif_ctrl.vvp"] delay=100p
 .model boostif_dac dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 
-* supplies ramp in 100 ns from a converged low-supply point, because a ramp from
-* zero stalls the kit's self-heating HBTs at -40 C; with the logic supply starting
-* at 0.6 V no initial operating point converged, so it starts at two thirds
-vdd vdd 0 dc {vdd} pwl(0 1.2 100n {vdd})
+* Supplies ramp in 100 ns from a low-supply point whose operating point converges,
+* because a ramp from zero stalls the kit's self-heating HBTs at -40 C. From 1.2 V the
+* slow_cold point converged only by ngspice's transient fallback, and from 1.0 V it
+* converges by gmin stepping at every corner. With the logic supply starting at 0.6 V no
+* initial operating point converged, so it starts at two thirds.
+vdd vdd 0 dc {vdd} pwl(0 1.0 100n {vdd})
 vddd vddd 0 dc {vddd} pwl(0 {vddd*2/3} 100n {vddd})
 iref vdd iref 100u
 

@@ -238,11 +238,11 @@ and the drawn core had moved to 10 um. The patch now slips 10 um to 1 um.
 Function bench starting point
 -----------------------------
 
-signoff notes that an operating point of the function bench converged only
-through ngspice's transient fallback. The bench starts its supply ramp from a
-low-supply point, and the startup row is judged after the ramp, where the
-output common mode settles (0 ns at every corner). The fallback itself is not
-removed yet.
+signoff noted that an operating point of the function bench converged only through ngspice's
+transient fallback, which can leave a node floating. It was the slow_cold start of the supply
+ramp at 1.2 V, where gmin and source stepping both failed. Starting the ramp at 1.0 V converges
+by dynamic gmin stepping at the three corners and at the six points of the box, with the same
+gain and start-up figures, so the ramp now starts there.
 
 p1db bench read compression high
 --------------------------------

@@ -74,8 +74,8 @@ Findings of the plan's review
    * - 8
      - A cold supply ramp stalls the self-heating HBTs.
      - moderate
-     - The function bench ramps from a converged 1.2 V point with gear
-       integration.
+     - The function bench ramps from a 1.0 V point, whose operating point
+       converges by gmin stepping at every corner, with gear integration.
      - function bench at slow_cold
    * - 9
      - A shared load strobe forced every gain write to resend the trim.

@@ -311,7 +311,7 @@ A wider tap-0 switch broke the step error
 A 32 um tap-0 switch (16 um on every other tap) raised the band to 1.55 GHz at the slow process
 on the hot crossing and to 2.0 GHz at slow_cold, but the step from code 0 to code 1 then
 departed from 1 dB by 0.75 dB at 1 GHz, because code 0's bus pole no longer matched the other
-codes'. Widening every switch to 24 um lowered the band instead, because the off switches'
+codes'. A 20 um tap-0 switch still departed by 0.31 dB at slow_cold, over the 0.25 dB limit. Widening every switch to 24 um lowered the band instead, because the off switches'
 capacitance on the bus grows faster than the on switch's conductance. The 16 um switches stay.
 
 Output pair compressed at the slow process on the hot crossing

@@ -56,7 +56,7 @@ trim[5:0]      input      vddd CMOS                      trim[5] is the sign, tr
 Control interface
 -----------------
 
-boostif_ctrl holds two registers. Both are cleared by rst_n and written at the rising edge of
+boostif_ctrl holds two registers. Both are set by rst_n and written at the rising edge of
 clk while their load input is high. The gain register drives a 4-to-16 decoder, whose one-hot
 output selects one tap pair. The trim register drives the DAC's sign and magnitude switches
 directly.
@@ -347,7 +347,9 @@ so full scale is about +-25 mV at the input, and the search leaves at most half 
 The code then holds over supply, temperature and common mode, as the trimmed offset rows show.
 
 The project's own procedure is ``python3 -m trim``. Give it your tester's readings as a text
-file of lines ``sign magnitude volts``, or let it trim a simulated part::
+file of lines ``sign magnitude volts``, one for each code measured (the search asks for at most
+eight codes, and a code it asks for that is not in the file stops it), or let it trim a
+simulated part::
 
     python3 -m trim --readings readings.txt --code code.txt
     make trim-part OFFSET=8m               # boostif_analog in ngspice at tt, 8 mV in series with inp

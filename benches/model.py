@@ -135,16 +135,13 @@ def fit_stage2(bench, levels):
     return parameters, shelves
 
 
-def tone_compression(folder, amplitudes, source_scale=None):
-    """(small-signal gain in dB, output 1 dB compression in dBm) of the tone files of one sweep.
-
-    The input power is the fundamental at the input columns, or with source_scale the source
-    amplitude times source_scale."""
+def tone_compression(folder, amplitudes):
+    """(small-signal gain in dB, output 1 dB compression in dBm) of the tone files of one sweep."""
     pin, pout = [], []
     for amplitude in amplitudes:
         table = model.read_table(Path(folder) / f"model_tone_{amplitude:.2f}", 4)
         time, vout, vin = table[:, 0], table[:, 1], table[:, 3]
-        pin.append(dbm(fundamental(time, vin)) if source_scale is None else dbm(amplitude * source_scale))
+        pin.append(dbm(fundamental(time, vin)))
         pout.append(dbm(fundamental(time, vout)))
     return compression(pin, pout)
 
@@ -178,7 +175,7 @@ def fit(bench):
     parameters.update({name: value for name, value in second.items() if name != "g3_db"})
     parameters.update(output)
     parameters.update({"thermal_db": rise, "thermal_hz": pole})
-    return parameters, block_p1db, levels
+    return parameters, block_p1db
 
 
 # Model and macro simulations
@@ -263,7 +260,7 @@ def main():
     bench = Bench(root, folder, header, netlist, vcm)
 
     # Fit the blocks and write the parameter file
-    parameters, block_p1db, _ = fit(bench)
+    parameters, block_p1db = fit(bench)
     model.write_parameters(folder / "model.params", parameters,
                            f"boostif model parameters fitted by benches/model.py at {corner}")
     say(f"wrote {folder / 'model.params'}")

@@ -62,7 +62,6 @@ class Macro:
         self.nodesets = {}
         self.latest = None
         self.recent = {}
-        self.previous = None
 
     def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START,
              analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0):
@@ -130,7 +129,7 @@ class Macro:
                 if far and servo:
                     self.solve(self.search or header, gain, sign, magnitude, False, "", (), start, "op", (0.0, 0.0),
                                offset)
-                    start = f".include {self.previous}"
+                    start = f".include {self.recent[self.search or header]}"
                 return self.solve(header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset)
             except ngspice.SimulationError as error:
                 errors.append(str(error))
@@ -154,7 +153,6 @@ class Macro:
             raise ngspice.SimulationError(f"step {self.step} saved no node voltages")
         nodeset = self.folder / f"{name}_nodeset.spice"
         nodeset.write_text(f"* node voltages of step {self.step}\n" + "".join(f".nodeset {node}={value}\n" for node, value in lines))
-        self.previous = nodeset
         self.recent[header] = nodeset
         if ngspice.header_temperature(header.read_text()) != 27.0:
             return found

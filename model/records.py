@@ -10,11 +10,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.model import model_testbed  # noqa: E402
+from benches.p1db_post import dbm  # noqa: E402
 from measure import model, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/boostif.osdi"
-LOAD = 100.0
 
 # Tones 10 MHz apart around 1 GHz; the 200 ns window holds whole periods of both tones and both products
 FIRST, SECOND = 0.995e9, 1.005e9
@@ -45,10 +45,6 @@ echo "step = @STEP@"
 
 def say(text):
     print(text, flush=True)
-
-
-def dbm(amplitude):
-    return 10 * math.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
 
 
 def tone(time, signal, frequency):

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure met while building boostif, its cause and its fix.
-Figures come from plain ngspice runs of the benches at the corner named, on the schematic.
+Figures come from runs of the benches at the corner named. The first release's notes are on the
+schematic; later notes say where a run had the drawn core extracted or ran on the model.
 
 Peak-fT density does not fit the power limit
 --------------------------------------------
@@ -242,7 +243,8 @@ signoff noted that an operating point of the function bench converged only throu
 transient fallback, which can leave a node floating. It was the slow_cold start of the supply
 ramp at 1.2 V, where gmin and source stepping both failed. Starting the ramp at 1.0 V converges
 by dynamic gmin stepping at the three corners and at the six points of the box, with the same
-gain and start-up figures, so the ramp now starts there.
+gain and start-up figures (signoff sim runs of the function bench, core extracted), so the ramp
+now starts there.
 
 p1db bench read compression high
 --------------------------------
@@ -252,7 +254,7 @@ first three steps. At 24 dB of gain the third step (16 mV) was already about 2 d
 so the reference gain was low and op1db read about 1.7 dB high (-6.76 dBm at tt against
 -8.08 dBm for the output pair block alone, found by the model bench's fit). The sweep now
 starts at 1 mV and steps about 1.5 dB apart from 5 mV, which gives -8.47 dBm at tt and
--9.20 dBm at slow_cold.
+-9.20 dBm at slow_cold (signoff sim runs of the p1db bench with the core extracted).
 
 Stage-1 model missed the band edge
 ----------------------------------
@@ -260,14 +262,15 @@ Stage-1 model missed the band edge
 The model's first input-pair response had one pole. It missed the transistor response by
 0.8 dB near the band edge and put the model's band 0.22 GHz high, because the ladder load adds a
 zero near 2.4 GHz. Stage 1 now has a zero and two poles, and each stage's thermal shelf is
-fitted first below 300 MHz. The bandwidth error is now under 0.01 GHz at every corner.
+fitted first below 300 MHz. The bandwidth error is now under 0.01 GHz at every corner (model
+bench runs, core extracted on the transistor side).
 
 Sharpened tanh had no cubic term
 --------------------------------
 
 The model's first output pair was a tanh sharpened by a knee exponent. It matched the
 compression point, but its third-order products rose 4.2 dB per dB, and the IIP3 record failed
-its slope check. It was replaced by a degenerated tanh, y = tanh((1 + deg3) x - deg3 y), solved
+its slope check (make iip3, on the model). It was replaced by a degenerated tanh, y = tanh((1 + deg3) x - deg3 y), solved
 by eight Newton steps inside the model. Solving it on an internal node had stopped the
 operating point from converging.
 
@@ -286,13 +289,14 @@ Trim servo away from 27 C started from nothing
 The production procedure's first run of a simulated part at slow_cold started its servo run
 from an empty nodeset file, because only 27 C solutions were kept. The shared operating-point
 code now keeps each header's latest solution and chains the servo run from its own first run.
-The benches always start at the 27 C search header and were not affected.
+The benches always start at the 27 C search header and were not affected. The simulated part
+is the schematic macro.
 
 An offset source changed the trim bench's figures
 -------------------------------------------------
 
 A 0 V offset source left in every trim deck moved the tt figures at the level of numerical
-noise (5.478e-08 became 5.474e-08 mV). The source is now written only when an offset is given,
+noise (5.478e-08 became 5.474e-08 mV, trim bench at tt without mismatch, core extracted). The source is now written only when an offset is given,
 so the benches' decks are unchanged.
 
 Collector resistors on the input and gain pairs
@@ -311,7 +315,8 @@ A wider tap-0 switch broke the step error
 A 32 um tap-0 switch (16 um on every other tap) raised the band to 1.55 GHz at the slow process
 on the hot crossing and to 2.0 GHz at slow_cold, but the step from code 0 to code 1 then
 departed from 1 dB by 0.75 dB at 1 GHz, because code 0's bus pole no longer matched the other
-codes'. A 20 um tap-0 switch still departed by 0.31 dB at slow_cold, over the 0.25 dB limit. Widening every switch to 24 um lowered the band instead, because the off switches'
+codes'. A 20 um tap-0 switch still departed by 0.31 dB at slow_cold, over the 0.25 dB limit.
+Figures are from signoff sim runs of the ac and steps benches with the core extracted. Widening every switch to 24 um lowered the band instead, because the off switches'
 capacitance on the bus grows faster than the on switch's conductance. The 16 um switches stay.
 
 Output pair compressed at the slow process on the hot crossing

@@ -201,7 +201,7 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - 0.80
      - 0.92
      - mV
-     - model bench fit at each corner
+     - model bench fit at each corner, core extracted (runs in doc/model.rst)
    * - output 1 dB compression
      - 1 GHz, code 0, into 100 ohm
      - -9.19
@@ -278,7 +278,7 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - 0.0021
      - 0.0021
      - dB
-     - corners (model bench)
+     - corners (model bench in this run)
 
 The flatness of the gain at code 0 from 1 kHz to 1 GHz is 1.93 dB at tt, 2.06 dB at slow_cold,
 1.49 dB at fast_hot, 2.99 dB at the cold crossing and 0.92 dB at the hot crossing (ac bench in

@@ -69,7 +69,7 @@ The figures below come from the release-3 CI sign-off run (`signoff run signoff/
 | trimmed offset drift (stretch) | at most 5 uV/C | 2.69 | 3.75 | 2.23 | | | met |
 | flatness, 1 kHz to 1 GHz (ac bench, no row) | 0.5 dB target | 1.93 dB | 2.06 dB | 1.49 dB | 2.99 dB | 0.92 dB | target missed (pending) |
 
-The planted faults are a decade slip in a ladder arm (caught by step_error), a decade slip in the gain pair's peaking capacitor, which moves the gain pair's zero that the model fits (caught by bandwidth), a degeneration width slip in the layout script (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations end in SIGNOFF PASS: boostif_inpair_core and boostif_dac_units, each DRC clean and LVS matched with one row on the cell alone. The whole of CI took 1058 s (18 minutes) on 8 cores in the last run, on the commit before the one that names this time; an earlier run, before the function bench's supply ramp moved to 1.0 V, gave the same figures in 1015 s.
+The planted faults are a decade slip in a ladder arm (caught by step_error), a decade slip in the gain pair's peaking capacitor, which moves the gain pair's zero that the model fits (caught by bandwidth), a degeneration width slip in the layout script (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations end in SIGNOFF PASS: boostif_inpair_core and boostif_dac_units, each DRC clean and LVS matched with one row on the cell alone. The whole of CI took 1041 s (17 minutes) on 8 cores in the last run, on the commit before the one that names this time. Earlier runs on this release (1015 s and 1058 s) gave the same figures.
 
 signoff/pending holds only design targets and crossed corners of the box that three recorded attempts did not meet: the flatness target, the slow_cold bandwidth target of 1.6 GHz, and the hbt wcs with passives bcs cases and the slow process at the hot crossing (see below). Note that vce_max at slow_cold (1.494 V, in the vdd-first supply ramp) keeps only 6 mV to its limit, and that power keeps 0.13 mW.
 

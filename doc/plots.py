@@ -18,6 +18,10 @@ SIZE = (6, 3.6)
 DPI = 100
 NOTE = "tt, 2.5 V, 27 C, vcm 1.8 V, drawn core extracted"
 
+# Gains that the ac bench takes below 500 MHz, where ngspice's AC analysis reverses the self-heating
+RESPONSE_POINTS = ((1e6, "gain_dc_db"), (20e6, "gain_tran_20m_db"), (100e6, "gain_tran_100m_db"),
+                   (300e6, "gain_tran_300m_db"))
+
 
 def say(text):
     print(text, flush=True)
@@ -37,16 +41,33 @@ def read_table(path):
     return table[:, 0], table[:, 1]
 
 
+def response_points(folder):
+    """DC and transient gains that the ac bench printed, with the frequency each stands at."""
+    text = (folder / "run.log").read_text()
+    points = []
+    for name, frequency in RESPONSE_POINTS:
+        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(found) != 1:
+            raise ValueError(f"{folder} holds {len(found)} values of {name}")
+        points.append((frequency, float(found[0])))
+    return points
+
+
 def gain_codes(runs, output):
-    """Gain of every code against frequency, from the ac bench swept over code."""
+    """Gain of every code against frequency: DC and transient points below 500 MHz, AC above."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for code in range(16):
-        frequency, gain = read_table(runs / f"codes/spec/ac/tt_code_{code}.0_vcm_1.8/ac_gain")
-        axes.semilogx(frequency, gain, color=plt.cm.viridis(code / 15), label=str(code) if code % 5 == 0 else None)
-    axes.set_xlim(1e3, 5e9)
-    axes.set_xlabel("frequency (Hz)")
+        folder = runs / f"codes/spec/ac/tt_code_{code}.0_vcm_1.8"
+        frequency, gain = read_table(folder / "ac_gain")
+        points = response_points(folder)
+        colour = plt.cm.viridis(code / 15)
+        axes.semilogx(frequency, gain, color=colour, label=str(code) if code % 5 == 0 else None)
+        axes.semilogx([f for f, _ in points] + [frequency[0]], [g for _, g in points] + [gain[0]],
+                      color=colour, linestyle="--", marker="o", markersize=2.5)
+    axes.set_xlim(5e5, 5e9)
+    axes.set_xlabel("frequency (Hz); the DC gain is drawn at 1 MHz")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"Gain of codes 0 to 15 ({NOTE})", fontsize=9)
+    axes.set_title(f"Gain of codes 0 to 15, DC and transient points below 500 MHz, AC above\n({NOTE})", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(title="code", fontsize=8, loc="lower left")
     save(figure, output)

@@ -30,8 +30,8 @@ foreach case 0 1 2
   op
   let vce = 0
   let vce = max(vce, vecmax(v(xtb.xdut.xbias.rep) - v(xtb.xdut.tailgate)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1n) - v(xtb.xdut.xinpair.ea)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1p) - v(xtb.xdut.xinpair.eb)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.ca) - v(xtb.xdut.xinpair.ea)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.cb) - v(xtb.xdut.xinpair.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2n) - v(xtb.xdut.xgain2.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2p) - v(xtb.xdut.xgain2.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
@@ -48,8 +48,8 @@ foreach vid 0.3 -0.3
   op
   let vce = 0
   let vce = max(vce, vecmax(v(xtb.xdut.xbias.rep) - v(xtb.xdut.tailgate)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1n) - v(xtb.xdut.xinpair.ea)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1p) - v(xtb.xdut.xinpair.eb)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.ca) - v(xtb.xdut.xinpair.ea)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.cb) - v(xtb.xdut.xinpair.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2n) - v(xtb.xdut.xgain2.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2p) - v(xtb.xdut.xgain2.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
@@ -70,8 +70,8 @@ reset
 tran 5p 8n 0 10p
   let vce = 0
   let vce = max(vce, vecmax(v(xtb.xdut.xbias.rep) - v(xtb.xdut.tailgate)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1n) - v(xtb.xdut.xinpair.ea)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1p) - v(xtb.xdut.xinpair.eb)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.ca) - v(xtb.xdut.xinpair.ea)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.cb) - v(xtb.xdut.xinpair.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2n) - v(xtb.xdut.xgain2.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2p) - v(xtb.xdut.xgain2.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
@@ -87,8 +87,8 @@ reset
 tran 1n 3u
   let vce = 0
   let vce = max(vce, vecmax(v(xtb.xdut.xbias.rep) - v(xtb.xdut.tailgate)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1n) - v(xtb.xdut.xinpair.ea)))
-  let vce = max(vce, vecmax(v(xtb.xdut.s1p) - v(xtb.xdut.xinpair.eb)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.ca) - v(xtb.xdut.xinpair.ea)))
+  let vce = max(vce, vecmax(v(xtb.xdut.xinpair.cb) - v(xtb.xdut.xinpair.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2n) - v(xtb.xdut.xgain2.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.s2p) - v(xtb.xdut.xgain2.eb)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))

@@ -26,30 +26,32 @@ rload outp outn 100
 cloadp outp 0 200f
 cloadn outn 0 200f
 
-* Window 0 holds trim 0 at gain code 0. Windows 1 to 32 hold the full-scale magnitude and walk
-* gain codes 0 to 15 at sign 0, then again at sign 1, 40 ns each, every code input through 1 kohm.
-vsel0 dsel0 0 pwl(0 {vddd} 100n {vddd} 101n 0 700n 0 701n {vddd} 740n {vddd} 741n 0)
-vsel1 dsel1 0 pulse(0 {vddd} 100n 1n 1n 39n 640n)
-vsel2 dsel2 0 pulse(0 {vddd} 140n 1n 1n 39n 640n)
-vsel3 dsel3 0 pulse(0 {vddd} 180n 1n 1n 39n 640n)
-vsel4 dsel4 0 pulse(0 {vddd} 220n 1n 1n 39n 640n)
-vsel5 dsel5 0 pulse(0 {vddd} 260n 1n 1n 39n 640n)
-vsel6 dsel6 0 pulse(0 {vddd} 300n 1n 1n 39n 640n)
-vsel7 dsel7 0 pulse(0 {vddd} 340n 1n 1n 39n 640n)
-vsel8 dsel8 0 pulse(0 {vddd} 380n 1n 1n 39n 640n)
-vsel9 dsel9 0 pulse(0 {vddd} 420n 1n 1n 39n 640n)
-vsel10 dsel10 0 pulse(0 {vddd} 460n 1n 1n 39n 640n)
-vsel11 dsel11 0 pulse(0 {vddd} 500n 1n 1n 39n 640n)
-vsel12 dsel12 0 pulse(0 {vddd} 540n 1n 1n 39n 640n)
-vsel13 dsel13 0 pulse(0 {vddd} 580n 1n 1n 39n 640n)
-vsel14 dsel14 0 pulse(0 {vddd} 620n 1n 1n 39n 640n)
-vsel15 dsel15 0 pulse({vddd} 0 660n 1n 1n 39n 640n)
+* Window 0 holds trim 0 at gain code 0. The magnitude steps to full scale at 61 ns and is held
+* 200 ns at code 0, because the common-mode loop settles from that step over about 150 ns and
+* the power row is taken at rest. Windows 1 to 32 then walk gain codes 0 to 15 at sign 0, then
+* again at sign 1, 40 ns each, every code input through 1 kohm.
+vsel0 dsel0 0 pwl(0 {vddd} 260n {vddd} 261n 0 860n 0 861n {vddd} 900n {vddd} 901n 0)
+vsel1 dsel1 0 pulse(0 {vddd} 260n 1n 1n 39n 640n)
+vsel2 dsel2 0 pulse(0 {vddd} 300n 1n 1n 39n 640n)
+vsel3 dsel3 0 pulse(0 {vddd} 340n 1n 1n 39n 640n)
+vsel4 dsel4 0 pulse(0 {vddd} 380n 1n 1n 39n 640n)
+vsel5 dsel5 0 pulse(0 {vddd} 420n 1n 1n 39n 640n)
+vsel6 dsel6 0 pulse(0 {vddd} 460n 1n 1n 39n 640n)
+vsel7 dsel7 0 pulse(0 {vddd} 500n 1n 1n 39n 640n)
+vsel8 dsel8 0 pulse(0 {vddd} 540n 1n 1n 39n 640n)
+vsel9 dsel9 0 pulse(0 {vddd} 580n 1n 1n 39n 640n)
+vsel10 dsel10 0 pulse(0 {vddd} 620n 1n 1n 39n 640n)
+vsel11 dsel11 0 pulse(0 {vddd} 660n 1n 1n 39n 640n)
+vsel12 dsel12 0 pulse(0 {vddd} 700n 1n 1n 39n 640n)
+vsel13 dsel13 0 pulse(0 {vddd} 740n 1n 1n 39n 640n)
+vsel14 dsel14 0 pulse(0 {vddd} 780n 1n 1n 39n 640n)
+vsel15 dsel15 0 pulse({vddd} 0 820n 1n 1n 39n 640n)
 vmag0 dmag0 0 pwl(0 0 60n 0 61n {vddd})
 vmag1 dmag1 0 pwl(0 0 60n 0 61n {vddd})
 vmag2 dmag2 0 pwl(0 0 60n 0 61n {vddd})
 vmag3 dmag3 0 pwl(0 0 60n 0 61n {vddd})
 vmag4 dmag4 0 pwl(0 0 60n 0 61n {vddd})
-vsign dsign 0 pwl(0 0 700n 0 701n {vddd})
+vsign dsign 0 pwl(0 0 860n 0 861n {vddd})
 rsel0 dsel0 sel0 1k
 rsel1 dsel1 sel1 1k
 rsel2 dsel2 sel2 1k
@@ -83,7 +85,7 @@ rsign dsign sign 1k
 
 .control
 set numdgt=8
-tran 0.2n 1340n
+tran 0.2n 1500n
 
 * average each window's second half
 let draw = -(i(vdd) * v(vdd) + i(vddd) * v(vddd)) * 1e3
@@ -91,8 +93,12 @@ let worst = 0
 let worst_window = -1
 let window = 0
 while window < 33
-  let start = (20 + window * 40 + 20) * 1e-9
-  let stop = (20 + (window + 1) * 40) * 1e-9
+  let hold = 160
+  if window = 0
+    let hold = 0
+  end
+  let start = (40 + window * 40 + hold) * 1e-9
+  let stop = (60 + window * 40 + hold) * 1e-9
   meas tran power avg draw from=$&start to=$&stop
   echo "window $&window: $&power mW"
   if window = 0

@@ -10,8 +10,8 @@ xpinn inn pins vss rppd w=0.5u l=38.5u        ; 20 kohm, matched
 
 * Place the reference halfway between vdd and the pins, less 0.225 V. The 0.225 V is the
 * drop of the offset sink and of the clamp replica in the divider, so it follows I_u.
-xtop vdd level vss rppd w=0.5u l=30.7u        ; 16 kohm
-xlevel level ref vss rppd w=0.5u l=7.6u       ; 4 kohm, clamp level above ref
+xtop vdd level vss rppd w=0.5u l=34.05u        ; 17.75 kohm
+xlevel level ref vss rppd w=0.5u l=4.28u        ; 2.25 kohm, clamp level above ref
 xbottom ref pins vss rppd w=0.5u l=19.2u      ; 10 kohm, plus the 10 kohm of the pin resistors
 xmoffset ref tailgate vss vss sg13_hv_nmos w=4.7u l=1u     ; 20.5 uA
 

@@ -1,5 +1,6 @@
 * boostif output pair
 .subckt boostif_outbuf vdd vss inp inn outp outn tailgate
+.param lrk3=7u
 * back-terminations, outp rises with inp
 xrca vdd outn vss rsil w=6u l=40u      ; 50 ohm back-termination
 xrcb vdd outp vss rsil w=6u l=40u      ; 50 ohm back-termination
@@ -9,8 +10,8 @@ xrcb vdd outp vss rsil w=6u l=40u      ; 50 ohm back-termination
 * nulled the shelf, and 120 ohm left the slow process at 2.25 V and 125 C compressing at
 * -10.7 dBm because Vce fell to about 0.45 V, so they are 100 ohm (-8.3 dBm there).
 * The MIM bypass takes them out above about 270 MHz so that the 1 GHz swing stays off the collectors.
-xrka outn ka vss rsil w=6u l=80u       ; 100 ohm
-xrkb outp kb vss rsil w=6u l=80u       ; 100 ohm, matched to the other side
+xrka outn ka vss rppd w=16u l={lrk3}       ; 100 ohm
+xrkb outp kb vss rppd w=16u l={lrk3}       ; 100 ohm, matched to the other side
 xcka outn ka cap_cmim w=63u l=63u      ; 6 pF bypass
 xckb outp kb cap_cmim w=63u l=63u      ; 6 pF bypass
 

@@ -1,6 +1,6 @@
 * boostif gain pair
 .subckt boostif_gain2 vdd vss inp inn outp outn tailgate
-.param lrd2=1.45u wpk=50u wrd1=60u
+.param lrd2=1.7u wpk=48u wrd1=60u
 * loads, outp rises with inp
 * rppd like the degeneration, so the gain follows one material and hardly moves with temperature
 xrca vdd outn vss rppd w=10u l=6.5u    ; 176 ohm, D2 of 0.45 V at 2.55 mA

@@ -63,6 +63,6 @@ xct3 t3 vss cparasitic c=8f
 xct4 t4 vss cparasitic c=8f
 xcts tsign vss cparasitic c=8f
 xctsb tsignb vss cparasitic c=8f
-xcs2p s2p vss cparasitic c=15f
-xcs2n s2n vss cparasitic c=15f
+xcs2p s2p vss cparasitic c=15f ; gain pair to output pair, about 80 um of Metal3 at 0.183 fF/um
+xcs2n s2n vss cparasitic c=15f ; matched
 .ends boostif_analog

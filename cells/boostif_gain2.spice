@@ -1,6 +1,5 @@
 * boostif gain pair
 .subckt boostif_gain2 vdd vss inp inn outp outn tailgate
-.param lrd2=1.7u wpk=48u wrd1=60u
 * loads, outp rises with inp
 * rppd like the degeneration, so the gain follows one material and hardly moves with temperature
 xrca vdd outn vss rppd w=10u l=6.5u    ; 176 ohm, D2 of 0.45 V at 2.55 mA
@@ -19,11 +18,12 @@ xq2 outp inn eb vss npn13G2 Nx=1       ; one unit at I_u
 xq3 outp inn eb vss npn13G2 Nx=1       ; one unit at I_u
 xq4 outn inp ea vss npn13G2 Nx=1       ; one unit at I_u
 
-* degeneration with a MIM peaking zero across its middle part
-xrd1 ea pa vss rppd w={wrd1} l=0.5u       ; fixed part, 6.7 ohm
-xrd2 pa pb vss rppd w=10u l={lrd2}      ; bypassed part, 29 ohm
-xrd3 pb eb vss rppd w={wrd1} l=0.5u       ; fixed part, 6.7 ohm
-xcpk pa pb cap_cmim w={wpk} l={wpk}        ; 9.6 pF, zero near 0.6 GHz against the stage-1 and bus poles
+* Degeneration with a MIM peaking zero across its middle part. Most of it is bypassed, so the
+* gain below the zero (and the thermal droop, which is there) falls against the band's top.
+xrd1 ea pa vss rppd w=60u l=0.5u       ; fixed part, 3.3 ohm
+xrd2 pa pb vss rppd w=10u l=1.7u       ; bypassed part, 51 ohm
+xrd3 pb eb vss rppd w=60u l=0.5u       ; fixed part, 3.3 ohm
+xcpk pa pb cap_cmim w=48u l=48u        ; 3.46 pF, zero near 0.9 GHz against the stage-1 and bus poles
 
 * split tails, one unit each per HBT unit
 xmta1 ea tailgate vss vss sg13_hv_nmos w=320u l=1u ng=32   ; copy of the tail-reference unit

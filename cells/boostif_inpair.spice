@@ -1,23 +1,25 @@
 * boostif input pair
 .subckt boostif_inpair vdd vss inp inn outp outn tailgate makeup clamp
-.param wrk=28u wck=80u lr1=8.5u
 * loads, outp rises with inp
 * R1 is rppd, not rsil, because the rsil corner and slope would double the make-up range and
 * drop the stage-1 pole at 125 C. It is sized at rppd bcs and -40 C, where it must leave
 * 0.3 mA to the make-up sources at D1 = 0.75 V.
-xrca vdd outn vss rppd w=6u l={lr1}
-xrcb vdd outp vss rppd w=6u l={lr1}
+xrca vdd outn vss rppd w=6u l=8.5u     ; 380 ohm
+xrcb vdd outp vss rppd w=6u l=8.5u     ; 380 ohm, matched to the other load
 
-* make-up sources, thin oxide in an n-well at vdd for a small drain capacitance; they feed the
-* device end of the collector resistors
+* make-up sources, thin oxide in an n-well at vdd for a small drain capacitance. They feed the
+* device end of the collector resistors, so those carry only the load current and drop little
 xmka ca makeup vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32   ; up to 2.6 mA at Vsd = 0.4 V
 xmkb cb makeup vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32   ; matched
 
-* collector resistors against the electrothermal loop
-xrka outn ca vss rhigh w={wrk} l=0.96u ; collector resistor
-xrkb outp cb vss rhigh w={wrk} l=0.96u ; matched
-xcka outn ca cap_cmim w={wck} l={wck} ; bypass
-xckb outp cb cap_cmim w={wck} l={wck} ; bypass
+* Collector resistors cut the electrothermal loop of the input pair (dP/dIc = Vce - Ic R), whose
+* gain below the thermal corner is higher than above it. rhigh falls 0.23 %/K, so it is largest
+* at -40 C, where the loop is largest, and smallest at 125 C, where Vce is least. The hot crossing
+* (Vce1 at least 0.7 V) and the 0.3 V overload at the cold crossing (vce_max) bound its size.
+xrka outn ca vss rhigh w=28u l=0.96u   ; about 53 ohm at 27 C, 62 ohm at -40 C, 41 ohm at 125 C
+xrkb outp cb vss rhigh w=28u l=0.96u   ; matched; 28 um wide for 8 mA of overload current
+xcka outn ca cap_cmim w=80u l=80u      ; 9.6 pF bypass, corner near 300 MHz, so the band sees no collector resistor
+xckb outp cb cap_cmim w=80u l=80u      ; 9.6 pF, matched
 
 * clamp, each device in its own n-well tied to its source; the higher output passes current
 * to the other once it rises above the clamp level of the common-mode loop

@@ -1,17 +1,15 @@
 * boostif output pair
 .subckt boostif_outbuf vdd vss inp inn outp outn tailgate
-.param lrk3=7u
 * back-terminations, outp rises with inp
 xrca vdd outn vss rsil w=6u l=40u      ; 50 ohm back-termination
 xrcb vdd outp vss rsil w=6u l=40u      ; 50 ohm back-termination
 
-* Collector resistors lower Vce and make each unit's power nearly stationary against its own
-* current below the thermal corner, which cuts the output pair's self-heating shelf. 150 ohm
-* nulled the shelf, and 120 ohm left the slow process at 2.25 V and 125 C compressing at
-* -10.7 dBm because Vce fell to about 0.45 V, so they are 100 ohm (-8.3 dBm there).
-* The MIM bypass takes them out above about 270 MHz so that the 1 GHz swing stays off the collectors.
-xrka outn ka vss rppd w=16u l={lrk3}       ; 100 ohm
-xrkb outp kb vss rppd w=16u l={lrk3}       ; 100 ohm, matched to the other side
+* Collector resistors lower Vce and cut each unit's electrothermal loop below the thermal
+* corner. They are rppd, whose value hardly moves with temperature: rsil (+0.31 %/K) was
+* smallest at -40 C, where the loop is largest, and largest at 125 C, where Vce is least.
+* The MIM bypass takes them out above about 220 MHz so that the 1 GHz swing stays off the collectors.
+xrka outn ka vss rppd w=16u l=7u       ; 121 ohm; Vce at least 0.57 V at 2.25 V and 125 C
+xrkb outp kb vss rppd w=16u l=7u       ; 121 ohm, matched to the other side
 xcka outn ka cap_cmim w=63u l=63u      ; 6 pF bypass
 xckb outp kb cap_cmim w=63u l=63u      ; 6 pF bypass
 

@@ -1,61 +1,61 @@
 * boostif tap attenuator
 .subckt boostif_atten vdd vss inp inn busp busn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15
 
-* The ladder is 450 ohm differential. The tap source impedance and the shunt arms' own
-* capacitance both grow with Z0 and slow the bus; 500 ohm left the band at 2.25 V, 125 C and
-* vcm 1.7 V 3.5 % over 1.5 GHz, and 450 ohm leaves 7 % for about 0.55 dB of stage-1 gain.
+* The ladder is 430 ohm differential. The tap source impedance and the shunt arms' own
+* capacitance both grow with Z0 and slow the bus; 450 ohm left the band at 2.25 V, 125 C and
+* vcm 1.7 V 3.8 % over 1.5 GHz, and 430 ohm leaves 5 % for about 0.2 dB of stage-1 gain.
 
 * Attenuate 1 dB a section
-xseriesp1 inp tapp1 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn1 inn tapn1 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp2 tapp1 tapp2 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn2 tapn1 tapn2 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp3 tapp2 tapp3 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn3 tapn2 tapn3 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp4 tapp3 tapp4 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn4 tapn3 tapn4 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp5 tapp4 tapp5 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn5 tapn4 tapn5 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp6 tapp5 tapp6 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn6 tapn5 tapn6 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp7 tapp6 tapp7 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn7 tapn6 tapn7 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp8 tapp7 tapp8 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn8 tapn7 tapn8 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp9 tapp8 tapp9 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn9 tapn8 tapn9 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp10 tapp9 tapp10 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn10 tapn9 tapn10 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp11 tapp10 tapp11 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn11 tapn10 tapn11 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp12 tapp11 tapp12 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn12 tapn11 tapn12 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp13 tapp12 tapp13 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn13 tapn12 tapn13 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp14 tapp13 tapp14 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn14 tapn13 tapn14 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesp15 tapp14 tapp15 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
-xseriesn15 tapn14 tapn15 vss rsil w=2u l=5.89u b=0 ; 24.5 ohm series arm, 2 um wide for matching
+xseriesp1 inp tapp1 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn1 inn tapn1 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp2 tapp1 tapp2 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn2 tapn1 tapn2 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp3 tapp2 tapp3 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn3 tapn2 tapn3 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp4 tapp3 tapp4 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn4 tapn3 tapn4 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp5 tapp4 tapp5 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn5 tapn4 tapn5 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp6 tapp5 tapp6 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn6 tapn5 tapn6 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp7 tapp6 tapp7 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn7 tapn6 tapn7 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp8 tapp7 tapp8 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn8 tapn7 tapn8 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp9 tapp8 tapp9 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn9 tapn8 tapn9 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp10 tapp9 tapp10 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn10 tapn9 tapn10 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp11 tapp10 tapp11 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn11 tapn10 tapn11 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp12 tapp11 tapp12 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn12 tapn11 tapn12 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp13 tapp12 tapp13 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn13 tapn12 tapn13 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp14 tapp13 tapp14 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn14 tapn13 tapn14 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesp15 tapp14 tapp15 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
+xseriesn15 tapn14 tapn15 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
 
 * Shunt the lines at every tap
-xshunt1 tapp1 tapn1 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt2 tapp2 tapn2 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt3 tapp3 tapn3 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt4 tapp4 tapn4 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt5 tapp5 tapn5 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt6 tapp6 tapn6 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt7 tapp7 tapn7 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt8 tapp8 tapn8 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt9 tapp9 tapn9 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt10 tapp10 tapn10 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt11 tapp11 tapn11 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt12 tapp12 tapn12 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt13 tapp13 tapn13 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt14 tapp14 tapn14 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
-xshunt15 tapp15 tapn15 vss rsil w=0.5u l=22.13u b=11 ; 3.69 kohm at the narrowest width for the least capacitance
+xshunt1 tapp1 tapn1 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt2 tapp2 tapn2 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt3 tapp3 tapn3 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt4 tapp4 tapn4 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt5 tapp5 tapn5 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt6 tapp6 tapn6 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt7 tapp7 tapn7 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt8 tapp8 tapn8 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt9 tapp9 tapn9 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt10 tapp10 tapn10 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt11 tapp11 tapn11 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt12 tapp12 tapn12 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt13 tapp13 tapn13 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt14 tapp14 tapn14 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+xshunt15 tapp15 tapn15 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
 
 * Terminate in Z0
-xtermination tapp15 tapn15 vss rsil w=1u l=15.24u b=3 ; 450 ohm, so every section sees Z0
+xtermination tapp15 tapn15 vss rsil w=1u l=14.56u b=3 ; 430 ohm, so every section sees Z0
 
 * Select one tap pair
 * Every switch has its drain on the bus, where even finger counts share the drain

@@ -19,11 +19,13 @@ xq3 outp inn eb vss npn13G2 Nx=1       ; one unit at I_u
 xq4 outn inp ea vss npn13G2 Nx=1       ; one unit at I_u
 
 * Degeneration with a MIM peaking zero across its middle part. Most of it is bypassed, so the
-* gain below the zero (and the thermal droop, which is there) falls against the band's top.
+* gain below the zero (and the thermal droop, which is there) falls against the band's top. The
+* whole of it stays near the release-3 value, because under the 0.3 V overload the off emitter
+* sits one tail current times the whole degeneration under the on one.
 xrd1 ea pa vss rppd w=60u l=0.5u       ; fixed part, 3.3 ohm
-xrd2 pa pb vss rppd w=10u l=1.7u       ; bypassed part, 51 ohm
+xrd2 pa pb vss rppd w=10u l=1.2u       ; bypassed part, 38 ohm
 xrd3 pb eb vss rppd w=60u l=0.5u       ; fixed part, 3.3 ohm
-xcpk pa pb cap_cmim w=48u l=48u        ; 3.46 pF, zero near 0.9 GHz against the stage-1 and bus poles
+xcpk pa pb cap_cmim w=55u l=55u        ; 4.54 pF, zero near 0.9 GHz against the stage-1 and bus poles
 
 * split tails, one unit each per HBT unit
 xmta1 ea tailgate vss vss sg13_hv_nmos w=320u l=1u ng=32   ; copy of the tail-reference unit

@@ -28,6 +28,12 @@ xclampb outn clamp outp outp sg13_lv_pmos w=40u l=0.13u ng=4   ; four replica fi
 
 xcore ca cb inp inn ea eb vss boostif_inpair_core
 
+* Peaking branch across the core's 10 ohm degeneration: above about 1.2 GHz it takes the
+* degeneration to 2.5 ohm and lifts the top of the band, while the DC degeneration, and with it
+* the gain pair's and the off devices' overload levels, stays as it was
+xrpk ea pk vss rppd w=60u l=0.5u      ; 3.3 ohm
+xcpk pk eb cap_cmim w=80u l=80u       ; 9.6 pF
+
 * split tails, one unit each per HBT unit
 xmta1 ea tailgate vss vss sg13_hv_nmos w=320u l=1u ng=32   ; copy of the tail-reference unit
 xmta2 ea tailgate vss vss sg13_hv_nmos w=320u l=1u ng=32   ; copy of the tail-reference unit

@@ -329,3 +329,130 @@ With 100 ohm the two cases compress at -8.29 and -7.90 dBm, and vce_max is uncha
 corner and crossing (1.494 V at slow_cold, in the supply ramp). The price is about 0.17 dB of
 gain under the thermal shelf and 0.18 dB of flatness at tt. Figures are from signoff sim runs
 of the p1db, headroom and ac benches with the core extracted.
+
+The band was missed on the true response
+----------------------------------------
+
+ngspice's AC analysis reverses the npn13G2 electrothermal loop, so the release-3 band was judged
+on a response whose gain below the thermal corner had the wrong sign. Measured with a dc sweep
+for the DC gain, transient tones below 500 MHz and AC above, the gain at code 0 fell about
+1.5 dB from DC to 30 to 100 MHz (2.4 dB at 2.75 V, -40 C, vcm 1.7 V; 0.5 dB at 2.25 V, 125 C,
+vcm 1.9 V), and the band 3 dB under the DC gain ended at 1.418, 1.309 and 1.463 GHz at tt,
+slow_cold and fast_hot (vcm 1.7 V). The cause is each device's loop, dP/dIc = Vce - Ic R, which
+is positive wherever Vce exceeds Ic R, so the gain below the corner is higher. The input pair
+carried the largest share (0.81 dB at tt, from a diagnosis run with its self-heating off).
+The cure below cuts the loop where headroom allows and lifts the top of the band against the
+rest; the figures in the notes that follow are from signoff sim runs with the core extracted,
+of the ac bench (dc sweep, 20, 100 and 300 MHz tones, AC from 500 MHz) or, where named, of a
+design deck with the same dc sweep and AC from 500 MHz only (DC against AC).
+
+Collector resistors starved the input pair at the hot crossing
+--------------------------------------------------------------
+
+150 ohm rppd collector resistors between the stage-1 loads and the core, with the make-up
+sources moved to the device end so that the resistors carry only the load current, cut the
+droop (DC gain less AC at 500 MHz) from 1.17 to 0.52 dB at tt and from 1.81 to 1.04 dB at the
+cold crossing (design deck, DC against AC). They still dropped 0.16 V at 2.25 V, 125 C,
+vcm 1.9 V, where the load current is about 1.07 mA, leaving the input pair 0.60 V of Vce
+against the 0.7 V that quasi-saturation asks. Under the 0.3 V overload at the cold crossing the
+on side then carried the whole 5.1 mA through its resistor and saturated, and the base current
+through the 50 ohm source pulled both emitters down, so the off device reached 1.66 V (headroom
+bench, per-device diagnosis copy). The resistors are now rhigh, whose -0.23 %/K makes them
+largest at -40 C, where the loop is largest, and smallest at 125 C, where Vce is least: 28 um
+by 0.96 um, about 53 ohm at 27 C, 62 ohm at -40 C and 41 ohm at 125 C. The hot crossing keeps
+0.72 V of Vce (operating point) and the overload 1.463 V at the cold crossing (headroom bench).
+At 20 um wide they cut the DC gain by 0.33 dB at tt, 0.46 dB at slow_cold and 0.51 dB at the
+cold crossing against a near-zero resistor (design deck).
+
+Twice the stage-1 loads cost the band
+-------------------------------------
+
+Doubling the stage-1 rppd loads (760 ohm) to halve the current in the collector resistors put
+the stage-1 pole lower (band 3 dB under the largest gain 1.461 GHz at tt against 1.601 GHz), and
+at 2.25 V, 125 C the make-up sources ran out of range, so the common-mode loop held D1 at
+0.458 V instead of 0.406 V (design deck and operating points). Not kept.
+
+rhigh collector resistors in the output pair broke fast_hot
+-----------------------------------------------------------
+
+The output pair's 100 ohm rsil collector resistors are smallest at -40 C (0.79 of their value),
+where the output pair carried 0.66 dB of the droop at the cold crossing, and largest at 125 C.
+rhigh (120 ohm at 27 C) reversed that, but rhigh at bcs and 125 C is about 78 ohm, and the droop
+at fast_hot rose to 1.59 dB with the band at 1.449 GHz (design deck). They are now 121 ohm rppd,
+which hardly moves with temperature: the output pair's Vce is 0.79 V at slow_cold and 0.58 V at
+the hot crossing, and p1db at the hot crossing is -8.19 dBm at tt (p1db bench).
+
+Clamps on the input pair's collectors cost the band
+---------------------------------------------------
+
+To bring the overload back under 1.47 V, lv pMOS diodes from each side's load to the other
+side's collector kept the on device out of saturation (1.478 V), and pMOS clamps on the
+collectors gated by the stage-1 clamp line held the off collector (1.497 V), but each cost
+0.06 to 0.22 dB at 1.5 GHz through its capacitance on the stage-1 outputs (design deck). Neither
+is kept. The stage-1 clamp level is lowered instead (2.25 kohm of the common-mode loop's divider
+above the reference instead of 4 kohm, the divider's total unchanged), and the resistors are
+28 um wide rather than 20 um; the overload reads 1.463 V at the cold crossing.
+
+Gain-pair peaking raised the overload level in the box
+------------------------------------------------------
+
+With the droop cut, the band was still 3.0 dB short at 1.5 GHz at 2.25 V, 125 C, vcm 1.7 V
+(1.494 GHz, ac bench). Taking more of the gain pair's degeneration under its peaking capacitor
+(3.3 ohm fixed on each side and 51 ohm across the middle with 3.46 pF, against 6.7 and 29 ohm
+with 9.6 pF) brought it to 1.605 GHz (ac bench), but under the 0.3 V overload the gain pair's
+off device reached 1.517 V with hbt wcs and the passives at bcs at the cold crossing (make box),
+against 1.478 V in release 3, because the off emitter sits one tail current times the whole
+degeneration under the on one. A lower gain-pair clamp (33 kohm, 0.33 V under vdd) moved that
+by only 12 mV and lost 0.57 dB of compression there (-10.63 dBm); more output-pair degeneration
+under its capacitor (5 ohm) lifted the band less (1.574 GHz) for the same DC gain.
+
+The peaking now comes from a branch across the input pair's 10 ohm degeneration (3.3 ohm and
+9.6 pF, so that above about 1.2 GHz the degeneration falls to 2.5 ohm), which leaves every DC
+level as it was, with the gain pair at 3.3 ohm fixed on each side and 38 ohm bypassed by
+4.54 pF (44.6 ohm in all against 42.4 ohm in release 3). The overload in that box case reads
+1.490 V (headroom bench, per-device diagnosis copy), and the design keeps about 0.9 dB more gain
+than the gain-pair-only version.
+
+The bus is sized and the ladder lowered to 430 ohm
+--------------------------------------------------
+
+The kit's hv pMOS PCell for a 16 um, 0.4 um, 8-finger switch is 7.78 by 3.24 um (drawn with the
+kit's KLayout PCell). Sixteen of them at about 3.74 um pitch along each bus line make 60 um, and
+the run on to the gain pair about 50 um more: 110 um of Metal2 at 0.169 fF/um (the kit's
+OpenROAD RC fit) gives 19 fF a line, against the 15 fF estimate. With it, the band at 2.25 V,
+125 C and vcm 1.7 V was under 5 % over 1.5 GHz with the 500 ohm ladder (1.553 GHz with the
+gain-pair peaking above, design deck) and with 450 ohm (1.557 GHz with the input-pair peaking
+branch, design deck), so the ladder is now 430 ohm differential (series arms 23.4 ohm, shunt
+arms 3.53 kohm): 1.576 GHz there (design deck), for about 0.2 dB of stage-1 gain against 450 ohm.
+A two-level tree was not tried: it needs group selects from the logic, and with 16 um switches
+a hand estimate of its Elmore delay (about 12 fF a drain: 650 ohm into 65 fF, then 450 ohm into
+90 fF, against 650 ohm into 225 fF) is within 4 % of the single bus, so it was left for the
+drawn ladder. The step error stays under 0.05 dB at every corner (steps bench).
+
+The power bench read a settling window
+--------------------------------------
+
+The power bench stepped the trim to full scale at 61 ns and averaged its first full-scale window
+19 to 39 ns later, while the common-mode loop still settled from the step (the draw was
+50.6 mW in the first 10 ns and 49.21 mW 180 ns after). With the eighth-I_u replica below it read
+49.72 mW, where the windows after it read 49.15 to 49.35 mW. The first full-scale window now starts 180 ns after the step; the bench
+reads 49.20 mW at tt. The replica leg now runs at an eighth of I_u (4 of a tail unit's 32
+fingers, a quarter of IREF in the reference branch), which saves 0.445 mW at trim 0 (46.97 mW
+against 47.41 mW).
+
+Flatness target missed after the attempts above
+-----------------------------------------------
+
+The flatness target (largest minus least gain from DC to 1 GHz at most 0.5 dB) is missed at
+every corner: 1.07, 0.90 and 1.46 dB at tt, slow_cold and fast_hot at vcm 1.7 V (0.90, 0.74 and
+1.13 dB at 1.9 V), 1.55 dB at the cold crossing and 0.89 dB at the hot one (ac bench). The DC to
+100 MHz droop is 1.07, 0.90, 1.18, 1.55 and 0.39 dB there, against about 1.5, 1.5, 1.5, 2.4 and
+0.5 dB before. Attempts: the 150 ohm rppd input-pair collector resistors (DC gain less AC at
+500 MHz 0.52 dB at tt against 1.17 dB, design deck, but 0.60 V of Vce at the hot crossing and
+1.66 V under the overload), the same with the stage-1
+loads doubled (band and make-up range lost), rhigh output-pair collector resistors (fast_hot
+droop 1.59 dB). What is left is the loop of every pair where its Vce is high: it moves with Vbe,
+so it is largest at -40 C, and every resistor that would null it at -40 C takes more Vce than the
+hot crossing has. Cutting the rest needs a cure that does not cost DC headroom, such as a
+low-frequency feedforward from the bus into the gain pair's loads that tracks the droop over the
+box, with its own power (about 0.3 mW left under 49.5 mW).

@@ -50,61 +50,44 @@ search, needs mismatch samples and is left out.
 Results
 -------
 
-The figures below are from the release-3 design (100 ohm output-pair collector resistors, the
-p1db sweep from 1 mV) with the core extracted, from one run of ``python3 benches/box.py -j 3``
-on 20 December 2026. The limits are the specification's. Rows and corners that miss are listed
-in signoff/pending.
+The figures below are from the release-4 design (input-pair collector resistors fed by the
+make-up sources, the peaking branch across the input pair's degeneration, 121 ohm rppd
+output-pair collector resistors, the 430 ohm ladder and the bus wire sized from the switch
+pitch) with the core extracted, from one run of ``python3 benches/box.py -j 3`` on
+20 December 2026. The ac figures come from the true response: the DC gain from a dc sweep,
+20 and 100 MHz from a transient, AC only from 500 MHz. The limits are the specification's.
 
 ==========================  =======  =======  =========  =========  =========  =========
 figure                      tt       tt       hbt wcs,   hbt wcs,   hbt bcs,   hbt bcs,
                             cold     hot      pass. bcs  pass. bcs  pass. wcs  pass. wcs
                                               cold       hot        cold       hot
 ==========================  =======  =======  =========  =========  =========  =========
-density.ft_fraction         0.933    0.946    0.937      0.952      0.929      0.937
-cmloop.d1_error_mv          7.8      6.9      -17.5      -16.8      34.1       31.4
-cmloop.phase_margin_deg     68.5     80.8     69.2       82.3       67.9       79.2
-ac.gain_least_db            21.74    23.36    16.27      18.21      27.21      28.23
-ac.bw3_ghz                  1.984    1.543    1.964      1.4993     1.977      1.551
-ac.flatness_db              2.99     0.92     2.51       1.15       3.51       0.83
-steps.step_error_db         0.036    0.009    0.022      0.023      0.049      0.028
-p1db.op1db_dbm              -9.17    -8.20    -10.14     -8.81      -8.44      -7.90
-headroom.vce_max_v          1.435    1.228    1.478      1.176      1.491      1.284
-function.gain_db            23.94    23.75    18.50      18.93      29.11      27.19
+density.ft_fraction         0.934    0.945    0.937      0.951      0.931      0.936
+cmloop.d1_error_mv          11.9     8.3      -14.1      -15.7      failed     33.2
+cmloop.phase_margin_deg     66.5     78.4     67.4       80.0       failed     76.9
+ac.gain_least_db            23.05    22.85    17.59      18.02      28.46      27.29
+ac.bw3_ghz                  2.172    1.750    1.703      1.437      2.543      1.960
+ac.flatness_db              1.55     0.89     1.86       1.80       1.55       0.51
+steps.step_error_db         0.027    0.015    0.041      0.043      0.042      0.015
+p1db.op1db_dbm              -9.10    -8.12    -10.03     -8.79      -8.27      -7.66
+headroom.vce_max_v          1.459    1.214    1.490      1.181      1.485      1.252
+function.gain_db            22.96    22.75    17.56      17.98      28.16      26.78
 function.settle_ns          0        0        0          0          0          0
 ==========================  =======  =======  =========  =========  =========  =========
 
 Both crossings hold at the typical corner, where they are own rows of the sign-off
-configuration. The release-2 run of the same script, with 120 ohm collector resistors and the
-p1db sweep from 4 mV, read -7.33, -7.73, -10.43, -9.72, -5.71 and -5.70 dBm in the same order;
-that sweep read compression about 1.7 dB high at 24 dB of gain.
+configuration. With hbt wcs and the passives at bcs the least gain is 17.59 dB at the cold
+crossing (under 18 dB; 19.33 dB at DC, the rest is the droop), the band at the hot crossing
+1.437 GHz (under 1.5 GHz) and compression at the cold crossing -10.03 dBm (under -10 dBm).
+With hbt bcs and the passives at wcs the common-mode loop bench found no operating point at the
+cold crossing (gmin and source stepping failed); the ac, headroom, p1db, steps and function
+benches converged there, the same bench converged on the iteration before the last one
+(65.5 degrees, with the gain pair's degeneration at 51 ohm bypassed and the ladder at 450 ohm),
+and it still failed with the input-pair peaking branch removed, so the cause is not yet known.
 
-Failures
---------
-
-Gain and compression with hbt wcs and the passives at bcs. Every load is at its low end and
-re at its high end, so at the cold crossing the least gain is 16.3 dB and the output
-compresses at -10.1 dBm. At the hot crossing the band ends 0.7 MHz under 1.5 GHz. The gain
-pair's loads and degeneration are both rppd, but its degeneration (42 ohm) is comparable with
-its own 2/gm, so its gain is only partly a resistor ratio, and the ladder, the output
-back-termination and the collector resistors are rsil. The first release measured 12.9 dB in
-the same pairing at 2.25 V, -40 C. With the self-heating of every HBT switched off (a
-diagnosis run, schematic) the cold case has 18.68 dB, flat from 1 kHz to 100 MHz, so the
-thermal shelf takes 2.3 dB of it. The attempts on these cases are listed with their figures in
-signoff/pending and in the design notes.
-
-The stage-1 drop misses its rule by up to 34 mV with hbt bcs and the passives at wcs, because
-the loop's 0.225 V term is a current from the tail gate line in an rppd divider and moves with
-the sheet resistance. The input pair keeps its headroom there (1.491 V at the cold crossing).
-
-An earlier run of this script, on the design before the output pair's collector resistors
-went from 150 to 120 ohm and before the input pair's degeneration went to 10 ohm, found the
-output pair near saturation at 2.25 V and 125 C: -10.24 dBm at tt, and with hbt bcs and the
-passives at wcs a density fraction of 0.62 and 16.5 dB. Both are met now, and the tt case is
-an own row (p1db_cross_hot). That run also found no operating point at ss, hbt wcs, 2.75 V,
--40 C in one version of the common-mode loop; the nodesets of the present testbed converge
-there.
-
-Outside the box cases, runs of the ac and p1db benches with the slow_cold process and passives
-at the hot crossing (2.25 V, 125 C, vcm 1.9 V) give a band of 1.33 GHz with 22.5 dB of gain. It
-is listed as well. With 120 ohm collector resistors the output compressed there at -10.68 dBm,
-because the output pair's Vce fell to about 0.45 V; with 100 ohm it compresses at -8.29 dBm.
+The release-3 run of the same script (AC response, 100 ohm output-pair collector resistors,
+the p1db sweep from 1 mV) read, in the same order: least gain 21.74, 23.36, 16.27, 18.21, 27.21
+and 28.23 dB; band 1.984, 1.543, 1.964, 1.4993, 1.977 and 1.551 GHz; flatness 2.99, 0.92, 2.51,
+1.15, 3.51 and 0.83 dB; p1db -9.17, -8.20, -10.14, -8.81, -8.44 and -7.90 dBm; vce_max 1.435,
+1.228, 1.478, 1.176, 1.491 and 1.284 V. Its gain and band figures came from the AC analysis,
+which reverses the electrothermal loop, so they are not comparable below 500 MHz.

@@ -30,8 +30,7 @@ copy of the configuration to ``build/box/boostif.toml`` with the crossed corners
 ``signoff sim`` on it once for each case, and prints the figures as it goes. Each case leaves
 its run folder and log under ``build/box/``, and ``build/box/results.rst`` tabulates every case
 on record. ``-j`` sets the cores of each run (2 by default), and ``--corner`` and ``--crossing``
-pick cases. The whole box takes about 40 minutes on three cores when every operating point
-converges. It is not part of CI.
+pick cases. The whole box took about 14 minutes on three cores in its last run. It is not part of CI.
 
 ======================  =======  ========  ==============
 corner                  process  hbt       res and cap

@@ -360,7 +360,7 @@ through the 50 ohm source pulled both emitters down, so the off device reached 1
 bench, per-device diagnosis copy). The resistors are now rhigh, whose -0.23 %/K makes them
 largest at -40 C, where the loop is largest, and smallest at 125 C, where Vce is least: 28 um
 by 0.96 um, about 53 ohm at 27 C, 62 ohm at -40 C and 41 ohm at 125 C. The hot crossing keeps
-0.72 V of Vce (operating point) and the overload 1.463 V at the cold crossing (headroom bench).
+0.72 V of Vce (operating point) and the overload 1.459 V at the cold crossing (headroom bench).
 At 20 um wide they cut the DC gain by 0.33 dB at tt, 0.46 dB at slow_cold and 0.51 dB at the
 cold crossing against a near-zero resistor (design deck).
 
@@ -391,7 +391,7 @@ collectors gated by the stage-1 clamp line held the off collector (1.497 V), but
 0.06 to 0.22 dB at 1.5 GHz through its capacitance on the stage-1 outputs (design deck). Neither
 is kept. The stage-1 clamp level is lowered instead (2.25 kohm of the common-mode loop's divider
 above the reference instead of 4 kohm, the divider's total unchanged), and the resistors are
-28 um wide rather than 20 um; the overload reads 1.463 V at the cold crossing.
+28 um wide rather than 20 um; the overload reads 1.459 V at the cold crossing (headroom bench).
 
 Gain-pair peaking raised the overload level in the box
 ------------------------------------------------------
@@ -410,7 +410,7 @@ The peaking now comes from a branch across the input pair's 10 ohm degeneration 
 9.6 pF, so that above about 1.2 GHz the degeneration falls to 2.5 ohm), which leaves every DC
 level as it was, with the gain pair at 3.3 ohm fixed on each side and 38 ohm bypassed by
 4.54 pF (44.6 ohm in all against 42.4 ohm in release 3). The overload in that box case reads
-1.490 V (headroom bench, per-device diagnosis copy), and the design keeps about 0.9 dB more gain
+1.490 V (make box), and the design keeps about 0.9 dB more gain
 than the gain-pair-only version.
 
 The bus is sized and the ladder lowered to 430 ohm
@@ -436,7 +436,7 @@ The power bench stepped the trim to full scale at 61 ns and averaged its first f
 19 to 39 ns later, while the common-mode loop still settled from the step (the draw was
 50.6 mW in the first 10 ns and 49.21 mW 180 ns after). With the eighth-I_u replica below it read
 49.72 mW, where the windows after it read 49.15 to 49.35 mW. The first full-scale window now starts 180 ns after the step; the bench
-reads 49.20 mW at tt. The replica leg now runs at an eighth of I_u (4 of a tail unit's 32
+reads 49.22 mW at tt. The replica leg now runs at an eighth of I_u (4 of a tail unit's 32
 fingers, a quarter of IREF in the reference branch), which saves 0.445 mW at trim 0 (46.97 mW
 against 47.41 mW).
 

@@ -16,8 +16,8 @@ xmkb cb makeup vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32   ; matched
 * gain below the thermal corner is higher than above it. rhigh falls 0.23 %/K, so it is largest
 * at -40 C, where the loop is largest, and smallest at 125 C, where Vce is least. The hot crossing
 * (Vce1 at least 0.7 V) and the 0.3 V overload at the cold crossing (vce_max) bound its size.
-xrka outn ca vss rhigh w=28u l=0.96u   ; about 53 ohm at 27 C, 62 ohm at -40 C, 41 ohm at 125 C
-xrkb outp cb vss rhigh w=28u l=0.96u   ; matched; 28 um wide for 8 mA of overload current
+xrka outn ca vss rhigh w=28u l=0.96u   ; about 52 ohm at 27 C, 62 ohm at -40 C, 41 ohm at 125 C
+xrkb outp cb vss rhigh w=28u l=0.96u   ; matched; 28 um wide carries 8.4 mA at the kit's 0.3 mA/um, over the 5.1 mA of the overload
 xcka outn ca cap_cmim w=80u l=80u      ; 9.6 pF bypass, corner near 300 MHz, so the band sees no collector resistor
 xckb outp cb cap_cmim w=80u l=80u      ; 9.6 pF, matched
 

@@ -359,7 +359,7 @@ on side then carried the whole 5.1 mA through its resistor and saturated, and th
 through the 50 ohm source pulled both emitters down, so the off device reached 1.66 V (headroom
 bench, per-device diagnosis copy). The resistors are now rhigh, whose -0.23 %/K makes them
 largest at -40 C, where the loop is largest, and smallest at 125 C, where Vce is least: 28 um
-by 0.96 um, about 53 ohm at 27 C, 62 ohm at -40 C and 41 ohm at 125 C. The hot crossing keeps
+by 0.96 um, about 52 ohm at 27 C, 62 ohm at -40 C and 41 ohm at 125 C. The hot crossing keeps
 0.72 V of Vce (operating point) and the overload 1.459 V at the cold crossing (headroom bench).
 At 20 um wide they cut the DC gain by 0.33 dB at tt, 0.46 dB at slow_cold and 0.51 dB at the
 cold crossing against a near-zero resistor (design deck).

@@ -11,10 +11,10 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.p1db_post import dbm, fundamental  # noqa: E402
 from measure import model, ngspice  # noqa: E402
 from measure.bench import corner_header, leaf_netlist, work_folder  # noqa: E402
-from measure.p1db import compression  # noqa: E402
+from measure.model import model_testbed  # noqa: E402
+from measure.p1db import compression, dbm, fundamental  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 OSDI = "build/model/boostif.osdi"
@@ -179,26 +179,6 @@ def fit(bench):
 
 
 # Model and macro simulations
-
-def model_testbed(root, parameters):
-    """The macro's testbed with the model in place of boostif_analog and no nodesets."""
-    text = (root / "benches/testbed.sp").read_text()
-    kept, skipping = [], False
-    for line in text.splitlines():
-        if line.lower().startswith(".nodeset"):
-            skipping = True
-            continue
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        kept.append(line)
-    text = "\n".join(kept) + "\n"
-    settings = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    text, count = re.subn(r"\bboostif_analog\b", f"boostif_model {settings}", text)
-    if count != 1:
-        raise ValueError(f"benches/testbed.sp names boostif_analog {count} times, not once")
-    return text
-
 
 def gain_table(folder, prefix):
     frequencies, gains = None, []

@@ -7,30 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.p1db import compression  # noqa: E402
-
-FREQUENCY = 1e9
-PERIODS = 4
-LOAD = 100.0
-
-
-def fundamental(time, signal):
-    """Amplitude of the 1 GHz component over the last whole periods."""
-    start = time[-1] - PERIODS / FREQUENCY
-    keep = time >= start - 1e-15
-    t, v = time[keep], signal[keep]
-    if len(t) < 40 * PERIODS:
-        raise ValueError(f"only {len(t)} points in the last {PERIODS} periods")
-    phase = 2 * np.pi * FREQUENCY * t
-    span = t[-1] - t[0]
-    in_phase = 2 * np.trapezoid(v * np.cos(phase), t) / span
-    quadrature = 2 * np.trapezoid(v * np.sin(phase), t) / span
-    return float(np.hypot(in_phase, quadrature))
-
-
-def dbm(amplitude):
-    """Power of a differential peak amplitude into the load."""
-    return 10 * np.log10(amplitude ** 2 / (2 * LOAD) / 1e-3)
+from measure.p1db import compression, dbm, fundamental  # noqa: E402
 
 
 def read_steps(folder, say=None):

@@ -263,6 +263,28 @@ def offset_line(temperatures, values, reference=27.0):
     return float(at_reference), float(slope / at_reference)
 
 
+# Model testbed
+
+def model_testbed(root, parameters):
+    """The macro's testbed with the model in place of boostif_analog and no nodesets."""
+    text = (root / "benches/testbed.sp").read_text()
+    kept, skipping = [], False
+    for line in text.splitlines():
+        if line.lower().startswith(".nodeset"):
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    text = "\n".join(kept) + "\n"
+    settings = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    text, count = re.subn(r"\bboostif_analog\b", f"boostif_model {settings}", text)
+    if count != 1:
+        raise ValueError(f"benches/testbed.sp names boostif_analog {count} times, not once")
+    return text
+
+
 # Parameter files
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")

@@ -2,6 +2,27 @@
 
 import numpy as np
 
+LOAD = 100.0
+
+
+def fundamental(time, signal, frequency=1e9, periods=4):
+    """Amplitude of one tone over the last whole periods of a waveform."""
+    start = time[-1] - periods / frequency
+    keep = time >= start - 1e-15
+    t, v = time[keep], signal[keep]
+    if len(t) < 40 * periods:
+        raise ValueError(f"only {len(t)} points in the last {periods} periods")
+    phase = 2 * np.pi * frequency * t
+    span = t[-1] - t[0]
+    in_phase = 2 * np.trapezoid(v * np.cos(phase), t) / span
+    quadrature = 2 * np.trapezoid(v * np.sin(phase), t) / span
+    return float(np.hypot(in_phase, quadrature))
+
+
+def dbm(amplitude, load=LOAD):
+    """Power of a differential peak amplitude into the load."""
+    return 10 * np.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
 
 def compression(input_dbm, output_dbm, small_steps=3):
     """(small-signal gain in dB, output power in dBm where the gain is exactly 1 dB lower)."""

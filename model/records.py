@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import model_testbed  # noqa: E402
-from benches.p1db_post import dbm  # noqa: E402
 from measure import model, ngspice  # noqa: E402
+from measure.model import model_testbed  # noqa: E402
+from measure.p1db import dbm  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/boostif.osdi"

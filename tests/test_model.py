@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import model as model_bench
-from benches.p1db_post import dbm
 from measure import model
+from measure.p1db import dbm
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCIES = np.geomspace(1e3, 5e9, 135)
@@ -309,7 +309,7 @@ class Files(unittest.TestCase):
     def test_testbed_takes_the_model(self):
         say("testbed: the model replaces the macro once, and the nodesets go")
         root = Path(__file__).resolve().parent.parent
-        text = model_bench.model_testbed(root, {"gain0_db": 23.0})
+        text = model.model_testbed(root, {"gain0_db": 23.0})
         self.assertIn("boostif_model gain0_db=23", text)
         self.assertNotIn("boostif_analog", text)
         self.assertNotIn(".nodeset", text.lower())

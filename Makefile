@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/boostif.toml
 TT_BENCHES = ac steps p1db power headroom noise density trim cmloop function function_tt model cosim logic flow
 
-.PHONY: all tt test unit signoff plots clean box
+.PHONY: all tt test unit signoff plots clean box selfheat agreement cmloop-step
 
 all: rtl
 
@@ -50,3 +50,15 @@ plots: rtl model gds
 # Shortest bench of each block at the crossings of the box, process and passives crossed; outside CI
 box: rtl gds
 	$(PYTHON) benches/box.py
+
+# One self-heating npn13G2: AC against its DC slope and transient gains; outside CI
+selfheat:
+	$(PYTHON) benches/selfheat.py
+
+# Frequency from which AC and transient tones of the macro agree at tt, slow_cold and fast_hot; outside CI
+agreement: rtl gds
+	$(PYTHON) benches/agreement.py -j 2
+
+# Common-mode loop margin from closed-loop steps at tt, against the AC figure; outside CI
+cmloop-step: gds
+	$(PYTHON) benches/cmloop_step.py

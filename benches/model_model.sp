@@ -14,18 +14,23 @@ xtb vdd vddd 0 sp sn outp outn boostif_testbed
 .control
 pre_osdi @OSDI@
 
-* response at code 0 from 1 kHz, as the ac bench takes it
-ac dec 20 1e3 5e9
-let gain = db(v(outp,outn)/v(xtb.inp,xtb.inn))
-wrdata model_response gain
+* DC and the macro's tone frequencies at code 0; the model's AC is its true response
+foreach frequency 1e3 20e6 100e6 300e6
+  ac lin 1 $frequency $frequency
+  let gain = db(v(outp,outn)/v(xtb.inp,xtb.inn))
+  wrdata model_low_$frequency gain
+end
 
-* every code, as the steps bench takes it
+* every code at DC and from 500 MHz, as the macro is read
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
-  ac dec 10 10e6 1e9
+  ac lin 1 1e3 1e3
   let gain = db(v(outp,outn)/v(xtb.inp,xtb.inn))
-  wrdata model_steps_$code gain
+  wrdata model_dc_$code gain
+  ac dec 20 500e6 5e9
+  let gain = db(v(outp,outn)/v(xtb.inp,xtb.inn))
+  wrdata model_codes_$code gain
 end
 
 * stepped 1 GHz tone at code 0, scaled to reach the output pair as in its block run

@@ -4,16 +4,21 @@
 .include @ROOT@/cells/boostif_inpair.spice
 .include @ROOT@/cells/boostif_dac.spice
 
-.param vcm=@VCM@ vdif=0 mag=0 polarity=0
+.param vcm=@VCM@ vdif=0 mag=0 polarity=0 vtone=0
 
 * supplies, bias from the reference current
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 xbias vdd 0 iref tailgate boostif_bias
 
-* 100 ohm differential source with a DC difference for the gain at DC
-vsp sp 0 dc {vcm + vdif/2} ac 0.5
-vsn sn 0 dc {vcm - vdif/2} ac -0.5
+* 100 ohm differential source; the n side mirrors the p side about vcm, so one swept or
+* driven source sets a purely differential input
+vcm cm 0 {vcm}
+vsp sa cm dc {vdif/2} ac 0.5
+vt20 sb sa dc 0 sin(0 {vtone} 20e6)
+vt100 sc sb dc 0 sin(0 {vtone} 100e6)
+vt300 sp sc dc 0 sin(0 {vtone} 300e6)
+bsn sn 0 v = 2 * v(cm) - v(sp)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -70,6 +75,29 @@ ac dec 20 1e3 5e9
 let stage1 = (v(s1p) - v(s1n)) / (v(inp) - v(inn))
 let ladder = (v(busp) - v(busn)) / (v(s1p) - v(s1n))
 wrdata model_stage1 stage1 ladder
+
+* DC gains, the slopes through zero of a dc sweep of the differential input
+dc vsp -0.5m 0.5m 0.5m
+let vin = v(inp) - v(inn)
+let vs1 = v(s1p) - v(s1n)
+let vbus = v(busp) - v(busn)
+let vs2 = v(s2p) - v(s2n)
+let stage1_dc = (vs1[2] - vs1[0]) / (vin[2] - vin[0])
+let ladder_dc = (vbus[2] - vbus[0]) / (vs1[2] - vs1[0])
+let gain2_dc = (vs2[2] - vs2[0]) / (vbus[2] - vbus[0])
+print stage1_dc ladder_dc gain2_dc
+
+* 20, 100 and 300 MHz tones of 0.5 mV a side, read after 100 ns of settling
+alterparam vtone = 0.5m
+reset
+tran 25p 150n 100n 50p
+linearize inp inn s1p s1n busp busn s2p s2n
+let vin = v(inp) - v(inn)
+let vs1 = v(s1p) - v(s1n)
+let vbus = v(busp) - v(busn)
+let vs2 = v(s2p) - v(s2n)
+wrdata model_stage1_tones vin vs1 vbus vs2
+alterparam vtone = 0
 
 * offset, trim step and DC gain from 27 C to both ends of the range, each sweep
 * starting from a converged 27 C point

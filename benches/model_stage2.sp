@@ -2,16 +2,21 @@
 .include @HEADER@
 .include @NETLIST@
 
-.param code=0
+.param code=0 vtone=0
 
 * supplies, bias from the reference current
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 xbias vdd 0 iref tailgate boostif_bias
 
-* stage-1 outputs: their rest level behind a copy of the input pair's load
-vdp dp 0 dc @S1CM@ ac 0.5
-vdn dn 0 dc @S1CM@ ac -0.5
+* stage-1 outputs: their rest level behind a copy of the input pair's load, the n side
+* mirroring the p side
+vcm cm 0 @S1CM@
+vdp ta cm dc 0 ac 0.5
+vt20 tb ta dc 0 sin(0 {vtone} 20e6)
+vt100 tc tb dc 0 sin(0 {vtone} 100e6)
+vt300 dp tc dc 0 sin(0 {vtone} 300e6)
+bdn dn 0 v = 2 * v(cm) - v(dp)
 xrp dp s1p 0 rppd w=6u l=8.5u
 xrn dn s1n 0 rppd w=6u l=8.5u
 
@@ -70,6 +75,27 @@ let ladder = (v(busp) - v(busn)) / (v(s1p) - v(s1n))
 let stage2 = (v(s2p) - v(s2n)) / (v(busp) - v(busn))
 let stage3 = (v(outp) - v(outn)) / (v(s2p) - v(s2n))
 wrdata model_stage2 ladder stage2 stage3
+
+* DC gains of the gain pair and the output pair
+dc vdp -0.5m 0.5m 0.5m
+let vbus = v(busp) - v(busn)
+let vs2 = v(s2p) - v(s2n)
+let vout = v(outp) - v(outn)
+let gain2_dc = (vs2[2] - vs2[0]) / (vbus[2] - vbus[0])
+let gain3_dc = (vout[2] - vout[0]) / (vs2[2] - vs2[0])
+print gain2_dc gain3_dc
+
+* 20, 100 and 300 MHz tones of 0.5 mV a side, read after 100 ns of settling
+alterparam vtone = 0.5m
+reset
+tran 25p 150n 100n 50p
+linearize busp busn s2p s2n outp outn
+let vbus = v(busp) - v(busn)
+let vs2 = v(s2p) - v(s2n)
+let vout = v(outp) - v(outn)
+wrdata model_stage2_tones vbus vs2 vout
+alterparam vtone = 0
+reset
 
 * ladder loss of every code at 1 MHz
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

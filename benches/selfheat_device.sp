@@ -16,7 +16,7 @@ let vbase = v(b)
 let slope = -deriv(v(c))
 meas dc vbias when @BIAS@
 meas dc dc_slope find slope when @BIAS@
-meas dc collector_ma find ic when @BIAS@
+meas dc collector_a find ic when @BIAS@
 set bias = "$&vbias"
 
 * AC gain at 1 MHz and 300 MHz

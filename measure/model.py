@@ -136,6 +136,99 @@ def combine_shelves(pairs, low=1e3, high=1e9):
     return 20 * math.log10(pole / zero), pole
 
 
+def high_shape(found):
+    """The band shape of a fit_stage result without its thermal shelf, 1 at DC."""
+    zeros, poles = found["zeros"][1:], found["poles"][1:]
+    return lambda frequencies: response(frequencies, 1.0, zeros, poles)
+
+
+def droop_response(frequencies, droop_db, pole):
+    """A droop of droop_db from DC through one pole: 1 at DC, 10^(-droop_db/20) above."""
+    return shelf(frequencies, pole * 10 ** (droop_db / 20), pole)
+
+
+def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0):
+    """(droop in dB, pole in Hz, worst misfit in dB) from the DC gain and tone gains of a stage.
+
+    shape is the stage's band shape without the droop (from AC, which is right above the
+    thermal corner). The tone gains divided by the DC gain and the shape leave the droop alone,
+    which is fitted with one pole by a coarse grid and then a fine one."""
+    f = np.asarray(frequencies, dtype=float)
+    measured = np.abs(np.asarray(gains, dtype=complex))
+    if f.ndim != 1 or f.shape != measured.shape or len(f) < 2:
+        raise FitError("a droop fit needs two tones or more, one gain each")
+    if not (np.all(np.isfinite(measured)) and math.isfinite(dc_gain)) or dc_gain == 0 or np.any(measured == 0):
+        raise FitError("a droop fit was given a gain that is zero or not a number")
+    target = 20 * np.log10(measured / (abs(dc_gain) * np.abs(shape(f))))
+    if np.max(np.abs(target)) < 0.005:
+        return 0.0, float(f[0]), float(np.max(np.abs(target)))
+
+    def search(droops, poles):
+        d, p = np.meshgrid(droops, poles, indexing="ij")
+        ratio = f[None, None, :] / p[..., None]
+        level = 10 ** (d[..., None] / 20)
+        model_db = 10 * np.log10((1 + (ratio / level) ** 2) / (1 + ratio ** 2))
+        misfit = np.sum((model_db - target) ** 2, axis=-1)
+        k = np.unravel_index(int(np.argmin(misfit)), misfit.shape)
+        return float(droops[k[0]]), float(poles[k[1]])
+
+    droop, pole = search(np.linspace(-largest_db, largest_db, 481), np.geomspace(1e5, 3e9, 481))
+    for _ in range(3):
+        droop, pole = search(np.linspace(droop - 0.1, droop + 0.1, 201), np.geomspace(pole / 1.1, pole * 1.1, 201))
+    if abs(droop) >= largest_db - 0.05 or not 1.1e5 < pole < 2.9e9:
+        raise FitError(f"the droop fit ran to the edge of its grid: {droop:.2f} dB, {pole / 1e6:.2f} MHz")
+    worst = float(np.max(np.abs(20 * np.log10(np.abs(droop_response(f, droop, pole))) - target)))
+    return droop, pole, worst
+
+
+def condition_terms(deviations, values):
+    """Least-squares terms of values against deviations from the fitted condition.
+
+    deviations holds one (dtemp, dvdd, dvcm) row a condition, the fitted condition among them at
+    (0, 0, 0); values holds each condition's figure less the fitted one. Returns
+    (tc1, tc2, per volt of supply, per volt of common mode); a deviation that no condition moves
+    gets a term of 0."""
+    d = np.asarray(deviations, dtype=float)
+    v = np.asarray(values, dtype=float)
+    if d.ndim != 2 or d.shape[1] != 3 or d.shape[0] != v.shape[0]:
+        raise FitError("condition terms need one (dtemp, dvdd, dvcm) row for each value")
+    if not (np.all(np.isfinite(d)) and np.all(np.isfinite(v))):
+        raise FitError("a condition or a figure of one is not a number")
+    columns = [d[:, 0], d[:, 0] ** 2, d[:, 1], d[:, 2]]
+    used = [k for k, column in enumerate(columns) if np.ptp(column) > 1e-9]
+    if len(np.unique(d[:, 0])) < 3 and 1 in used:
+        used.remove(1)
+    terms = [0.0] * 4
+    if used:
+        solution, *_ = np.linalg.lstsq(np.column_stack([columns[k] for k in used]), v, rcond=None)
+        for k, value in zip(used, solution):
+            terms[k] = float(value)
+    return tuple(terms)
+
+
+def pole_scale(frequencies, changes, shape):
+    """The factor on every corner of shape that best moves the band as measured.
+
+    changes holds, at each frequency, how much the response relative to its value at the first
+    frequency moved against the fitted condition (a ratio of magnitudes)."""
+    f = np.asarray(frequencies, dtype=float)
+    target = np.log(np.asarray(changes, dtype=float))
+    if f.ndim != 1 or f.shape != target.shape or len(f) < 3 or not np.all(np.isfinite(target)):
+        raise FitError("a corner scale needs three frequencies or more, one change each")
+
+    def relative(scale):
+        values = np.abs(shape(f / scale))
+        return np.log(values / values[0])
+
+    base = relative(1.0)
+    scales = np.geomspace(0.6, 1.6, 1001)
+    misfits = np.array([np.sum((relative(scale) - base - target) ** 2) for scale in scales])
+    k = int(np.argmin(misfits))
+    if k in (0, len(scales) - 1):
+        raise FitError("the band moved further than a corner scale of 0.6 to 1.6 reaches")
+    return float(scales[k])
+
+
 # Figures of a gain curve in dB
 
 def least_gain(frequencies, gain_db, low=1e3, high=100e6):
@@ -152,11 +245,19 @@ def least_gain(frequencies, gain_db, low=1e3, high=100e6):
 def bandwidth(frequencies, gain_db, drop=3.0):
     """Highest frequency at which the gain is within drop dB of its largest value, interpolated
     in log frequency on the last falling crossing."""
+    return band_edge(frequencies, gain_db, None, drop)
+
+
+def band_edge(frequencies, gain_db, peak_db=None, drop=3.0):
+    """Highest frequency at which the gain is within drop dB of peak_db (by default the curve's
+    own largest gain), interpolated in log frequency on the last falling crossing."""
     f = np.asarray(frequencies, dtype=float)
     g = np.asarray(gain_db, dtype=float)
     if f.shape != g.shape or len(f) < 2 or not (np.all(np.isfinite(g)) and np.all(np.isfinite(f))):
         raise FitError("a gain curve holds a value that is not a number, or has no frequency for each gain")
-    floor = float(np.max(g)) - drop
+    floor = (float(np.max(g)) if peak_db is None else float(peak_db)) - drop
+    if g[0] < floor:
+        raise FitError(f"the gain curve starts {floor - g[0]:.2f} dB under the band floor")
     above = g >= floor
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(falls) == 0:

@@ -24,8 +24,8 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
 
     // The subcircuit in boostif_model.spice sets every parameter; the defaults here are round values.
 
-    // Gain, in dB at DC under the thermal shelf
-    parameter real gain0_db = 23.3;
+    // Gain, in dB at DC
+    parameter real gain0_db = 26.0;
     parameter real g1_db = 10.5;
     parameter real g2_db = 12.5;
 
@@ -58,9 +58,32 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     parameter real pz3_hz = 10.0e9 from (0:inf);
     parameter real p3_hz = 10.0e9 from (0:inf);
 
-    // Self-heating shelf: the gain rises by thermal_db from DC to above thermal_hz
-    parameter real thermal_db = 1.7 from [0:inf);
-    parameter real thermal_hz = 33e6 from (0:inf);
+    // Self-heating droop: the DC gain lies droop_db above the plateau, falling through a pole
+    // at droop_hz; a negative droop is a rise
+    parameter real droop_db = 1.5 from (-20:20);
+    parameter real droop_hz = 11.5e6 from (0:inf);
+
+    // Conditions of the fit, and the terms that move the gain, droop, side current and poles
+    // away from them: per kelvin, per square kelvin, per volt of supply, per volt of input
+    // common mode. The droop pole moves with the droop, about a fixed thermal zero.
+    parameter real tnom = 27.0;
+    parameter real vdd_nom = 2.5 from (0:inf);
+    parameter real vcm_nom = 1.8 from (0:inf);
+    parameter real gain_tc1 = 0.0;
+    parameter real gain_tc2 = 0.0;
+    parameter real gain_vdd = 0.0;
+    parameter real gain_vcm = 0.0;
+    parameter real droop_tc1 = 0.0;
+    parameter real droop_tc2 = 0.0;
+    parameter real droop_vdd = 0.0;
+    parameter real droop_vcm = 0.0;
+    parameter real i3_tc1 = 0.0;
+    parameter real i3_tc2 = 0.0;
+    parameter real i3_vdd = 0.0;
+    parameter real pole_tc1 = 0.0;
+    parameter real pole_tc2 = 0.0;
+    parameter real pole_vdd = 0.0;
+    parameter real pole_vcm = 0.0;
 
     // Output pair: side current, degeneration over the device slope, back-termination, wire load
     parameter real i3 = 3.8e-3 from (0:inf);
@@ -87,10 +110,22 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     real k0, k1, k2, k3, k4, k5, k6, k7, k8, k9, k10, k11, k12, k13, k14, k15;
     real valid, att_db, polarity, magnitude, celsius;
     real offset, g3_db, zside, gm3, limit, drive, steer, swing;
+    real dtemp, dvdd, dvcm, gain_db, droop, droop_pole, side, scale;
     integer step;
 
     analog begin
         celsius = $temperature - `P_CELSIUS0;
+
+        // Move the fitted values to the present temperature, supply and input common mode. The
+        // supply and common-mode deviations are held to the box, so a supply ramp stays sane.
+        dtemp = celsius - tnom;
+        dvdd = min(max(V(vdd, vss) - vdd_nom, -0.5), 0.5);
+        dvcm = min(max(0.5 * (V(inp, vss) + V(inn, vss)) - vcm_nom, -0.3), 0.3);
+        gain_db = gain0_db + gain_tc1 * dtemp + gain_tc2 * dtemp * dtemp + gain_vdd * dvdd + gain_vcm * dvcm;
+        droop = droop_db + droop_tc1 * dtemp + droop_tc2 * dtemp * dtemp + droop_vdd * dvdd + droop_vcm * dvcm;
+        droop_pole = droop_hz * pow(10.0, (droop_db - droop) / 20.0);
+        side = i3 * exp(i3_tc1 * dtemp + i3_tc2 * dtemp * dtemp + i3_vdd * dvdd);
+        scale = exp(pole_tc1 * dtemp + pole_tc2 * dtemp * dtemp + pole_vdd * dvdd + pole_vcm * dvcm);
 
         // Decode the taps; sel15 is active low
         b0 = `level(sel0);
@@ -145,36 +180,36 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
         I(inp, inn) <+ V(inp, inn) / rin;
 
         // Input pair into the ladder, its load zero and two poles
-        I(z1, vss) <+ V(z1, vss) + ddt(V(z1, vss)) / (`M_TWO_PI * p1_hz)
+        I(z1, vss) <+ V(z1, vss) + ddt(V(z1, vss)) / (`M_TWO_PI * scale * p1_hz)
                    - pow(10.0, g1_db / 20.0) * (V(inp, inn) + offset
-                                                 + ddt(V(inp, inn)) / (`M_TWO_PI * z1_hz));
-        I(s1, vss) <+ V(s1, vss) - V(z1, vss) + ddt(V(s1, vss)) / (`M_TWO_PI * p1b_hz);
+                                                 + ddt(V(inp, inn)) / (`M_TWO_PI * scale * z1_hz));
+        I(s1, vss) <+ V(s1, vss) - V(z1, vss) + ddt(V(s1, vss)) / (`M_TWO_PI * scale * p1b_hz);
 
-        // Self-heating shelf, a zero at thermal_hz over the rise and a pole at thermal_hz
-        I(th, vss) <+ V(th, vss) + ddt(V(th, vss)) / (`M_TWO_PI * thermal_hz)
-                   - V(s1, vss) - ddt(V(s1, vss)) * pow(10.0, thermal_db / 20.0) / (`M_TWO_PI * thermal_hz);
+        // Self-heating droop, a pole at droop_pole and a zero droop_db above it
+        I(th, vss) <+ V(th, vss) + ddt(V(th, vss)) / (`M_TWO_PI * droop_pole)
+                   - V(s1, vss) - ddt(V(s1, vss)) * pow(10.0, -droop / 20.0) / (`M_TWO_PI * droop_pole);
 
         // Tap and bus
         I(bus, vss) <+ V(bus, vss) - pow(10.0, -att_db / 20.0) * V(th, vss)
-                    + ddt(V(bus, vss)) / (`M_TWO_PI * pbus_hz);
+                    + ddt(V(bus, vss)) / (`M_TWO_PI * scale * pbus_hz);
 
         // Gain pair, peaking zero then load pole
-        I(z2, vss) <+ V(z2, vss) + ddt(V(z2, vss)) / (`M_TWO_PI * pz2_hz)
-                   - pow(10.0, g2_db / 20.0) * (V(bus, vss) + ddt(V(bus, vss)) / (`M_TWO_PI * z2_hz));
-        I(s2, vss) <+ V(s2, vss) - V(z2, vss) + ddt(V(s2, vss)) / (`M_TWO_PI * p2_hz);
+        I(z2, vss) <+ V(z2, vss) + ddt(V(z2, vss)) / (`M_TWO_PI * scale * pz2_hz)
+                   - pow(10.0, g2_db / 20.0) * (V(bus, vss) + ddt(V(bus, vss)) / (`M_TWO_PI * scale * z2_hz));
+        I(s2, vss) <+ V(s2, vss) - V(z2, vss) + ddt(V(s2, vss)) / (`M_TWO_PI * scale * p2_hz);
 
         // Output pair drive, peaking zero then pole
-        I(z3, vss) <+ V(z3, vss) + ddt(V(z3, vss)) / (`M_TWO_PI * pz3_hz)
-                   - V(s2, vss) - ddt(V(s2, vss)) / (`M_TWO_PI * z3_hz);
-        I(s3, vss) <+ V(s3, vss) - V(z3, vss) + ddt(V(s3, vss)) / (`M_TWO_PI * p3_hz);
+        I(z3, vss) <+ V(z3, vss) + ddt(V(z3, vss)) / (`M_TWO_PI * scale * pz3_hz)
+                   - V(s2, vss) - ddt(V(s2, vss)) / (`M_TWO_PI * scale * z3_hz);
+        I(s3, vss) <+ V(s3, vss) - V(z3, vss) + ddt(V(s3, vss)) / (`M_TWO_PI * scale * p3_hz);
 
         // Degenerated output pair, steer = tanh((1 + deg3) drive - deg3 steer). Eight Newton
         // steps from the undegenerated curve converge for deg3 up to 10; a node for steer made
         // the operating point fail while the control inputs were still settling.
-        g3_db = gain0_db - g1_db - g2_db;
+        g3_db = gain_db - g1_db - g2_db;
         zside = rout * 50.0 / (rout + 50.0);
         gm3 = pow(10.0, g3_db / 20.0) / zside;
-        limit = 2.0 * i3;
+        limit = 2.0 * side;
         drive = gm3 * V(s3, vss) / limit;
         steer = tanh(drive);
         for (step = 0; step < 8; step = step + 1) begin
@@ -183,15 +218,15 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
         end
 
         // Side currents into the 50 ohm back-terminations
-        I(outp, vss) <+ i3 * (1.0 - steer);
-        I(outn, vss) <+ i3 * (1.0 + steer);
+        I(outp, vss) <+ side * (1.0 - steer);
+        I(outn, vss) <+ side * (1.0 + steer);
         I(vdd, outp) <+ V(vdd, outp) / rout;
         I(vdd, outn) <+ V(vdd, outn) / rout;
         I(outp, vss) <+ ddt(cout * V(outp, vss));
         I(outn, vss) <+ ddt(cout * V(outn, vss));
 
         // Supply and reference pin
-        I(vdd, vss) <+ idd - 2.0 * i3;
+        I(vdd, vss) <+ idd - 2.0 * side;
         I(iref, vss) <+ V(iref, vss) / riref - viref / riref;
     end
 endmodule

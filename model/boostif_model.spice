@@ -8,7 +8,10 @@
 + att4_db=4.024805 att5_db=5.028111 att6_db=6.030704 att7_db=7.032729 att8_db=8.0343 att9_db=9.035504
 + att10_db=10.03641 att11_db=11.03708 att12_db=12.03755 att13_db=13.03785 att14_db=14.038 att15_db=15.03801
 + z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.752492e+08 pz2_hz=8.161405e+08
-+ p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412782e+10 p3_hz=1.412782e+10 thermal_db=1.385753 thermal_hz=1.538503e+07
++ p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412782e+10 p3_hz=1.412782e+10 droop_db=1.5 droop_hz=1.15e+07
++ tnom=27 vdd_nom=2.5 vcm_nom=1.8 gain_tc1=0 gain_tc2=0 gain_vdd=0
++ gain_vcm=0 droop_tc1=0 droop_tc2=0 droop_vdd=0 droop_vcm=0 i3_tc1=0
++ i3_tc2=0 i3_vdd=0 pole_tc1=0 pole_tc2=0 pole_vdd=0 pole_vcm=0
 + i3=0.003938919 deg3=1.891701 rout=49.18518 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
 + trim_tc=0.001448616 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
 nmodel vdd vddd vss iref inp inn outp outn
@@ -19,7 +22,10 @@ nmodel vdd vddd vss iref inp inn outp outn
 + att4_db={att4_db} att5_db={att5_db} att6_db={att6_db} att7_db={att7_db} att8_db={att8_db} att9_db={att9_db}
 + att10_db={att10_db} att11_db={att11_db} att12_db={att12_db} att13_db={att13_db} att14_db={att14_db} att15_db={att15_db}
 + z1_hz={z1_hz} p1_hz={p1_hz} p1b_hz={p1b_hz} pbus_hz={pbus_hz} z2_hz={z2_hz} pz2_hz={pz2_hz}
-+ p2_hz={p2_hz} z3_hz={z3_hz} pz3_hz={pz3_hz} p3_hz={p3_hz} thermal_db={thermal_db} thermal_hz={thermal_hz}
++ p2_hz={p2_hz} z3_hz={z3_hz} pz3_hz={pz3_hz} p3_hz={p3_hz} droop_db={droop_db} droop_hz={droop_hz}
++ tnom={tnom} vdd_nom={vdd_nom} vcm_nom={vcm_nom} gain_tc1={gain_tc1} gain_tc2={gain_tc2} gain_vdd={gain_vdd}
++ gain_vcm={gain_vcm} droop_tc1={droop_tc1} droop_tc2={droop_tc2} droop_vdd={droop_vdd} droop_vcm={droop_vcm} i3_tc1={i3_tc1}
++ i3_tc2={i3_tc2} i3_vdd={i3_vdd} pole_tc1={pole_tc1} pole_tc2={pole_tc2} pole_vdd={pole_vdd} pole_vcm={pole_vcm}
 + i3={i3} deg3={deg3} rout={rout} vos={vos} vos_tc={vos_tc} trim_lsb={trim_lsb}
 + trim_tc={trim_tc} cout={cout} idd={idd} rin={rin} viref={viref} riref={riref}
 .ends boostif_model

@@ -8,11 +8,38 @@ from pathlib import Path
 import numpy as np
 
 from benches import density, trim as trim_bench
-from measure import ft, ngspice, operating, p1db, steps
+from measure import ft, ngspice, operating, p1db, steps, tones
 
 
 def parabola_ft(currents, peak_current=2.7e-3, peak_ghz=350.0, curvature=60.0):
     return peak_ghz - curvature * np.log(np.asarray(currents) / peak_current) ** 2
+
+
+class Tones(unittest.TestCase):
+    time = np.arange(0, 150e-9, 25e-12)
+
+    def test_three_tones_read_back(self):
+        print("tones: three tones, an offset and a drift read back", flush=True)
+        vin = sum(1e-3 * np.sin(2 * np.pi * f * self.time) for f in (20e6, 100e6, 300e6))
+        vout = 0.3 + 1e3 * self.time + sum(g * 1e-3 * np.sin(2 * np.pi * f * self.time - phase)
+                                           for f, g, phase in ((20e6, 20.0, 0.1), (100e6, 17.0, 0.5), (300e6, 18.0, 1.2)))
+        found = tones.gains(self.time, vin, vout, (20e6, 100e6, 300e6), start=100e-9)
+        for value, gain, phase in zip(found, (20.0, 17.0, 18.0), (0.1, 0.5, 1.2)):
+            self.assertAlmostEqual(abs(value), gain, places=6)
+            self.assertAlmostEqual(-np.angle(value), phase, places=6)
+
+    def test_short_window_fails(self):
+        print("tones: a window shorter than a period of the lowest tone fails", flush=True)
+        with self.assertRaises(ValueError):
+            tones.phasors(self.time, np.sin(2 * np.pi * 20e6 * self.time), (20e6,), start=130e-9)
+
+
+class DbmHelpers(unittest.TestCase):
+    def test_dbm_and_fundamental(self):
+        print("p1db helpers: 0.1 V peak into 100 ohm is 16.99 dBm under 1 W, and a 1 GHz tone reads back", flush=True)
+        self.assertAlmostEqual(float(p1db.dbm(0.1)), 10 * math.log10(0.1 ** 2 / 200 / 1e-3), places=9)
+        time = np.arange(0, 8e-9, 10e-12)
+        self.assertAlmostEqual(p1db.fundamental(time, 0.25 * np.sin(2 * np.pi * 1e9 * time + 0.3)), 0.25, places=3)
 
 
 class PeakFt(unittest.TestCase):

@@ -205,6 +205,73 @@ class Offsets(unittest.TestCase):
             model.offset_line([27.0, 50.0, 80.0], [1e-3, 2e-3])
 
 
+class Droop(unittest.TestCase):
+    tones = np.array([20e6, 100e6, 300e6])
+
+    def shape(self, frequencies):
+        return model.response(frequencies, 1.0, (0.6e9,), (1.2e9, 4e9))
+
+    def test_known_droop(self):
+        say("droop: 1.5 dB through 11.5 MHz read back from three tones")
+        data = 4.0 * model.droop_response(self.tones, 1.5, 11.5e6) * self.shape(self.tones)
+        droop, pole, worst = model.fit_droop(4.0, self.tones, data, self.shape)
+        self.assertAlmostEqual(droop, 1.5, places=2)
+        self.assertAlmostEqual(pole / 11.5e6, 1.0, places=2)
+        self.assertLess(worst, 0.005)
+
+    def test_rise_keeps_its_sign(self):
+        say("droop: a gain that rises above DC gives a negative droop")
+        data = -4.0 * model.droop_response(self.tones, -0.8, 20e6) * self.shape(self.tones)
+        droop, pole, _ = model.fit_droop(-4.0, self.tones, data, self.shape)
+        self.assertAlmostEqual(droop, -0.8, places=2)
+        self.assertAlmostEqual(pole / 20e6, 1.0, places=1)
+
+    def test_flat_stage_has_no_droop(self):
+        say("droop: a stage without self-heating has none")
+        data = 4.0 * self.shape(self.tones)
+        self.assertEqual(model.fit_droop(4.0, self.tones, data, self.shape)[0], 0.0)
+
+    def test_bad_tones_fail(self):
+        say("droop: a missing tone or a zero gain fails")
+        with self.assertRaises(model.FitError):
+            model.fit_droop(4.0, self.tones[:1], [4.0], self.shape)
+        with self.assertRaises(model.FitError):
+            model.fit_droop(0.0, self.tones, [4.0, 4.0, 4.0], self.shape)
+
+    def test_condition_terms(self):
+        say("terms: slopes in temperature, supply and common mode read back")
+        rows = [(0, 0, 0), (-67, 0, 0), (98, 0, 0), (0, -0.25, 0), (0, 0.25, 0), (0, 0, -0.1), (0, 0, 0.1)]
+        values = [0.01 * t + 2e-5 * t * t + 0.8 * v - 1.1 * c for t, v, c in rows]
+        tc1, tc2, per_vdd, per_vcm = model.condition_terms(rows, values)
+        self.assertAlmostEqual(tc1, 0.01, places=9)
+        self.assertAlmostEqual(tc2, 2e-5, places=12)
+        self.assertAlmostEqual(per_vdd, 0.8, places=9)
+        self.assertAlmostEqual(per_vcm, -1.1, places=9)
+
+    def test_one_sided_supply(self):
+        say("terms: one supply step and two temperatures still fit, without a square term")
+        rows = [(0, 0, 0), (67, 0, 0), (0, 0.25, 0), (0, 0, -0.1), (0, 0, 0.1)]
+        tc1, tc2, per_vdd, _ = model.condition_terms(rows, [0.02 * t + 0.5 * v for t, v, _ in rows])
+        self.assertAlmostEqual(tc1, 0.02, places=9)
+        self.assertEqual(tc2, 0.0)
+        self.assertAlmostEqual(per_vdd, 0.5, places=9)
+
+    def test_pole_scale(self):
+        say("terms: a band 10 % wider reads as a corner scale of 1.1")
+        frequencies = 200e6 * 10 ** (np.arange(7) / 5)
+        wide, base = np.abs(self.shape(frequencies / 1.1)), np.abs(self.shape(frequencies))
+        self.assertAlmostEqual(model.pole_scale(frequencies, (wide / wide[0]) / (base / base[0]), self.shape), 1.1,
+                               places=3)
+
+    def test_band_edge_from_a_given_peak(self):
+        say("band edge: 3 dB under a peak that lies outside the curve")
+        frequencies = np.geomspace(5e8, 5e9, 41)
+        gain = 20 * np.log10(np.abs(model.response(frequencies, 10.0, (), (2e9,))))
+        self.assertGreater(model.band_edge(frequencies, gain), model.band_edge(frequencies, gain, 21.0))
+        with self.assertRaises(model.FitError):
+            model.band_edge(frequencies, gain, 30.0)
+
+
 class StageOne(unittest.TestCase):
     """The offset and the trim step referred to the input from the sweeps' files."""
 
@@ -232,17 +299,7 @@ class StageOne(unittest.TestCase):
                            np.column_stack((temperatures, first, temperatures, second)))
 
     def read(self, folder):
-        bench = self.Files(folder)
-        frequencies = np.geomspace(1e3, 5e9, 135)
-        stage1 = model.response(frequencies, 3.9, (13.0e6, 2.4e9), (14.1e6, 1.5e9, 6e9))
-        ladder = model.response(frequencies, 0.98, (), (2e9,))
-        table = [frequencies]
-        for vector in (stage1, ladder):
-            table += [vector.real, vector.imag, frequencies]
-        np.savetxt(Path(folder) / "model_stage1", np.column_stack(table[:-1]))
-        bench.run = lambda deck, names=(), **values: {"s1_cm": 1.92, "s2_cm": 2.04}
-        bench.vcm = 1.8
-        return model_bench.fit_stage1(bench)[0]
+        return model_bench.stage1_offset(self.Files(folder))
 
     def test_known_offset_and_step(self):
         say("stage one: a 3 mV offset and a 0.8 mV step, then the offset reversed")

@@ -331,10 +331,12 @@ def tone_scale(parameters):
     return 1 / float(drive)
 
 
-def simulate_model(bench, parameters, osdi):
+def simulate_model(bench, parameters, osdi, operating=None):
+    """The model's figures; operating holds instance settings beyond the parameters (vdd_op and
+    vcm_op for the shipped model away from its fitted condition)."""
     say("model: every code at DC and from 500 MHz, tones at code 0, compression at 1 GHz")
     testbed = bench.path("model_testbed.sp")
-    testbed.write_text(model_testbed(bench.root, parameters))
+    testbed.write_text(model_testbed(bench.root, {**parameters, **(operating or {})}))
     scale = tone_scale(parameters or shipped_parameters(bench.root / SHIPPED))
     tones = " ".join(f"{amplitude:.2f}" for amplitude in TONES)
     bench.run("model_model", OSDI=osdi, TESTBED=testbed, VCM=bench.vcm, SCALE=f"{scale:.6g}", TONES=tones)
@@ -439,8 +441,11 @@ def main():
     bench = Bench(root, folder, header, netlist, vcm)
 
     # Fit the blocks and write the parameter file, or take the shipped model as it is
+    operating = None
     if shipped:
-        say(f"the shipped model in {SHIPPED} is compared as it is, with no fit")
+        operating = {"vdd_op": supply, "vcm_op": vcm}
+        say(f"the shipped model in {SHIPPED} is compared as it is, with no fit, at vdd_op = {supply:g} V and "
+            f"vcm_op = {vcm:g} V")
         parameters = {}
         _, block_p1db = fit_output(bench, fit_stage1_levels(bench))
     else:
@@ -450,7 +455,7 @@ def main():
         say(f"wrote {folder / 'model.params'}")
 
     # Compare the model with the transistor macro
-    model_low, model_dc, model_codes, model_p1db = simulate_model(bench, parameters, osdi)
+    model_low, model_dc, model_codes, model_p1db = simulate_model(bench, parameters, osdi, operating)
     macro_low, macro_codes, macro_dc = simulate_macro(bench)
     compare(model_low, model_dc, model_codes, macro_low, macro_codes, macro_dc, model_p1db, block_p1db)
     say(f"operating_runs = {bench.step}")

@@ -17,6 +17,9 @@ FOLDER = ROOT / "build/selfheat"
 DECK = ROOT / "benches/selfheat_device.sp"
 CURRENT = 2.04e-3
 
+# Half-widths of the secants through the bias point, against the local slope
+SECANTS = (1e-3, 5e-3)
+
 # Waveform windows: the last two microseconds at 1 MHz, the last 20 ns at 300 MHz
 WINDOWS = {"tran_1m": (1e6, 2e-6), "tran_300m": (300e6, 20e-9)}
 
@@ -34,6 +37,12 @@ def run(header, step, name, selft, bias):
         table = np.loadtxt(FOLDER / f"{name}_{window}", ndmin=2)
         time, vin, vout = table[:, 0], table[:, 1], table[:, 3]
         found[window] = abs(gains(time, vin, vout, [frequency], start=time[-1] - span)[0])
+    table = np.loadtxt(FOLDER / f"{name}_sweep", ndmin=2)
+    base, collector = table[:, 0], table[:, 1]
+    for half in SECANTS:
+        high = np.interp(found["vbias"] + half, base, collector)
+        low = np.interp(found["vbias"] - half, base, collector)
+        found[f"secant_{half * 1e3:g}mv"] = (low - high) / (2 * half)
     return found
 
 
@@ -64,6 +73,8 @@ def main():
     say(f"ac_1m_gain = {heated['ac_1m']:.4f}")
     say(f"ac_300m_gain = {heated['ac_300m']:.4f}")
     say(f"tran_300m_gain = {heated['tran_300m']:.4f}")
+    say("secants of the DC sweep through the bias point: "
+        + ", ".join(f"+-{half * 1e3:g} mV {heated[f'secant_{half * 1e3:g}mv']:.4f}" for half in SECANTS))
     say(f"ac_low_error_db = {20 * np.log10(heated['ac_1m'] / heated['dc_slope']):.3f}")
     say(f"ac_300m_error_db = {20 * np.log10(heated['ac_300m'] / heated['tran_300m']):.3f}")
 

@@ -17,6 +17,7 @@ let slope = -deriv(v(c))
 meas dc vbias when @BIAS@
 meas dc dc_slope find slope when @BIAS@
 meas dc collector_a find ic when @BIAS@
+wrdata @PREFIX@_sweep v(c)
 set bias = "$&vbias"
 
 * AC gain at 1 MHz and 300 MHz

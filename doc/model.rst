@@ -18,10 +18,13 @@ deck before the netlist is parsed and include the subcircuit::
     pre_osdi build/model/boostif.osdi
     ...
 
-Every model parameter is a subcircuit parameter. The defaults are the fit at tt with the drawn
-core extracted, written by model/defaults.py (``make model-defaults``). To use the fit of another
-corner, pass the values of that corner's parameter file (model.params in the model bench's run
-folder) on the instance line.
+Every model parameter is a subcircuit parameter. The defaults are the fit at tt (2.5 V, 27 C,
+input common mode 1.8 V) with the drawn core extracted, written by model/defaults.py
+(``make model-defaults``). They carry terms in temperature, supply and input common mode, so you
+can sweep the temperature or the supply of a deck and the model follows the transistors (see
+"Crossings of the box" below). To use the fit of another process corner, pass the values of
+that corner's parameter file (model.params in the model bench's run folder) on the instance
+line.
 
 Signal path
 -----------
@@ -37,7 +40,7 @@ offset and trim    v0 = v(inp, inn) + vos (1 + vos_tc dT) - s m trim_lsb (1 + tr
                    dT the temperature above 27 C, m the magnitude and s = +1 for sign = 1, -1
                    for sign = 0
 input pair         g1 (1 + s/z1) / ((1 + s/p1)(1 + s/p1b)), into the ladder at code 0
-thermal shelf      (1 + s R / w) / (1 + s / w), R = 10^(thermal_db / 20), w = 2 pi thermal_hz
+self-heating droop (1 + s / (D w)) / (1 + s / w), D = 10^(droop_db / 20), w = 2 pi droop_hz
 tap and bus        10^(-att / 20) / (1 + s / pbus)
 gain pair          g2 (1 + s/z2) / ((1 + s/pz2)(1 + s/p2))
 output pair drive  (1 + s/z3) / ((1 + s/pz3)(1 + s/p3))
@@ -46,11 +49,31 @@ output             50 ohm (rout) back-terminations to vdd, cout to vss on each o
 ================== ============================================================================
 
 The gain pair and output pair gains come from gain0_db, the DC differential gain at code 0
-into 100 ohms: the output pair takes gain0_db - g1_db - g2_db. The output pair's drive x is
+into 100 ohms: the output pair takes gain0_db - g1_db - g2_db. The droop holds the DC gain
+droop_db above the plateau that the response reaches above droop_hz, as the HBTs' self-heating
+does on transistors. A negative droop_db is a rise. The output pair's drive x is
 scaled so that its small-signal gain is that share into rout in parallel with 50 ohms. Its
 current is limited to the tail current 2 i3, and deg3 (its degeneration over the device slope)
 sets how sharp the knee is. The implicit tanh is solved by eight Newton steps inside the model,
 which converge for deg3 up to 10.
+
+The fit holds at tnom, vdd_nom and vcm_nom. Away from them the model moves gain0_db and
+droop_db by their terms in dB (per kelvin, per square kelvin, per volt of supply at the vdd pin,
+per volt of input common mode at the input pins), i3 and every band corner by their relative
+terms (the same factor for every pole and zero of the band), and the droop pole so that the
+droop's zero stays where it was fitted. The supply and common-mode deviations are held within
+0.5 V and 0.3 V, so a supply ramp keeps the model sane.
+
+============== ============================================================================
+term           applies to
+============== ============================================================================
+gain_tc1, _tc2 gain0_db, dB per K and per K squared above tnom
+gain_vdd       gain0_db, dB per V of supply above vdd_nom
+gain_vcm       gain0_db, dB per V of input common mode above vcm_nom
+droop_*        droop_db, the same four terms
+i3_tc1, _tc2   i3 as exp(tc1 dT + tc2 dT^2 + i3_vdd dV)
+pole_*         every band corner (z1 to p3, pbus) as exp(tc1 dT + tc2 dT^2 + vdd dV + vcm dVcm)
+============== ============================================================================
 
 A code selects att1_db to att15_db by its one-hot tap. With no tap or more than one tap on, the
 model takes att15_db, the least gain, as the macro does when the level shifters have no logic
@@ -60,77 +83,150 @@ supply. The output common mode is vdd - rout i3. The supply draws idd and the re
 Fit
 ---
 
-The model bench (benches/model.py, ``signoff sim signoff/boostif.toml model --corner tt``)
-fits every parameter at the corner it runs at, from three block simulations through the
-corner's header and netlist:
+ngspice's AC analysis reverses the npn13G2's electrothermal loop, so the fit takes every gain
+below the thermal corner from dc sweeps and transients, and uses AC only for the band above it
+(the document "Electrothermal response" shows the trap and the frequency from which AC agrees
+with transients).
+The model bench (benches/model.py, ``signoff sim signoff/boostif.toml model --corner tt``) fits
+every parameter at the corner it runs at, from four block simulations through the corner's
+header and netlist:
 
 * The input pair with its common-mode loop, bias and offset DAC, driven from 100 ohms
-  differential and loaded by the ladder at code 0, whose bus is loaded by the gain pair. This
-  gives the input pair and bus responses, and from three DC temperature sweeps (27 C to -40 C
-  and to 125 C) the offset, the trim step at magnitude 8 and their temperature slopes.
+  differential and loaded by the ladder at code 0, whose bus is loaded by the gain pair. A dc
+  sweep of the differential input gives the DC gains of the input pair, the ladder and the gain
+  pair. One transient with tones of 0.5 mV a side at 20, 100 and 300 MHz, read after 100 ns of
+  settling, gives the same stages' gains in the thermal region. AC gives their band shapes, and
+  three DC temperature sweeps (27 C to -40 C and to 125 C) the offset, the trim step at
+  magnitude 8 and their temperature slopes.
 * The ladder driven behind a copy of the input pair's load, the gain pair and the output pair
-  into the bench load. This gives the gain pair and output pair responses, and the loss of every
-  code at 1 MHz.
+  into the bench load. The same dc sweep, tones and AC give the output pair's DC gain, tones and
+  band, and the gain pair's band. This also gives the loss of every code at 1 MHz (the ladder
+  holds no HBT, so its AC is right).
 * The output pair alone, driven behind a copy of the gain pair's load at its rest level, into the
   bench load. This gives i3 (half its supply current), rout (its output resistance across the
   load at 1 MHz), and its output 1 dB compression at 1 GHz (stepped tones, the p1db bench's
   method), from which deg3 is fitted.
+* The chain of all three pairs (input pair, loop and DAC, ladder at code 0, gain pair, output
+  pair into the bench load) at the fitted condition and at steps inside the box: -40, 27 and
+  125 C where they differ from the corner's temperature, the supply 0.25 V up and down where that
+  stays within 2.25 to 2.75 V, and the input common mode 0.1 V up and down. Each step runs a dc
+  sweep, AC from 200 MHz to 3.2 GHz and an operating point.
 
-Each complex response is fitted by Levenberg-Marquardt on the complex logarithm of model over
-data, from 1 kHz to 5 GHz. The thermal shelf of each stage is found first below 300 MHz and the
-three shelves are then merged into one pole-zero pair. The DC gains are the responses at 1 kHz.
+Each AC response is fitted by Levenberg-Marquardt on the complex logarithm of model over data,
+from 1 kHz to 5 GHz, with a shelf as its first zero and pole that soaks up the reversed thermal
+term, and that shelf is then dropped: the band shape is the fit's other zeros and poles, 1 at
+DC. The droop of each pair is then fitted with its sign to the pair's DC gain and its three tone
+gains divided by its band shape, as one pole (a grid over -12 to +12 dB and 0.1 MHz to 3 GHz,
+refined three times). The droops of the three pairs are merged into one pole-zero pair. The
+DC gains g1_db, g2_db and gain0_db are those of the chain at the fitted condition, where every
+stage is loaded by the next as in the macro.
+
+The terms are least-squares slopes of the chain's figures against the steps: the DC gain in dB
+for gain_*, the DC gain over the 200 MHz AC gain of the three pairs (AC is right there) for
+droop_*, the log of the output pair's supply current for i3_*, and for pole_* the factor on
+every corner of the fitted band that best moves the chain's AC from 200 MHz to 3.2 GHz as the
+step moved it. A square term in temperature is fitted only when three temperatures were run.
 Without mismatch the offset is under 1 uV and gives no slope of its own, so vos_tc takes the
 trim step's slope.
 
 The bench then simulates the model and the transistor macro in the macro's own testbed
-(benches/testbed.sp, the ac bench's source, load and gain definition) and prints:
+(benches/testbed.sp, the ac bench's source, load and gain definition). On the transistors every
+code gets a dc sweep of the differential input and AC from 500 MHz to 5 GHz, and code 0 one
+transient with the three tones. The model, which has no self-heating of its own, is read by AC at
+the same points (1 kHz for DC). The bench prints:
 
 ================================ ==================================================================
 figure                           meaning
 ================================ ==================================================================
 gain_error_db                    magnitude of model minus transistors on the least gain at code 0
-                                 from 1 kHz to 100 MHz, the gain_max row's figure (row model_gain)
+                                 from DC to 100 MHz (DC, 20 MHz and 100 MHz), the gain_max row's
+                                 figure (row model_gain)
+dc_gain_error_db                 model minus transistors on the DC gain at code 0
+worst_error_db                   largest magnitude of model minus transistors over every code at
+                                 DC and from 500 MHz to 2 GHz, and over the tones at code 0
 bw3_error_ghz                    model minus transistors on the band 3 dB under the largest gain
-step_error_difference_db         largest difference of one code step, codes 1 to 15, 10 MHz to
-                                 1 GHz (the steps bench's sweep on both sides)
+                                 of the whole response, DC included
+step_error_difference_db         largest difference of one code step, codes 1 to 15, at DC and
+                                 from 500 MHz to 1 GHz
 p1db_error_db                    model minus the output pair block on output 1 dB compression at
                                  1 GHz, the model's tones scaled to reach its output pair as in
                                  the block run
 ================================ ==================================================================
 
 The compression is compared with the output pair block and not with the macro, because the
-macro's stepped transient takes about 2.5 minutes a corner. A corner takes 62 to 85 s on one
-core.
+macro's stepped transient takes about 2.5 minutes a corner. With ``BOOSTIF_MODEL_SHIPPED=1`` in
+the environment the bench fits nothing and compares the shipped subcircuit as it is (the output
+pair block still runs, for p1db_error_db).
 
 Results
 -------
 
-The runs below are ``signoff sim signoff/boostif.toml model --corner CORNER`` on
-20 December 2026 (tt through ``make model-defaults``), with the drawn core extracted and the
-other blocks as schematics, at input common mode 1.8 V, on the design with 100 ohm output-pair
-collector resistors.
+The runs below are ``signoff sim signoff/boostif.toml model --corner tt,slow_cold,fast_hot -j 2``
+on 20 December 2026, with the drawn core extracted and the other blocks as schematics, at input
+common mode 1.8 V, on the release-3 design (100 ohm output-pair collector resistors). A corner
+takes about 2 minutes on one core (3 min 34 s for the three corners on two cores).
 
 ============================================ ========= ========= =========
 figure                                       tt        slow_cold fast_hot
 ============================================ ========= ========= =========
-least gain, transistors (dB)                 23.213    20.743    24.395
-least gain, model (dB)                       23.211    20.741    24.393
-gain_error_db                                0.0021    0.0018    0.0020
-bandwidth, transistors (GHz)                 1.778     1.618     1.864
-bw3_error_ghz                                0.002     0.008     -0.009
+DC gain, transistors (dB)                    26.086    23.679    26.873
+DC gain, model (dB)                          26.123    23.701    26.923
+dc_gain_error_db                             0.037     0.022     0.050
+least gain DC to 100 MHz, transistors (dB)   24.672    22.256    25.635
+least gain DC to 100 MHz, model (dB)         24.682    22.248    25.639
+gain_error_db                                0.0094    0.0079    0.0039
+droop DC to 100 MHz, transistors (dB)        1.414     1.423     1.238
+droop DC to 100 MHz, model (dB)              1.441     1.453     1.284
+worst_error_db                               0.148     0.148     0.196
+bandwidth, transistors (GHz)                 1.496     1.390     1.550
+bw3_error_ghz                                -0.005    0.002     -0.022
 step_error_difference_db                     0.038     0.041     0.029
-output pair block compression (dBm)          -8.07     -8.66     -7.74
-p1db_error_db                                0.044     0.078     0.178
-thermal shelf rise (dB)                      1.39      1.41      1.19
+p1db_error_db                                0.139     0.018     0.185
+droop of the chain (dB), fitted              1.508     1.542     1.329
+droop pole (MHz), fitted                     12.46     12.34     12.73
 trim step at 27 C (mV)                       0.805     0.923     0.680
-trim step slope (ppm/K)                      1449      1244      1770
-deg3                                         1.89      2.71      1.18
 ============================================ ========= ========= =========
 
-The thermal shelf's pole comes out at 15.2 MHz at every corner, not near the 33 MHz first
-estimated. The tt run is the one that wrote the model's defaults (``make model-defaults``).
-The model's attenuations are flat in frequency, so the step difference is largest at code 1 and
-1 GHz, where the first tap's step on transistors moves by a few hundredths of a dB.
+The worst error lies at code 15 near 0.9 to 2 GHz at every corner, where the transistor ladder's
+deepest taps are slower than its first and the model's band is the same at every code. Each
+pair's droop comes out between 0.28 and 0.82 dB with its pole between 11.4 and 15 MHz, the input
+pair carrying the most, except the output pair at fast_hot, whose droop is 0.15 dB and whose fit
+puts its pole at 460 MHz, outside the thermal region. That pair adds little to the merged droop.
+The tt run is the one that wrote the model's defaults (``make model-defaults``, the same
+figures).
+
+Crossings of the box
+--------------------
+
+``make model-crossings`` runs the bench with ``BOOSTIF_MODEL_SHIPPED=1`` at both crossings of
+the box, so the shipped tt defaults are compared as they are, moved only by their terms, against
+the transistors at the crossing. The two commands of the target were run at the same time on
+20 December 2026, on the defaults written by ``make model-defaults`` that day:
+
+============================================ ====================== ======================
+figure                                       cold: 2.75 V, -40 C,   hot: 2.25 V, 125 C,
+                                             vcm 1.7 V              vcm 1.9 V
+============================================ ====================== ======================
+DC gain, transistors and model (dB)          26.389 and 26.523      24.357 and 24.619
+dc_gain_error_db                             0.133                  0.262
+20 MHz, transistors and model (dB)           24.704 and 24.840      24.028 and 24.271
+100 MHz, transistors and model (dB)          24.046 and 24.203      23.901 and 24.153
+gain_error_db (least gain DC to 100 MHz)     0.158                  0.252
+droop DC to 100 MHz, transistors and model   2.344 and 2.319 dB     0.455 and 0.465 dB
+300 MHz, transistors and model (dB)          24.297 and 24.363      23.977 and 24.429
+worst_error_db                               0.307                  1.015
+bandwidth, transistors and model (GHz)       1.449 and 1.388        1.461 and 1.508
+p1db_error_db                                0.782                  -0.420
+============================================ ====================== ======================
+
+The shipped model keeps the transistors' gain within 0.27 dB from DC to 100 MHz at both
+crossings, and its droop within 0.03 dB, where the defaults without terms read 1.5 dB of droop
+at both. The band is not held as well. At the hot crossing the worst error is 1.0 dB (code 15
+near 2 GHz) and 0.45 dB at 300 MHz, because the transistors' peaking falls at the low supply and
+high temperature together, which one scale on every corner, linear in supply and quadratic in
+temperature, does not follow. The compression does not track either (deg3 and rout have no
+terms), so a deck that needs the band or the compression at a crossing should pass that
+crossing's fitted parameter file on the instance line.
 
 Records
 -------
@@ -142,8 +238,10 @@ takes a parameter file written by the model bench.
 reads the fundamental and the third-order products at 985 and 1015 MHz over a 200 ns window
 after 20 ns. The tone power is the differential amplitude at the pins of each tone into
 100 ohms. The IIP3 is taken from the lowest of four tone levels 2 dB apart, and the run fails
-if the products do not rise 3 +- 0.2 dB per dB. Run on 20 December 2026 with the tt defaults
-of the design with 100 ohm output-pair collector resistors (about 2 minutes):
+if the products do not rise 3 +- 0.2 dB per dB. Run on 20 December 2026 with the release-3 tt defaults
+of the design with 100 ohm output-pair collector resistors (about 2 minutes), before the model
+took its gain from DC and its droop from transients; it has not been run on the present
+defaults:
 
 ===== ============== ============== ============ ==========
 code  tone (dBm)     gain (dB)      IIP3 (dBm)   spread (dB)
@@ -160,7 +258,8 @@ code because the model compresses only in its output pair. The spread is the ran
 readings' intercepts.
 
 ``make model-codes`` (model/records.py codes) sweeps the gain of every code from 1 kHz to
-5 GHz. Run on 20 December 2026 with the tt defaults, every code has the same band (1.781 GHz)
+5 GHz. Run on 20 December 2026 with the release-3 tt defaults (not rerun on the present ones),
+every code has the same band (1.781 GHz)
 and a least gain from 23.21 dB at code 0 to 8.17 dB at code 15. The transistor ladder's deeper
 taps are slower than its first, which the model does not follow.
 

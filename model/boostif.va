@@ -65,10 +65,15 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
 
     // Conditions of the fit, and the terms that move the gain, droop, side current and poles
     // away from them: per kelvin, per square kelvin, per volt of supply, per volt of input
-    // common mode. The droop pole moves with the droop, about a fixed thermal zero.
+    // common mode. The droop pole moves with the droop, about a fixed thermal zero. The
+    // temperature is the simulator's; the supply and input common mode are given as vdd_op and
+    // vcm_op, because a model that sensed its own pins stalled the logic cosimulation's
+    // transient. Zero takes the fitted value.
     parameter real tnom = 27.0;
     parameter real vdd_nom = 2.5 from (0:inf);
     parameter real vcm_nom = 1.8 from (0:inf);
+    parameter real vdd_op = 0.0 from [0:inf);
+    parameter real vcm_op = 0.0 from [0:inf);
     parameter real gain_tc1 = 0.0;
     parameter real gain_tc2 = 0.0;
     parameter real gain_vdd = 0.0;
@@ -116,11 +121,10 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     analog begin
         celsius = $temperature - `P_CELSIUS0;
 
-        // Move the fitted values to the present temperature, supply and input common mode. The
-        // supply and common-mode deviations are held to the box, so a supply ramp stays sane.
+        // Move the fitted values to the present temperature, supply and input common mode
         dtemp = celsius - tnom;
-        dvdd = min(max(V(vdd, vss) - vdd_nom, -0.5), 0.5);
-        dvcm = min(max(0.5 * (V(inp, vss) + V(inn, vss)) - vcm_nom, -0.3), 0.3);
+        dvdd = vdd_op > 0.0 ? min(max(vdd_op - vdd_nom, -0.5), 0.5) : 0.0;
+        dvcm = vcm_op > 0.0 ? min(max(vcm_op - vcm_nom, -0.3), 0.3) : 0.0;
         gain_db = gain0_db + gain_tc1 * dtemp + gain_tc2 * dtemp * dtemp + gain_vdd * dvdd + gain_vcm * dvcm;
         droop = droop_db + droop_tc1 * dtemp + droop_tc2 * dtemp * dtemp + droop_vdd * dvdd + droop_vcm * dvcm;
         droop_pole = droop_hz * pow(10.0, (droop_db - droop) / 20.0);

@@ -22,6 +22,9 @@ FITTED = ("gain0_db", "g1_db", "g2_db", *(f"att{code}_db" for code in range(1, 1
 # bench, the input resistance of the common-mode sense, and the reference pin near 1 V
 FIXED = {"cout": 30e-15, "idd": 19e-3, "rin": 40e3, "viref": 0.9, "riref": 1e3}
 
+# Set by the user for the supply and input common mode the model runs at; 0 takes the fit's
+OPERATING = {"vdd_op": 0.0, "vcm_op": 0.0}
+
 
 def lines(names, text):
     """Continuation lines of name=text(name), a few to a line."""
@@ -38,7 +41,7 @@ def main():
     extra = [name for name in fitted if name not in FITTED]
     if missing or extra:
         raise SystemExit(f"{source}: missing {missing}, unknown {extra}")
-    values = {**{name: fitted[name] for name in FITTED}, **FIXED}
+    values = {**{name: fitted[name] for name in FITTED}, **FIXED, **OPERATING}
     names = list(values)
     text = ("* boostif behavioural model, ports as boostif_analog\n"
             "* Written by model/defaults.py from the parameter file of a tt run of the model bench\n"

@@ -98,6 +98,8 @@ You need the sign-off command `signoff` on the PATH; the project uses it as its 
 | `make test` | unit tests, the logic testbench, the drawn cells' own sign-off, then the whole sign-off; this is what CI runs |
 | `make trim-part OFFSET=8m` | the production trim procedure on a simulated part |
 | `make model`, `make iip3`, `make model-codes` | build the Verilog-A model, and run its records (doc/model.rst) |
+| `make model-crossings` | the shipped model against the transistors at both crossings of the box (doc/model.rst) |
+| `make selfheat`, `make agreement`, `make cmloop-step` | one self-heating HBT with AC against DC and transients, the frequency from which the macro's AC agrees with transient tones at three corners, and the common-mode loop's margin from closed-loop steps (doc/electrothermal.rst) |
 | `make flow` | the OpenROAD flow of boostif_ctrl, with its slack and routing violations |
 | `make plots` | the datasheet's curves from runs at tt, and the layout pictures |
 | `make box` | the supply, temperature and common-mode box with process and passives crossed (doc/box.rst) |

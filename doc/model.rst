@@ -20,9 +20,11 @@ deck before the netlist is parsed and include the subcircuit::
 
 Every model parameter is a subcircuit parameter. The defaults are the fit at tt (2.5 V, 27 C,
 input common mode 1.8 V) with the drawn core extracted, written by model/defaults.py
-(``make model-defaults``). They carry terms in temperature, supply and input common mode, so you
-can sweep the temperature or the supply of a deck and the model follows the transistors (see
-"Crossings of the box" below). To use the fit of another process corner, pass the values of
+(``make model-defaults``). They carry terms in temperature, supply and input common mode. The model
+takes the temperature from the simulator, so you can sweep it and the model follows the
+transistors. Give the supply and the input common mode that the model runs at as vdd_op and
+vcm_op on the instance line (for example ``vdd_op=2.75 vcm_op=1.7``); 0, the default, takes
+the fitted 2.5 V and 1.8 V. See "Crossings of the box" below for how well this holds. To use the fit of another process corner, pass the values of
 that corner's parameter file (model.params in the model bench's run folder) on the instance
 line.
 
@@ -58,18 +60,20 @@ sets how sharp the knee is. The implicit tanh is solved by eight Newton steps in
 which converge for deg3 up to 10.
 
 The fit holds at tnom, vdd_nom and vcm_nom. Away from them the model moves gain0_db and
-droop_db by their terms in dB (per kelvin, per square kelvin, per volt of supply at the vdd pin,
-per volt of input common mode at the input pins), i3 and every band corner by their relative
-terms (the same factor for every pole and zero of the band), and the droop pole so that the
-droop's zero stays where it was fitted. The supply and common-mode deviations are held within
-0.5 V and 0.3 V, so a supply ramp keeps the model sane.
+droop_db by their terms in dB (per kelvin, per square kelvin, per volt of vdd_op, per volt of
+vcm_op), i3 and every band corner by their relative terms (the same factor for every pole and
+zero of the band), and the droop pole so that the droop's zero stays where it was fitted. The
+supply and common-mode deviations are held within 0.5 V and 0.3 V. The model does not sense its
+own supply and input pins for these terms, because a version that did stalled the logic
+cosimulation's transient at the first input step (about 640 ns), while the same model with the
+deviations held at zero ran it in 3 s.
 
 ============== ============================================================================
 term           applies to
 ============== ============================================================================
 gain_tc1, _tc2 gain0_db, dB per K and per K squared above tnom
-gain_vdd       gain0_db, dB per V of supply above vdd_nom
-gain_vcm       gain0_db, dB per V of input common mode above vcm_nom
+gain_vdd       gain0_db, dB per V of vdd_op above vdd_nom
+gain_vcm       gain0_db, dB per V of vcm_op above vcm_nom
 droop_*        droop_db, the same four terms
 i3_tc1, _tc2   i3 as exp(tc1 dT + tc2 dT^2 + i3_vdd dV)
 pole_*         every band corner (z1 to p3, pbus) as exp(tc1 dT + tc2 dT^2 + vdd dV + vcm dVcm)
@@ -164,7 +168,8 @@ Results
 The runs below are ``signoff sim signoff/boostif.toml model --corner tt,slow_cold,fast_hot -j 2``
 on 20 December 2026, with the drawn core extracted and the other blocks as schematics, at input
 common mode 1.8 V, on the release-3 design (100 ohm output-pair collector resistors). A corner
-takes about 2 minutes on one core (3 min 34 s for the three corners on two cores).
+takes 2 to 2.6 minutes on one core (4 min 35 s for the three corners on two cores of a
+shared machine).
 
 ============================================ ========= ========= =========
 figure                                       tt        slow_cold fast_hot
@@ -199,8 +204,8 @@ Crossings of the box
 --------------------
 
 ``make model-crossings`` runs the bench with ``BOOSTIF_MODEL_SHIPPED=1`` at both crossings of
-the box, so the shipped tt defaults are compared as they are, moved only by their terms, against
-the transistors at the crossing. The two commands of the target were run at the same time on
+the box, so the shipped tt defaults are compared as they are, moved only by their terms (with
+vdd_op and vcm_op set to the crossing), against the transistors at the crossing. The two commands of the target were run at the same time on
 20 December 2026, on the defaults written by ``make model-defaults`` that day:
 
 ============================================ ====================== ======================
@@ -216,12 +221,12 @@ droop DC to 100 MHz, transistors and model   2.344 and 2.319 dB     0.455 and 0.
 300 MHz, transistors and model (dB)          24.297 and 24.363      23.977 and 24.429
 worst_error_db                               0.307                  1.015
 bandwidth, transistors and model (GHz)       1.449 and 1.388        1.461 and 1.508
-p1db_error_db                                0.782                  -0.420
+p1db_error_db                                0.781                  -0.420
 ============================================ ====================== ======================
 
 The shipped model keeps the transistors' gain within 0.27 dB from DC to 100 MHz at both
-crossings, and its droop within 0.03 dB, where the defaults without terms read 1.5 dB of droop
-at both. The band is not held as well. At the hot crossing the worst error is 1.0 dB (code 15
+crossings, and its droop within 0.03 dB. Without its terms the model would keep the 1.44 dB
+droop of its tt fit at both crossings, against 2.34 and 0.46 dB on transistors. The band is not held as well. At the hot crossing the worst error is 1.0 dB (code 15
 near 2 GHz) and 0.45 dB at 300 MHz, because the transistors' peaking falls at the low supply and
 high temperature together, which one scale on every corner, linear in supply and quadratic in
 temperature, does not follow. The compression does not track either (deg3 and rout have no
@@ -238,30 +243,30 @@ takes a parameter file written by the model bench.
 reads the fundamental and the third-order products at 985 and 1015 MHz over a 200 ns window
 after 20 ns. The tone power is the differential amplitude at the pins of each tone into
 100 ohms. The IIP3 is taken from the lowest of four tone levels 2 dB apart, and the run fails
-if the products do not rise 3 +- 0.2 dB per dB. Run on 20 December 2026 with the release-3 tt defaults
-of the design with 100 ohm output-pair collector resistors (about 2 minutes), before the model
-took its gain from DC and its droop from transients; it has not been run on the present
-defaults:
+if the products do not rise 3 +- 0.2 dB per dB. Run on 20 December 2026 with the present tt
+defaults (``make iip3``, 80 s):
 
 ===== ============== ============== ============ ==========
 code  tone (dBm)     gain (dB)      IIP3 (dBm)   spread (dB)
 ===== ============== ============== ============ ==========
-0     -53.03         24.55          -21.17       0.13
-1     -52.03         23.54          -20.16       0.13
-5     -48.03         19.52          -16.14       0.13
-10    -43.03         14.51          -11.13       0.13
-15    -38.03         9.51           -6.13        0.13
+0     -53.03         24.57          -21.19       0.13
+1     -52.03         23.56          -20.19       0.13
+5     -48.03         19.54          -16.17       0.13
+10    -43.03         14.53          -11.16       0.13
+15    -38.03         9.53           -6.16        0.13
 ===== ============== ============== ============ ==========
 
+The gain here is at 1 GHz, above the droop, so it is about 1.5 dB under the DC gain.
 The products rise 3.03 dB per dB at every code, and the IIP3 rises by the attenuation of each
 code because the model compresses only in its output pair. The spread is the range of the four
 readings' intercepts.
 
 ``make model-codes`` (model/records.py codes) sweeps the gain of every code from 1 kHz to
-5 GHz. Run on 20 December 2026 with the release-3 tt defaults (not rerun on the present ones),
-every code has the same band (1.781 GHz)
-and a least gain from 23.21 dB at code 0 to 8.17 dB at code 15. The transistor ladder's deeper
-taps are slower than its first, which the model does not follow.
+5 GHz on the model, whose AC is its true response because it has no self-heating of its own.
+Run on 20 December 2026 with the present tt defaults (under 1 s), every code has the same band
+(1.495 GHz, 3 dB under its DC gain), a DC gain from 26.12 dB at code 0 to 11.08 dB at code 15,
+and a least gain up to 100 MHz 1.44 dB under it (24.68 dB at code 0). The transistor ladder's
+deeper taps are slower than its first, which the model does not follow.
 
 An earlier output pair curve, a tanh sharpened by a knee exponent, matched the compression
 but had no cubic term: its third-order products rose 4.2 dB per dB and the IIP3 record failed

@@ -152,7 +152,7 @@ def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0):
 
     shape is the stage's band shape without the droop (from AC, which is right above the
     thermal corner). The tone gains divided by the DC gain and the shape leave the droop alone,
-    which is fitted with one pole by a coarse grid and then a fine one."""
+    which is fitted with one pole by a coarse grid and then finer ones."""
     f = np.asarray(frequencies, dtype=float)
     measured = np.abs(np.asarray(gains, dtype=complex))
     if f.ndim != 1 or f.shape != measured.shape or len(f) < 2:
@@ -173,9 +173,12 @@ def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0):
         return float(droops[k[0]]), float(poles[k[1]])
 
     droop, pole = search(np.linspace(-largest_db, largest_db, 481), np.geomspace(1e5, 3e9, 481))
-    for _ in range(3):
-        droop, pole = search(np.linspace(droop - 0.1, droop + 0.1, 201), np.geomspace(pole / 1.1, pole * 1.1, 201))
-    if abs(droop) >= largest_db - 0.05 or not 1.1e5 < pole < 2.9e9:
+    droop, pole = search(np.linspace(droop - 0.1, droop + 0.1, 201), np.geomspace(1e5, 3e9, 961))
+    for _ in range(2):
+        droop, pole = search(np.linspace(droop - 0.01, droop + 0.01, 201), np.geomspace(pole / 1.05, pole * 1.05, 201))
+    # A droop of a few hundredths of a dB leaves its pole loose, so only a real droop may not
+    # end on the edge of the grid
+    if abs(droop) >= largest_db - 0.05 or (abs(droop) >= 0.1 and not 1.1e5 < pole < 2.9e9):
         raise FitError(f"the droop fit ran to the edge of its grid: {droop:.2f} dB, {pole / 1e6:.2f} MHz")
     worst = float(np.max(np.abs(20 * np.log10(np.abs(droop_response(f, droop, pole))) - target)))
     return droop, pole, worst

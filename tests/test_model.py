@@ -231,6 +231,15 @@ class Droop(unittest.TestCase):
         data = 4.0 * self.shape(self.tones)
         self.assertEqual(model.fit_droop(4.0, self.tones, data, self.shape)[0], 0.0)
 
+    def test_small_droop_is_kept(self):
+        say("droop: droops of 0.02 dB are fitted without failing on their loose poles")
+        data = 4.0 * model.droop_response(self.tones, 0.02, 12e6) * self.shape(self.tones)
+        droop, _, worst = model.fit_droop(4.0, self.tones, data, self.shape)
+        self.assertAlmostEqual(droop, 0.02, delta=0.01)
+        self.assertLess(worst, 0.005)
+        data = 4.0 * model.droop_response(self.tones, 0.02, 3e6) * self.shape(self.tones)
+        self.assertLess(model.fit_droop(4.0, self.tones, data, self.shape)[2], 0.005)
+
     def test_bad_tones_fail(self):
         say("droop: a missing tone or a zero gain fails")
         with self.assertRaises(model.FitError):

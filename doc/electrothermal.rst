@@ -10,10 +10,8 @@ with the opposite sign. Every AC gain of boostif below a few hundred MHz is ther
 so is every figure that rests on the same small-signal matrix (.noise, the common-mode loop's AC
 margin).
 
-The benches take every gain below the agreement frequency from a dc sweep or a transient, and AC
-only from there up. This page shows the trap on one device, gives the frequency from which AC
-can be trusted at each corner, and checks the two benches that still read AC through
-self-heating devices.
+The benches therefore take every gain below the agreement frequency (below) from a dc sweep or a
+transient, and read AC only from there up.
 
 One device
 ----------

@@ -165,11 +165,11 @@ pair block still runs, for p1db_error_db).
 Results
 -------
 
-The runs below are ``signoff sim signoff/boostif.toml model --corner tt,slow_cold,fast_hot -j 2``
-on 20 December 2026, with the drawn core extracted and the other blocks as schematics, at input
-common mode 1.8 V, on the release-3 design (100 ohm output-pair collector resistors). A corner
-takes 2 to 2.6 minutes on one core (4 min 35 s for the three corners on two cores of a
-shared machine).
+The runs below were made on 20 December 2026 with the drawn core extracted and the other blocks
+as schematics, at input common mode 1.8 V, on the release-3 design (100 ohm output-pair collector
+resistors): tt by ``make model-defaults`` (1 min 51 s on one core), slow_cold and fast_hot by
+``signoff sim signoff/boostif.toml model --corner slow_cold,fast_hot -j 1`` (4 min 28 s for the
+two on one core of a shared machine).
 
 ============================================ ========= ========= =========
 figure                                       tt        slow_cold fast_hot
@@ -178,17 +178,17 @@ DC gain, transistors (dB)                    26.086    23.679    26.873
 DC gain, model (dB)                          26.123    23.701    26.923
 dc_gain_error_db                             0.037     0.022     0.050
 least gain DC to 100 MHz, transistors (dB)   24.672    22.256    25.635
-least gain DC to 100 MHz, model (dB)         24.682    22.248    25.639
-gain_error_db                                0.0094    0.0079    0.0039
+least gain DC to 100 MHz, model (dB)         24.682    22.247    25.639
+gain_error_db                                0.0094    0.0086    0.0045
 droop DC to 100 MHz, transistors (dB)        1.414     1.423     1.238
 droop DC to 100 MHz, model (dB)              1.441     1.453     1.284
-worst_error_db                               0.148     0.148     0.196
+worst_error_db                               0.148     0.149     0.197
 bandwidth, transistors (GHz)                 1.496     1.390     1.550
 bw3_error_ghz                                -0.005    0.002     -0.022
 step_error_difference_db                     0.038     0.041     0.029
-p1db_error_db                                0.139     0.018     0.185
-droop of the chain (dB), fitted              1.508     1.542     1.329
-droop pole (MHz), fitted                     12.46     12.34     12.73
+p1db_error_db                                0.138     0.018     0.185
+droop of the chain (dB), fitted              1.509     1.542     1.328
+droop pole (MHz), fitted                     12.46     12.35     12.72
 trim step at 27 C (mV)                       0.805     0.923     0.680
 ============================================ ========= ========= =========
 
@@ -197,16 +197,16 @@ deepest taps are slower than its first and the model's band is the same at every
 pair's droop comes out between 0.28 and 0.82 dB with its pole between 11.4 and 15 MHz, the input
 pair carrying the most, except the output pair at fast_hot, whose droop is 0.15 dB and whose fit
 puts its pole at 460 MHz, outside the thermal region. That pair adds little to the merged droop.
-The tt run is the one that wrote the model's defaults (``make model-defaults``, the same
-figures).
+The tt run is the one that wrote the model's defaults.
 
 Crossings of the box
 --------------------
 
 ``make model-crossings`` runs the bench with ``BOOSTIF_MODEL_SHIPPED=1`` at both crossings of
 the box, so the shipped tt defaults are compared as they are, moved only by their terms (with
-vdd_op and vcm_op set to the crossing), against the transistors at the crossing. The two commands of the target were run at the same time on
-20 December 2026, on the defaults written by ``make model-defaults`` that day:
+vdd_op and vcm_op set to the crossing), against the transistors at the crossing. The two
+commands of the target were run on 20 December 2026 (about 2.5 minutes each), on the defaults
+that ``make model-defaults`` wrote that day:
 
 ============================================ ====================== ======================
 figure                                       cold: 2.75 V, -40 C,   hot: 2.25 V, 125 C,
@@ -217,7 +217,7 @@ dc_gain_error_db                             0.133                  0.262
 20 MHz, transistors and model (dB)           24.704 and 24.840      24.028 and 24.271
 100 MHz, transistors and model (dB)          24.046 and 24.203      23.901 and 24.153
 gain_error_db (least gain DC to 100 MHz)     0.158                  0.252
-droop DC to 100 MHz, transistors and model   2.344 and 2.319 dB     0.455 and 0.465 dB
+droop DC to 100 MHz, transistors and model   2.344 and 2.319 dB     0.455 and 0.466 dB
 300 MHz, transistors and model (dB)          24.297 and 24.363      23.977 and 24.429
 worst_error_db                               0.307                  1.015
 bandwidth, transistors and model (GHz)       1.449 and 1.388        1.461 and 1.508
@@ -226,12 +226,13 @@ p1db_error_db                                0.781                  -0.420
 
 The shipped model keeps the transistors' gain within 0.27 dB from DC to 100 MHz at both
 crossings, and its droop within 0.03 dB. Without its terms the model would keep the 1.44 dB
-droop of its tt fit at both crossings, against 2.34 and 0.46 dB on transistors. The band is not held as well. At the hot crossing the worst error is 1.0 dB (code 15
-near 2 GHz) and 0.45 dB at 300 MHz, because the transistors' peaking falls at the low supply and
-high temperature together, which one scale on every corner, linear in supply and quadratic in
-temperature, does not follow. The compression does not track either (deg3 and rout have no
-terms), so a deck that needs the band or the compression at a crossing should pass that
-crossing's fitted parameter file on the instance line.
+droop of its tt fit at both crossings, against 2.34 and 0.46 dB on transistors. The band is not
+held as well. At the hot crossing the worst error is 1.0 dB (code 15 near 2 GHz) and 0.45 dB at
+300 MHz. There the transistors' gain rises 0.08 dB from 100 to 300 MHz against 0.28 dB on the
+model, and one scale on every corner, linear in supply and common mode and quadratic in
+temperature, does not follow that change of shape. The compression does not track either (deg3
+and rout have no terms), so a deck that needs the band or the compression at a crossing should
+pass that crossing's fitted parameter file on the instance line.
 
 Records
 -------

@@ -8,7 +8,7 @@
 + att4_db=4.024805 att5_db=5.028111 att6_db=6.030704 att7_db=7.032729 att8_db=8.0343 att9_db=9.035504
 + att10_db=10.03641 att11_db=11.03708 att12_db=12.03755 att13_db=13.03785 att14_db=14.038 att15_db=15.03801
 + z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.752492e+08 pz2_hz=8.161405e+08
-+ p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412781e+10 p3_hz=1.412782e+10 droop_db=1.508474 droop_hz=1.245813e+07
++ p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412781e+10 p3_hz=1.412782e+10 droop_db=1.508555 droop_hz=1.246173e+07
 + tnom=27 vdd_nom=2.5 vcm_nom=1.8 gain_tc1=-0.001163371 gain_tc2=-7.580381e-05 gain_vdd=2.197698
 + gain_vcm=-1.128699 droop_tc1=-0.00795737 droop_tc2=1.063166e-05 droop_vdd=0.7990747 droop_vcm=-1.008223 i3_tc1=0.0001178169
 + i3_tc2=-7.036028e-09 i3_vdd=0.1313576 pole_tc1=-0.00177739 pole_tc2=1.917822e-06 pole_vdd=0.09808293 pole_vcm=0.2157824

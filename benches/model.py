@@ -40,6 +40,7 @@ TOP_HZ = 2e9
 BOX_TEMPERATURES = (-40.0, 27.0, 125.0)
 BOX_SUPPLY = (2.25, 2.75)
 SUPPLY_STEP = 0.25
+STAGE_TERMS = {"stage1": "pole1", "ladder": "poleb", "stage2": "pole2", "stage3": "pole3"}
 COMMON_MODE_STEP = 0.1
 
 
@@ -232,6 +233,12 @@ def conditions(temperature, supply, vcm):
     return rows
 
 
+def response_change(response, nominal):
+    """How a stage's magnitude relative to its first frequency moved against the fitted condition."""
+    moved, base = np.abs(response), np.abs(nominal)
+    return (moved / moved[0]) / (base / base[0])
+
+
 def fit_terms(bench, shapes, temperature, supply):
     """Temperature, supply and common-mode terms of the gain, droop, side current and poles.
 
@@ -252,9 +259,8 @@ def fit_terms(bench, shapes, temperature, supply):
         dc = [found["stage1_dc"], found["ladder_dc"], found["gain2_dc"], found["gain3_dc"]]
         if not figures:
             in_place = dc
-        chain = np.abs(np.prod(responses, axis=0))
         droop = sum(db(dc[k]) - db(responses[k][0]) for k in (0, 2, 3))
-        figures.append((sum(db(value) for value in dc), droop, math.log(found["side_current"]), chain))
+        figures.append((sum(db(value) for value in dc), droop, math.log(found["side_current"]), responses))
         say(f"  {temperature + dtemp:6.1f} C, {supply + dvdd:.2f} V, vcm {bench.vcm + dvcm:.2f} V: DC gain "
             f"{figures[-1][0]:.3f} dB, DC over 200 MHz {droop:+.3f} dB, side current "
             f"{found['side_current'] * 1e3:.3f} mA")
@@ -268,12 +274,17 @@ def fit_terms(bench, shapes, temperature, supply):
         if name != "i3":
             terms[f"{name}_vcm"] = per_vcm
 
-    # The band's move gives one scale on every corner
-    band = lambda f: np.prod([shape(f) for shape in shapes.values()], axis=0)  # noqa: E731
-    scales = [math.log(model.pole_scale(frequencies, (row[3] / row[3][0]) / (nominal[3] / nominal[3][0]), band))
-              for row in figures]
-    tc1, tc2, per_vdd, per_vcm = model.condition_terms(rows, scales)
-    terms.update({"pole_tc1": tc1, "pole_tc2": tc2, "pole_vdd": per_vdd, "pole_vcm": per_vcm})
+    # Each stage's band move gives one scale on its corners; a stage whose band the steps barely
+    # move within 3.2 GHz (the output pair) may give none, and keeps its corners
+    for index, (name, shape) in enumerate(shapes.items()):
+        try:
+            scales = [math.log(model.pole_scale(frequencies, response_change(row[3][index], nominal[3][index]), shape))
+                      for row in figures]
+            found = model.condition_terms(rows, scales)
+        except model.FitError as error:
+            say(f"  {name}: no corner scale ({error}); its corners stay fixed")
+            found = (0.0, 0.0, 0.0, 0.0)
+        terms.update(dict(zip((f"{STAGE_TERMS[name]}_{term}" for term in ("tc1", "tc2", "vdd", "vcm")), found)))
     say("  terms " + " ".join(f"{name}={value:.4g}" for name, value in terms.items()))
     return terms, in_place
 

@@ -229,7 +229,11 @@ def pole_scale(frequencies, changes, shape):
     k = int(np.argmin(misfits))
     if k in (0, len(scales) - 1):
         raise FitError("the band moved further than a corner scale of 0.6 to 1.6 reaches")
-    return float(scales[k])
+
+    # Refine between the neighbours of the best step
+    fine = np.geomspace(scales[k - 1], scales[k + 1], 201)
+    misfits = np.array([np.sum((relative(scale) - base - target) ** 2) for scale in fine])
+    return float(fine[int(np.argmin(misfits))])
 
 
 # Figures of a gain curve in dB

@@ -85,10 +85,22 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     parameter real i3_tc1 = 0.0;
     parameter real i3_tc2 = 0.0;
     parameter real i3_vdd = 0.0;
-    parameter real pole_tc1 = 0.0;
-    parameter real pole_tc2 = 0.0;
-    parameter real pole_vdd = 0.0;
-    parameter real pole_vcm = 0.0;
+    parameter real pole1_tc1 = 0.0;
+    parameter real pole1_tc2 = 0.0;
+    parameter real pole1_vdd = 0.0;
+    parameter real pole1_vcm = 0.0;
+    parameter real poleb_tc1 = 0.0;
+    parameter real poleb_tc2 = 0.0;
+    parameter real poleb_vdd = 0.0;
+    parameter real poleb_vcm = 0.0;
+    parameter real pole2_tc1 = 0.0;
+    parameter real pole2_tc2 = 0.0;
+    parameter real pole2_vdd = 0.0;
+    parameter real pole2_vcm = 0.0;
+    parameter real pole3_tc1 = 0.0;
+    parameter real pole3_tc2 = 0.0;
+    parameter real pole3_vdd = 0.0;
+    parameter real pole3_vcm = 0.0;
 
     // Output pair: side current, degeneration over the device slope, back-termination, wire load
     parameter real i3 = 3.8e-3 from (0:inf);
@@ -115,7 +127,7 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
     real k0, k1, k2, k3, k4, k5, k6, k7, k8, k9, k10, k11, k12, k13, k14, k15;
     real valid, att_db, polarity, magnitude, celsius;
     real offset, g3_db, zside, gm3, limit, drive, steer, swing;
-    real dtemp, dvdd, dvcm, gain_db, droop, droop_pole, side, scale;
+    real dtemp, dvdd, dvcm, gain_db, droop, droop_pole, side, scale1, scaleb, scale2, scale3;
     integer step;
 
     analog begin
@@ -129,7 +141,10 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
         droop = droop_db + droop_tc1 * dtemp + droop_tc2 * dtemp * dtemp + droop_vdd * dvdd + droop_vcm * dvcm;
         droop_pole = droop_hz * pow(10.0, (droop_db - droop) / 20.0);
         side = i3 * exp(i3_tc1 * dtemp + i3_tc2 * dtemp * dtemp + i3_vdd * dvdd);
-        scale = exp(pole_tc1 * dtemp + pole_tc2 * dtemp * dtemp + pole_vdd * dvdd + pole_vcm * dvcm);
+        scale1 = exp(pole1_tc1 * dtemp + pole1_tc2 * dtemp * dtemp + pole1_vdd * dvdd + pole1_vcm * dvcm);
+        scaleb = exp(poleb_tc1 * dtemp + poleb_tc2 * dtemp * dtemp + poleb_vdd * dvdd + poleb_vcm * dvcm);
+        scale2 = exp(pole2_tc1 * dtemp + pole2_tc2 * dtemp * dtemp + pole2_vdd * dvdd + pole2_vcm * dvcm);
+        scale3 = exp(pole3_tc1 * dtemp + pole3_tc2 * dtemp * dtemp + pole3_vdd * dvdd + pole3_vcm * dvcm);
 
         // Decode the taps; sel15 is active low
         b0 = `level(sel0);
@@ -184,10 +199,10 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
         I(inp, inn) <+ V(inp, inn) / rin;
 
         // Input pair into the ladder, its load zero and two poles
-        I(z1, vss) <+ V(z1, vss) + ddt(V(z1, vss)) / (`M_TWO_PI * scale * p1_hz)
+        I(z1, vss) <+ V(z1, vss) + ddt(V(z1, vss)) / (`M_TWO_PI * scale1 * p1_hz)
                    - pow(10.0, g1_db / 20.0) * (V(inp, inn) + offset
-                                                 + ddt(V(inp, inn)) / (`M_TWO_PI * scale * z1_hz));
-        I(s1, vss) <+ V(s1, vss) - V(z1, vss) + ddt(V(s1, vss)) / (`M_TWO_PI * scale * p1b_hz);
+                                                 + ddt(V(inp, inn)) / (`M_TWO_PI * scale1 * z1_hz));
+        I(s1, vss) <+ V(s1, vss) - V(z1, vss) + ddt(V(s1, vss)) / (`M_TWO_PI * scale1 * p1b_hz);
 
         // Self-heating droop, a pole at droop_pole and a zero droop_db above it
         I(th, vss) <+ V(th, vss) + ddt(V(th, vss)) / (`M_TWO_PI * droop_pole)
@@ -195,17 +210,17 @@ module boostif_model(vdd, vddd, vss, iref, inp, inn, outp, outn,
 
         // Tap and bus
         I(bus, vss) <+ V(bus, vss) - pow(10.0, -att_db / 20.0) * V(th, vss)
-                    + ddt(V(bus, vss)) / (`M_TWO_PI * scale * pbus_hz);
+                    + ddt(V(bus, vss)) / (`M_TWO_PI * scaleb * pbus_hz);
 
         // Gain pair, peaking zero then load pole
-        I(z2, vss) <+ V(z2, vss) + ddt(V(z2, vss)) / (`M_TWO_PI * scale * pz2_hz)
-                   - pow(10.0, g2_db / 20.0) * (V(bus, vss) + ddt(V(bus, vss)) / (`M_TWO_PI * scale * z2_hz));
-        I(s2, vss) <+ V(s2, vss) - V(z2, vss) + ddt(V(s2, vss)) / (`M_TWO_PI * scale * p2_hz);
+        I(z2, vss) <+ V(z2, vss) + ddt(V(z2, vss)) / (`M_TWO_PI * scale2 * pz2_hz)
+                   - pow(10.0, g2_db / 20.0) * (V(bus, vss) + ddt(V(bus, vss)) / (`M_TWO_PI * scale2 * z2_hz));
+        I(s2, vss) <+ V(s2, vss) - V(z2, vss) + ddt(V(s2, vss)) / (`M_TWO_PI * scale2 * p2_hz);
 
         // Output pair drive, peaking zero then pole
-        I(z3, vss) <+ V(z3, vss) + ddt(V(z3, vss)) / (`M_TWO_PI * scale * pz3_hz)
-                   - V(s2, vss) - ddt(V(s2, vss)) / (`M_TWO_PI * scale * z3_hz);
-        I(s3, vss) <+ V(s3, vss) - V(z3, vss) + ddt(V(s3, vss)) / (`M_TWO_PI * scale * p3_hz);
+        I(z3, vss) <+ V(z3, vss) + ddt(V(z3, vss)) / (`M_TWO_PI * scale3 * pz3_hz)
+                   - V(s2, vss) - ddt(V(s2, vss)) / (`M_TWO_PI * scale3 * z3_hz);
+        I(s3, vss) <+ V(s3, vss) - V(z3, vss) + ddt(V(s3, vss)) / (`M_TWO_PI * scale3 * p3_hz);
 
         // Degenerated output pair, steer = tanh((1 + deg3) drive - deg3 steer). Eight Newton
         // steps from the undegenerated curve converge for deg3 up to 10; a node for steer made

@@ -11,7 +11,9 @@
 + p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412781e+10 p3_hz=1.412782e+10 droop_db=1.508555 droop_hz=1.246173e+07
 + tnom=27 vdd_nom=2.5 vcm_nom=1.8 gain_tc1=-0.001163371 gain_tc2=-7.580381e-05 gain_vdd=2.197698
 + gain_vcm=-1.128699 droop_tc1=-0.00795737 droop_tc2=1.063166e-05 droop_vdd=0.7990747 droop_vcm=-1.008223 i3_tc1=0.0001178169
-+ i3_tc2=-7.036028e-09 i3_vdd=0.1313576 pole_tc1=-0.00177739 pole_tc2=1.917822e-06 pole_vdd=0.09808293 pole_vcm=0.2157824
++ i3_tc2=-7.036028e-09 i3_vdd=0.1313576 pole1_tc1=-0.001872732 pole1_tc2=4.067211e-06 pole1_vdd=-0.05951672 pole1_vcm=-0.05943825
++ poleb_tc1=-0.001690156 poleb_tc2=9.561951e-07 poleb_vdd=0.2094855 poleb_vcm=0.4383816 pole2_tc1=-0.0008319527 pole2_tc2=-3.563728e-06
++ pole2_vdd=0.01610522 pole2_vcm=0.005394561 pole3_tc1=0 pole3_tc2=0 pole3_vdd=0 pole3_vcm=0
 + i3=0.003938919 deg3=1.891701 rout=49.18518 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
 + trim_tc=0.001448616 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
 + vdd_op=0 vcm_op=0
@@ -26,7 +28,9 @@ nmodel vdd vddd vss iref inp inn outp outn
 + p2_hz={p2_hz} z3_hz={z3_hz} pz3_hz={pz3_hz} p3_hz={p3_hz} droop_db={droop_db} droop_hz={droop_hz}
 + tnom={tnom} vdd_nom={vdd_nom} vcm_nom={vcm_nom} gain_tc1={gain_tc1} gain_tc2={gain_tc2} gain_vdd={gain_vdd}
 + gain_vcm={gain_vcm} droop_tc1={droop_tc1} droop_tc2={droop_tc2} droop_vdd={droop_vdd} droop_vcm={droop_vcm} i3_tc1={i3_tc1}
-+ i3_tc2={i3_tc2} i3_vdd={i3_vdd} pole_tc1={pole_tc1} pole_tc2={pole_tc2} pole_vdd={pole_vdd} pole_vcm={pole_vcm}
++ i3_tc2={i3_tc2} i3_vdd={i3_vdd} pole1_tc1={pole1_tc1} pole1_tc2={pole1_tc2} pole1_vdd={pole1_vdd} pole1_vcm={pole1_vcm}
++ poleb_tc1={poleb_tc1} poleb_tc2={poleb_tc2} poleb_vdd={poleb_vdd} poleb_vcm={poleb_vcm} pole2_tc1={pole2_tc1} pole2_tc2={pole2_tc2}
++ pole2_vdd={pole2_vdd} pole2_vcm={pole2_vcm} pole3_tc1={pole3_tc1} pole3_tc2={pole3_tc2} pole3_vdd={pole3_vdd} pole3_vcm={pole3_vcm}
 + i3={i3} deg3={deg3} rout={rout} vos={vos} vos_tc={vos_tc} trim_lsb={trim_lsb}
 + trim_tc={trim_tc} cout={cout} idd={idd} rin={rin} viref={viref} riref={riref}
 + vdd_op={vdd_op} vcm_op={vcm_op}

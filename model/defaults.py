@@ -16,7 +16,8 @@ FITTED = ("gain0_db", "g1_db", "g2_db", *(f"att{code}_db" for code in range(1, 1
           "z1_hz", "p1_hz", "p1b_hz", "pbus_hz", "z2_hz", "pz2_hz", "p2_hz", "z3_hz", "pz3_hz", "p3_hz",
           "droop_db", "droop_hz", "tnom", "vdd_nom", "vcm_nom", "gain_tc1", "gain_tc2", "gain_vdd", "gain_vcm",
           "droop_tc1", "droop_tc2", "droop_vdd", "droop_vcm", "i3_tc1", "i3_tc2", "i3_vdd",
-          "pole_tc1", "pole_tc2", "pole_vdd", "pole_vcm", "i3", "deg3", "rout", "vos", "vos_tc", "trim_lsb", "trim_tc")
+          *(f"{stage}_{term}" for stage in ("pole1", "poleb", "pole2", "pole3") for term in ("tc1", "tc2", "vdd", "vcm")),
+          "i3", "deg3", "rout", "vos", "vos_tc", "trim_lsb", "trim_tc")
 
 # Set by hand: the output wire load of boostif_outbuf, the supply current at rest from the power
 # bench, the input resistance of the common-mode sense, and the reference pin near 1 V

@@ -61,8 +61,8 @@ which converge for deg3 up to 10.
 
 The fit holds at tnom, vdd_nom and vcm_nom. Away from them the model moves gain0_db and
 droop_db by their terms in dB (per kelvin, per square kelvin, per volt of vdd_op, per volt of
-vcm_op), i3 and every band corner by their relative terms (the same factor for every pole and
-zero of the band), and the droop pole so that the droop's zero stays where it was fitted. The
+vcm_op), i3 and the band corners by their relative terms (one factor for the poles and zeros of
+each stage), and the droop pole so that the droop's zero stays where it was fitted. The
 supply and common-mode deviations are held within 0.5 V and 0.3 V. The model does not sense its
 own supply and input pins for these terms, because a version that did stalled the logic
 cosimulation's transient at the first input step (about 640 ns), while the same model with the
@@ -76,7 +76,10 @@ gain_vdd       gain0_db, dB per V of vdd_op above vdd_nom
 gain_vcm       gain0_db, dB per V of vcm_op above vcm_nom
 droop_*        droop_db, the same four terms
 i3_tc1, _tc2   i3 as exp(tc1 dT + tc2 dT^2 + i3_vdd dV)
-pole_*         every band corner (z1 to p3, pbus) as exp(tc1 dT + tc2 dT^2 + vdd dV + vcm dVcm)
+pole1_*        z1, p1 and p1b as exp(tc1 dT + tc2 dT^2 + vdd dV + vcm dVcm)
+poleb_*        pbus, the same way
+pole2_*        z2, pz2 and p2, the same way
+pole3_*        z3, pz3 and p3, the same way
 ============== ============================================================================
 
 A code selects att1_db to att15_db by its one-hot tap. With no tap or more than one tap on, the
@@ -127,9 +130,10 @@ stage is loaded by the next as in the macro.
 
 The terms are least-squares slopes of the chain's figures against the steps: the DC gain in dB
 for gain_*, the DC gain over the 200 MHz AC gain of the three pairs (AC is right there) for
-droop_*, the log of the output pair's supply current for i3_*, and for pole_* the factor on
-every corner of the fitted band that best moves the chain's AC from 200 MHz to 3.2 GHz as the
-step moved it. A square term in temperature is fitted only when three temperatures were run.
+droop_*, the log of the output pair's supply current for i3_*, and for each stage's pole*_* the log of
+the factor on that stage's fitted corners that best moves its AC from 200 MHz to 3.2 GHz as the
+step moved it. The output pair's corners lie at 10 to 14 GHz and its AC barely moves below
+3.2 GHz, so at tt and slow_cold no factor fits it and pole3_* stay 0. A square term in temperature is fitted only when three temperatures were run.
 Without mismatch the offset is under 1 uV and gives no slope of its own, so vos_tc takes the
 trim step's slope.
 
@@ -167,9 +171,9 @@ Results
 
 The runs below were made on 20 December 2026 with the drawn core extracted and the other blocks
 as schematics, at input common mode 1.8 V, on the release-3 design (100 ohm output-pair collector
-resistors): tt by ``make model-defaults`` (1 min 51 s on one core), slow_cold and fast_hot by
-``signoff sim signoff/boostif.toml model --corner slow_cold,fast_hot -j 1`` (4 min 28 s for the
-two on one core of a shared machine).
+resistors): tt by ``make model-defaults`` (2 min 5 s on one core), slow_cold and fast_hot by
+``signoff sim signoff/boostif.toml model --corner slow_cold,fast_hot -j 2`` (3 min 47 s for the
+two on two cores of a shared machine, 6 min 42 s of processor time).
 
 ============================================ ========= ========= =========
 figure                                       tt        slow_cold fast_hot
@@ -214,25 +218,31 @@ figure                                       cold: 2.75 V, -40 C,   hot: 2.25 V,
 ============================================ ====================== ======================
 DC gain, transistors and model (dB)          26.389 and 26.523      24.357 and 24.619
 dc_gain_error_db                             0.133                  0.262
-20 MHz, transistors and model (dB)           24.704 and 24.840      24.028 and 24.271
-100 MHz, transistors and model (dB)          24.046 and 24.203      23.901 and 24.153
-gain_error_db (least gain DC to 100 MHz)     0.158                  0.252
-droop DC to 100 MHz, transistors and model   2.344 and 2.319 dB     0.455 and 0.466 dB
-300 MHz, transistors and model (dB)          24.297 and 24.363      23.977 and 24.429
-worst_error_db                               0.307                  1.015
-bandwidth, transistors and model (GHz)       1.449 and 1.388        1.461 and 1.508
-p1db_error_db                                0.781                  -0.420
+20 MHz, transistors and model (dB)           24.704 and 24.841      24.028 and 24.271
+100 MHz, transistors and model (dB)          24.046 and 24.213      23.901 and 24.147
+gain_error_db (least gain DC to 100 MHz)     0.167                  0.246
+droop DC to 100 MHz, transistors and model   2.344 and 2.310 dB     0.455 and 0.471 dB
+300 MHz, transistors and model (dB)          24.297 and 24.426      23.977 and 24.397
+worst_error_db                               0.221                  1.086
+bandwidth, transistors and model (GHz)       1.449 and 1.411        1.461 and 1.517
+p1db_error_db                                0.794                  -0.420
 ============================================ ====================== ======================
 
 The shipped model keeps the transistors' gain within 0.27 dB from DC to 100 MHz at both
-crossings, and its droop within 0.03 dB. Without its terms the model would keep the 1.44 dB
+crossings, and its droop within 0.04 dB. Without its terms the model would keep the 1.44 dB
 droop of its tt fit at both crossings, against 2.34 and 0.46 dB on transistors. The band is not
-held as well. At the hot crossing the worst error is 1.0 dB (code 15 near 2 GHz) and 0.45 dB at
-300 MHz. There the transistors' gain rises 0.08 dB from 100 to 300 MHz against 0.28 dB on the
-model, and one scale on every corner, linear in supply and common mode and quadratic in
-temperature, does not follow that change of shape. The compression does not track either (deg3
-and rout have no terms), so a deck that needs the band or the compression at a crossing should
-pass that crossing's fitted parameter file on the instance line.
+held as well at the hot crossing. There the model reads 0.42 dB high at 300 MHz and 0.43 to 0.55
+dB high from 500 MHz to 2 GHz at code 0. At code 15 it reads 1.09 dB high near 2 GHz, because
+the transistor ladder's deepest tap falls 5.57 dB from 500 MHz to 2 GHz there against 4.86 dB at
+code 0, which one bus pole for every code does not follow. The compression does not track either
+(deg3 and rout have no terms), so a deck that needs the band or the compression at a crossing
+should pass that crossing's fitted parameter file on the instance line.
+
+An earlier version moved every band corner by one factor. With the same fit otherwise it read a
+worst error of 0.307 dB at the cold crossing and 1.015 dB at the hot one, 0.45 dB high at 300
+MHz there, and a band 0.061 GHz low at the cold crossing. A factor for each stage took the cold
+crossing to 0.221 dB and 0.038 GHz and the 300 MHz error at the hot crossing to 0.42 dB, but its
+code-15 error near 2 GHz grew from 1.015 to 1.086 dB.
 
 Records
 -------

@@ -275,7 +275,7 @@ readings' intercepts.
 ``make model-codes`` (model/records.py codes) sweeps the gain of every code from 1 kHz to
 5 GHz on the model, whose AC is its true response because it has no self-heating of its own.
 Run on 20 December 2026 with the present tt defaults (under 1 s), every code has the same band
-(1.495 GHz, 3 dB under its DC gain), a DC gain from 26.12 dB at code 0 to 11.08 dB at code 15,
+(1.4945 GHz, 3 dB under its DC gain), a DC gain from 26.12 dB at code 0 to 11.08 dB at code 15,
 and a least gain up to 100 MHz 1.44 dB under it (24.68 dB at code 0). The transistor ladder's
 deeper taps are slower than its first, which the model does not follow.
 

@@ -12,7 +12,7 @@ from measure.operating import Macro
 from trim import search as trim
 from trim.__main__ import volts
 from trim.procedure import trim_part
-from trim.tester import TableTester
+from trim.tester import TableTester, reading_value
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -25,6 +25,22 @@ def quiet(text):
 def linear_dac(offset, lsb=1e-3):
     """Offset after trim for a DAC whose sign 1 removes positive offset, one LSB a code."""
     return lambda sign, magnitude: offset - (1 if sign else -1) * magnitude * lsb
+
+
+class LaggingTester(TableTester):
+    """Each reading is that of the code loaded before the current one, as when the tester reads
+    before load_trim acts."""
+
+    def __init__(self, path, code_file=None):
+        super().__init__(path, code_file)
+        self.previous = (0, 0)
+
+    def apply(self, sign, magnitude):
+        self.previous = (self.sign, self.magnitude)
+        super().apply(sign, magnitude)
+
+    def read(self):
+        return reading_value(self.table.get(self.previous), f"at sign {self.previous[0]}, magnitude {self.previous[1]}")
 
 
 class TrimSearch(unittest.TestCase):
@@ -64,6 +80,38 @@ class TrimSearch(unittest.TestCase):
         inside = trim.search(linear_dac(-30.6e-3))
         self.assertEqual((inside.sign, inside.magnitude, inside.beyond_full_scale), (0, 31, False))
         self.assertFalse(trim.search(linear_dac(30.4e-3)).beyond_full_scale)
+
+    def test_full_scale_judged_on_measured_step(self):
+        inside = trim.search(linear_dac(31.3e-3))
+        self.assertTrue(inside.beyond_full_scale)
+        verdict = trim.judge(inside)
+        self.assertTrue(verdict.accepted, verdict.reason)
+        self.assertEqual(verdict.neighbour, 30)
+        self.assertAlmostEqual(verdict.step, 1e-3, delta=1e-12)
+        for offset in (31.6e-3, -31.6e-3, 32.9e-3):
+            with self.subTest(offset=offset):
+                verdict = trim.judge(trim.search(linear_dac(offset)))
+                self.assertFalse(verdict.accepted)
+                self.assertIn("beyond full scale", verdict.reason)
+
+    def test_mid_scale_judged_on_measured_step(self):
+        found = trim.search(linear_dac(5.3e-3))
+        verdict = trim.judge(found)
+        self.assertTrue(verdict.accepted)
+        self.assertEqual(verdict.neighbour, 6)
+        self.assertAlmostEqual(verdict.step, 1e-3, delta=1e-12)
+
+        # A code whose neighbour barely moves leaves more than half a step
+        stuck = trim.Trim(1, 9, 0.4e-3, [(0, 0, 9.4e-3), (1, 9, 0.4e-3), (1, 10, -0.2e-3)], 10)
+        self.assertFalse(trim.judge(stuck).accepted)
+        self.assertTrue(trim.judge(stuck, noise=0.2e-3).accepted)
+        still = trim.Trim(1, 9, 0.4e-3, [(0, 0, 9.4e-3), (1, 9, 0.4e-3), (1, 10, 0.4e-3)], 10)
+        self.assertIn("does not act", trim.judge(still).reason)
+
+    def test_out_of_range_reading_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "wrong unit"):
+            trim.checked(140.0, 0, 0, limit=1.0)
+        self.assertEqual(trim.checked(-0.6, 0, 0, limit=1.0), -0.6)
 
     def test_bad_reading_fails(self):
         for bad in (None, "1e-3", math.nan, math.inf, True):
@@ -122,6 +170,35 @@ class TableProcedure(unittest.TestCase):
             with self.subTest(line=line), self.assertRaises(trim.TrimError):
                 self.trim(self.variant(f"-0.040\n{line}"))
 
+    def test_lagging_tester_fails(self):
+        # The search alone takes magnitude 16 with 10.7 LSB left; the re-read shows the lag
+        with self.assertRaisesRegex(trim.TrimError, "re-read at sign 1, magnitude 16"):
+            trim_part(LaggingTester(CASES / "trim_lagging.txt", self.code), quiet)
+        self.assertFalse(self.code.exists())
+
+    def test_prompt_tester_trims_lagging_case(self):
+        result = self.trim(CASES / "trim_lagging.txt")
+        self.assertEqual((result.sign, result.magnitude), (1, 5))
+        self.assertAlmostEqual(result.residual, 0.0045, delta=1e-12)
+        self.assertIn("trim_code = 37\n", self.code.read_text())
+
+    def test_millivolt_readings_fail(self):
+        with self.assertRaisesRegex(trim.TrimError, "sign 0, magnitude 0 is 140 V.*wrong unit"):
+            self.trim(CASES / "trim_millivolts.txt")
+        self.assertFalse(self.code.exists())
+
+    def test_full_scale_within_half_step_accepted(self):
+        result = self.trim(CASES / "trim_full_scale_inside.txt")
+        self.assertEqual((result.sign, result.magnitude, result.code), (1, 31, 63))
+        self.assertAlmostEqual(result.residual, 4.5e-3, delta=1e-12)
+        self.assertAlmostEqual(result.lsb, 15e-3, delta=1e-12)
+        self.assertIn("trim_code = 63\n", self.code.read_text())
+
+    def test_full_scale_beyond_half_step_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "beyond full scale"):
+            self.trim(CASES / "trim_full_scale_beyond.txt")
+        self.assertFalse(self.code.exists())
+
     def test_stale_code_removed(self):
         self.code.write_text("trim_code = 63\n")
         with self.assertRaises(trim.TrimError):
@@ -148,13 +225,21 @@ class Command(unittest.TestCase):
 
     def test_failures_exit_non_zero(self):
         for case, message in (("trim_missing.txt", "no reading"), ("trim_garbled.txt", "not a number"),
-                              ("trim_beyond.txt", "beyond full scale"), ("trim_absent.txt", "No such file")):
+                              ("trim_beyond.txt", "beyond full scale"), ("trim_absent.txt", "No such file"),
+                              ("trim_millivolts.txt", "wrong unit"), ("trim_full_scale_beyond.txt", "beyond full scale")):
             with self.subTest(case=case):
                 done = self.run_trim("--readings", str(CASES / case))
                 self.assertEqual(done.returncode, 1)
                 self.assertIn(message, done.stderr)
                 self.assertIn("no code written", done.stderr)
                 self.assertFalse(self.code.exists())
+
+    def test_full_scale_part(self):
+        done = self.run_trim("--readings", str(CASES / "trim_full_scale_inside.txt"))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("trim code 63: sign 1, magnitude 31", done.stdout)
+        self.assertIn("re-read at sign 1 magnitude 31", done.stdout)
+        self.assertIn("+0.30 LSB", done.stdout)
 
     def test_unknown_corner_fails(self):
         done = self.run_trim("--corner", "nokit", "--folder", self.folder.name)

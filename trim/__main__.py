@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure.operating import ROOT
-from trim.procedure import millivolts, trim_part
+from trim.procedure import NOISE, millivolts, trim_part
 from trim.search import TrimError
 from trim.tester import SimulatedPart, TableTester
 
@@ -37,6 +37,8 @@ def arguments(argv):
     parser.add_argument("--netlist", type=Path, help="leaf cells of the simulated part (default: the schematics of cells/)")
     parser.add_argument("--folder", type=Path, default=ROOT / "build/trim/part", help="run folder of the simulated part")
     parser.add_argument("--code", type=Path, help="file that receives the final code (default: code.txt in the run folder)")
+    parser.add_argument("--noise", type=volts, default=NOISE,
+                        help=f"reading noise of the tester at the output (default {NOISE * 1e3:g}m)")
     parser.add_argument("--input-referred", action="store_true",
                         help="read the simulated part's input-referred residual with a servo after the trim")
     return parser.parse_args(argv)
@@ -57,10 +59,11 @@ def main(argv=None):
                   f"seed {options.seed if options.seed is not None else 'none'}, in {options.folder}", flush=True)
 
         # Search and write the code
-        result = trim_part(tester, lambda text: print(text, flush=True))
+        result = trim_part(tester, lambda text: print(text, flush=True), abs(options.noise))
         print(f"trim code {result.code}: sign {result.sign}, magnitude {result.magnitude}, written to {code_file}")
         print(f"residual {millivolts(result.residual)} at the output, {result.residual / result.lsb:+.2f} LSB "
-              f"(one LSB moves the output {result.lsb * 1e3:.3f} mV)")
+              f"(one LSB moves the output {result.lsb * 1e3:.3f} mV, "
+              f"measured beside the code)")
 
     except (TrimError, OSError, ValueError) as error:
         print(f"trim failed: {error}; no code written", file=sys.stderr)

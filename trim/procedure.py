@@ -2,7 +2,13 @@
 
 from dataclasses import dataclass
 
-from trim.search import FULL_SCALE, TrimError, checked, search
+from trim.search import TrimError, checked, judge, search
+
+# The differential output of a part stays well inside +-1 V at gain code 0 (the stage-1 clamp
+# holds it near +-0.6 V at full-scale offsets), so a reading beyond that is in the wrong unit
+OUTPUT_LIMIT = 1.0
+# Reading noise of the tester at the output; a re-read may differ from the search's by this much
+NOISE = 1e-3
 
 
 @dataclass
@@ -22,31 +28,34 @@ def millivolts(value):
     return f"{value * 1e3:+.3f} mV"
 
 
-def trim_part(tester, say=print):
-    """Search the code that nulls the output DC, write it to the part and return it.
+def trim_part(tester, say=print, noise=NOISE, limit=OUTPUT_LIMIT):
+    """Search the code that nulls the output DC, check it on the part, write it and return it.
 
     The output DC has the sign of the input offset, so the search runs on the readings as they
-    come. Nothing is written when a reading fails or when the offset lies beyond full scale.
+    come. Nothing is written when a reading fails or lies out of range, when the residual is
+    more than half the measured step (beyond full scale at magnitude 31), or when a re-read at
+    the found code disagrees with the search's own reading of it.
     """
     def reading(sign, magnitude):
         tester.apply(sign, magnitude)
-        value = checked(tester.read(), sign, magnitude)
+        value = checked(tester.read(), sign, magnitude, limit)
         say(f"  sign {sign} magnitude {magnitude:2d}: output {millivolts(value)}")
         return value
 
     found = search(reading)
-    values = {(sign, magnitude): value for sign, magnitude, value in found.readings}
 
-    # Refuse a part that the full-scale code does not reach
-    if found.beyond_full_scale:
-        raise TrimError(f"offset beyond full scale: at sign {found.sign}, magnitude {FULL_SCALE} the output is "
-                        f"{millivolts(found.residual)}, still the sign of the untrimmed {millivolts(found.readings[0][2])}")
+    # Judge the residual against the step measured beside the found code
+    verdict = judge(found, noise)
+    if not verdict.accepted:
+        raise TrimError(verdict.reason)
 
-    # Take the output step of one LSB from the two codes that were compared last
-    other = found.magnitude + 1 if (found.sign, found.magnitude + 1) in values else found.magnitude - 1
-    lsb = abs(values[found.sign, found.magnitude] - values[found.sign, other])
-    if lsb == 0:
-        raise TrimError(f"magnitudes {found.magnitude} and {other} read the same output, so the trim does not act")
+    # Load the found code again and read it back before it is written as final
+    say(f"  re-read at sign {found.sign} magnitude {found.magnitude}")
+    again = reading(found.sign, found.magnitude)
+    if abs(again - found.residual) > noise:
+        raise TrimError(f"the re-read at sign {found.sign}, magnitude {found.magnitude} gives {millivolts(again)}, "
+                        f"the search read {millivolts(found.residual)} there; the tester's reading does not "
+                        f"follow the code (more than the {noise * 1e3:g} mV reading noise apart)")
 
     tester.write(found.sign, found.magnitude)
-    return Result(found.sign, found.magnitude, found.residual, lsb, found.readings)
+    return Result(found.sign, found.magnitude, found.residual, verdict.step, found.readings)

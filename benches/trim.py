@@ -9,11 +9,11 @@ if __package__ in (None, ""):
 
 from measure import ngspice  # noqa: E402
 from measure.bench import corner_header, leaf_netlist, work_folder  # noqa: E402
-from measure.operating import SEARCH_CORNER, Macro, say, temperature_sweep  # noqa: E402
-from trim.search import TrimError, search  # noqa: E402
+from measure.operating import SEARCH_CORNER, SEARCH_VCM, Macro, say, temperature_sweep  # noqa: E402
+from trim.search import TrimError, judge, search  # noqa: E402
 
 DRIFT_TEMPS = (-40.0, 125.0)
-SEARCH_VCM = 1.8
+COMMON_MODES = (1.7, 1.8, 1.9)
 # Crossings of the box as (vdd, temperature, input common mode); the common mode is linear in vdd between them
 CROSSINGS = ((2.75, -40.0, 1.7), (2.25, 125.0, 1.9))
 # The output offset is linear in the tap's attenuation, so its largest magnitude is at an end code
@@ -47,31 +47,39 @@ def main():
     found = search(reading)
     held = (found.sign, found.magnitude)
     say(f"  code found: sign {found.sign} magnitude {found.magnitude}, residual {found.residual * 1e3:+.4f} mV")
-    if found.beyond_full_scale:
-        say("  the offset lies beyond full scale, so the trimmed figures keep the rest of it")
 
-    # Hold the code from 27 C to each end at the corner process and supply
-    offsets = {}
-    for end in sorted({*DRIFT_TEMPS, temperature} - {27.0}):
-        first, last, _ = macro.offset(header, 0, *held, analysis=temperature_sweep(end))
-        offsets.setdefault(27.0, first)
-        offsets[end] = last
-        say(f"  trimmed offset at {end:g} C: {last * 1e3:+.4f} mV (27 C: {first * 1e3:+.4f} mV)")
-    if 27.0 not in offsets:
-        offsets[27.0] = macro.offset(header, 0, *held)[1]
-    trimmed = offsets[temperature]
+    # Judge the code as the production procedure does; a refused part keeps its figures at the code
+    verdict = judge(found)
+    say(f"  step to magnitude {verdict.neighbour}: {verdict.step * 1e3:.4f} mV, "
+        + ("accepted" if verdict.accepted else f"refused: {verdict.reason}"))
+
+    # Hold the code from 27 C to each end and at each common mode at the corner, one run for all
+    ends = sorted({*DRIFT_TEMPS, temperature} - {27.0})
+    cases = [(f"end{index}", temperature_sweep(end), 0, *held, SEARCH_VCM) for index, end in enumerate(ends)]
+    others = [vcm for vcm in COMMON_MODES if vcm != SEARCH_VCM]
+    cases += [(f"vcm{index}", temperature_sweep(temperature), 0, *held, vcm) for index, vcm in enumerate(others)]
+    if not at_search:
+        cases.append(("untrimmed", temperature_sweep(temperature), 0, 0, 0, SEARCH_VCM))
+    held_readings = macro.series(header, cases)
+    offsets = {27.0: held_readings["end0"][0]}
+    for index, end in enumerate(ends):
+        offsets[end] = held_readings[f"end{index}"][1]
+        say(f"  trimmed offset at {end:g} C: {offsets[end] * 1e3:+.4f} mV (27 C: {offsets[27.0] * 1e3:+.4f} mV)")
     drift = max(abs(offsets[end] - offsets[27.0]) / abs(end - 27) for end in DRIFT_TEMPS)
+    trimmed = {SEARCH_VCM: offsets[temperature]}
+    trimmed.update({vcm: held_readings[f"vcm{index}"][1] for index, vcm in enumerate(others)})
+    for vcm in sorted(trimmed):
+        say(f"  trimmed offset at common mode {vcm:g} V: {trimmed[vcm] * 1e3:+.4f} mV")
 
     # Read the untrimmed offset at the corner
-    if at_search:
-        untrimmed = found.readings[0][2]
-    else:
-        untrimmed = macro.offset(header, 0, 0, 0, analysis=temperature_sweep(temperature))[1]
-    say(f"  corner: trimmed {trimmed * 1e3:+.4f} mV, untrimmed {untrimmed * 1e3:+.4f} mV")
+    untrimmed = found.readings[0][2] if at_search else held_readings["untrimmed"][1]
+    say(f"  corner: untrimmed {untrimmed * 1e3:+.4f} mV")
 
-    # Read the output offset at the gain codes that bound it
+    # Read the output offset at the gain codes that bound it, one run for all
     codes = range(16) if every_code else BOUNDING_CODES
-    outputs = {gain: macro.output(header, gain, *held, analysis=temperature_sweep(temperature)) for gain in codes}
+    cases = [(f"gain{gain}", temperature_sweep(temperature), gain, *held, SEARCH_VCM) for gain in codes]
+    output_readings = macro.series(header, cases, servo=False)
+    outputs = {gain: output_readings[f"gain{gain}"][1] for gain in codes}
     for gain, value in outputs.items():
         say(f"  output offset at gain code {gain:2d}: {value * 1e3:+.4f} mV")
     if every_code:
@@ -92,7 +100,9 @@ def main():
             say(f"  trimmed offset at {vdd:g} V, {celsius:g} C, common mode {vcm:g} V: {value * 1e3:+.4f} mV")
 
     # Report
-    say(f"vos_trimmed_mv = {abs(trimmed) * 1e3:.6g}")
+    say(f"vos_trimmed_mv = {max(map(abs, trimmed.values())) * 1e3:.6g}")
+    for vcm in sorted(trimmed):
+        say(f"vos_trimmed_vcm{vcm * 10:.0f}_mv = {abs(trimmed[vcm]) * 1e3:.6g}")
     say(f"vos_untrimmed_mv = {abs(untrimmed) * 1e3:.6g}")
     say(f"out_offset_max_mv = {max(map(abs, outputs.values())) * 1e3:.6g}")
     say(f"drift_uv_per_c = {drift * 1e6:.6g}")
@@ -101,6 +111,8 @@ def main():
     say(f"trim_sign = {found.sign}")
     say(f"trim_magnitude = {found.magnitude}")
     say(f"search_residual_mv = {found.residual * 1e3:.6g}")
+    say(f"search_step_mv = {verdict.step * 1e3:.6g}")
+    say(f"trim_accepted = {int(verdict.accepted)}")
     say(f"search_readings = {len(found.readings)}")
     say(f"operating_points = {macro.step}")
 

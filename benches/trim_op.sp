@@ -17,9 +17,10 @@ xdut vdd vddd 0 iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mag0 mag1 mag2 mag3 mag4 sign boostif_analog
 
-* 100 ohm differential source at the common mode, its difference taken from node null; the
-* common mode follows vdd by @CMSLOPE@ V/V on the way to a crossing
-bcm cm 0 v = 1.8 + @CMSLOPE@ * (v(vdd) - {vdd})
+* 100 ohm differential source at the common mode set by vcmset, its difference taken from node
+* null; the common mode follows vdd by @CMSLOPE@ V/V on the way to a crossing
+vcmset cmset 0 @VCM@
+bcm cm 0 v = v(cmset) + @CMSLOPE@ * (v(vdd) - {vdd})
 ep sp cm null 0 0.5
 en cm sn null 0 0.5
 @SOURCE@

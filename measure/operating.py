@@ -14,6 +14,7 @@ TEMPLATE = ROOT / "benches/trim_op.sp"
 SERVO_GAIN = 30
 INPUT_LIMIT = 0.15
 SEARCH_CORNER = dict(process="tt", res="typ", cap="typ", hbt="typ", temp=27, vdd=2.5, params={"vddd": 1.2})
+SEARCH_VCM = 1.8
 MAX_TEMPERATURE_STEP = 7.0
 
 # Node voltages near the rest point, for a header's first run; the self-heating HBTs can run away from zero
@@ -49,6 +50,12 @@ def temperature_sweep(end, start=27.0):
     return f"dc temp {start:g} {end:g} {(end - start) / count:.6g}"
 
 
+def last_analysis(analysis):
+    """The last analysis command of a control block's lines."""
+    commands = [line.strip() for line in analysis.splitlines() if line.strip().split()[:1] in (["op"], ["dc"])]
+    return commands[-1] if commands else ""
+
+
 class Macro:
     """Operating points of boostif_analog, each its own ngspice run."""
 
@@ -64,7 +71,7 @@ class Macro:
         self.recent = {}
 
     def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START,
-             analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0):
+             analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0, vcm=SEARCH_VCM):
         if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
             raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
         if not math.isfinite(offset):
@@ -73,9 +80,10 @@ class Macro:
         header = Path(header).resolve()
         fill = {"HEADER": str(header), "NETLIST": str(self.netlist), "ROOT": str(self.root),
                 "SERVO": f"{SERVO_GAIN:g}" if servo else "0", "PRINTS": prints, "STEP": str(self.step),
-                "NODESET": start, "ANALYSIS": analysis, "READ": OP_READ if analysis == "op" else SWEEP_READ,
+                "NODESET": start, "ANALYSIS": analysis,
+                "READ": OP_READ if last_analysis(analysis) == "op" else SWEEP_READ,
                 "CMSLOPE": f"{cm_slope:.6g}", "VDDSLOPE": f"{vdd_slope:.6g}", "SOURCE": "rsp sp inp 50",
-                "SAVE": f"wrnodev {save}" if save else "",
+                "SAVE": f"wrnodev {save}" if save else "", "VCM": f"{vcm:.6g}",
                 "SIGN": high if sign else low}
 
         # Put a known input offset in series with inp; without one the deck stays as the benches had it
@@ -109,7 +117,7 @@ class Macro:
         return f".include {self.latest}"
 
     def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=(), analysis="op",
-            slopes=(0.0, 0.0), offset=0.0):
+            slopes=(0.0, 0.0), offset=0.0, vcm=SEARCH_VCM):
         """One operating point, or the last point of a DC sweep that starts at 27 C.
 
         Each try starts from a converged solution of the same header, or one at 27 C, when there is
@@ -128,25 +136,27 @@ class Macro:
                     start = self.nominal_start(header)
                 if far and servo:
                     self.solve(self.search or header, gain, sign, magnitude, False, "", (), start, "op", (0.0, 0.0),
-                               offset)
+                               offset, vcm)
                     start = f".include {self.recent[self.search or header]}"
-                return self.solve(header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset)
+                return self.solve(header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset,
+                                  vcm)
             except ngspice.SimulationError as error:
                 errors.append(str(error))
                 say(f"  step {self.step} failed, trying another start: {error}")
         raise ngspice.SimulationError(f"no start converged at {code}: " + " | ".join(errors))
 
-    def solve(self, header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset=0.0):
+    def solve(self, header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset=0.0,
+              vcm=SEARCH_VCM):
         self.step += 1
         name = f"op{self.step:03d}"
         deck = self.deck(header, gain, sign, magnitude, servo, prints, f"{name}.ic", start, analysis, *slopes,
-                         offset=offset)
+                         offset=offset, vcm=vcm)
         found = ngspice.run(deck, self.folder, self.step, ("vin", "vout", "vin_first", "vdd_last", "vcm_last", *names),
                             name=name)
 
         # Keep the node voltages of an operating point as the start of later runs of its header, and
         # of every later run when it is at 27 C
-        if analysis != "op":
+        if analysis != "op" or vcm != SEARCH_VCM:
             return found
         lines = re.findall(r"(?m)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", (self.folder / f"{name}.ic").read_text())
         if not lines:
@@ -169,6 +179,59 @@ class Macro:
                 raise ngspice.SimulationError(f"step {self.step}: the servo settled at {value:.3f} V, "
                                               "beyond any real offset (a false null)")
         return -found["vin_first"], -found["vin"], found
+
+    def series(self, header, cases, servo=True):
+        """Several readings in one ngspice run, which saves its start-up for each reading after the first.
+
+        Each case is (name, analysis, gain, sign, magnitude, vcm); the sources are altered between
+        the analyses. A case's analysis is 'op' or a sweep that starts at 27 C, so each starts from
+        the same nodesets as a run of its own. Returns the first and last point of each case: the
+        input-referred offset with the servo, the differential output without it.
+        """
+        match = re.search(r"(?im)^\.param\s+vddd\s*=\s*(\S+)[ \t]*$", Path(header).read_text())
+        if not match:
+            raise ngspice.SimulationError(f"{header} sets no vddd")
+        high = float(match[1])
+        lines, names, state = [], [], None
+        for name, analysis, gain, sign, magnitude, vcm in cases:
+            if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
+                raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
+
+            # Set the sources that differ from the case before
+            levels = {"vcmset": vcm, "vsign": high if sign else 0.0, "vsel15": 0.0 if gain == 15 else high}
+            levels.update({f"vsel{tap}": high if tap == gain else 0.0 for tap in range(15)})
+            levels.update({f"vmag{bit}": high if magnitude >> bit & 1 else 0.0 for bit in range(5)})
+            if state:
+                lines += [f"alter {source} dc = {value:.6g}" for source, value in levels.items()
+                          if value != state[source]]
+            state = levels
+
+            # Run the case and print its first and last point
+            reading = "v(null)" if servo else "(v(outp) - v(outn))"
+            if analysis == "op":
+                lines += [analysis, f"let {name}_first = {reading}", f"let {name} = {reading}",
+                          f"let {name}_vcm = v(cm)"]
+            else:
+                lines += [analysis, "let last = length(v(null)) - 1", f"let {name}_first = {reading}[0]",
+                          f"let {name} = {reading}[last]", f"let {name}_vcm = v(cm)[last]"]
+            lines.append(f"print {name}_first {name} {name}_vcm")
+            names += [f"{name}_first", name, f"{name}_vcm"]
+
+        first = cases[0]
+        found = self.run(header, *first[2:5], servo=servo, names=names, analysis="\n".join(lines), vcm=first[5])
+        readings = {}
+        for name, *_, vcm in cases:
+            if abs(found[f"{name}_vcm"] - vcm) > 1e-6:
+                raise ngspice.SimulationError(f"step {self.step}: case {name} ended at common mode "
+                                              f"{found[name + '_vcm']:.4f} V, not {vcm:g} V")
+            values = (found[f"{name}_first"], found[name])
+            if servo:
+                if max(map(abs, values)) > INPUT_LIMIT:
+                    raise ngspice.SimulationError(f"step {self.step}: the servo settled beyond any real offset "
+                                                  f"in case {name} (a false null)")
+                values = tuple(-value for value in values)
+            readings[name] = values
+        return readings
 
     def output(self, header, gain, sign=0, magnitude=0, analysis="op", offset=0.0):
         """Differential output DC in volts at one gain code, inputs at common mode."""

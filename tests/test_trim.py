@@ -226,7 +226,8 @@ class Command(unittest.TestCase):
     def test_failures_exit_non_zero(self):
         for case, message in (("trim_missing.txt", "no reading"), ("trim_garbled.txt", "not a number"),
                               ("trim_beyond.txt", "beyond full scale"), ("trim_absent.txt", "No such file"),
-                              ("trim_millivolts.txt", "wrong unit"), ("trim_full_scale_beyond.txt", "beyond full scale")):
+                              ("trim_millivolts.txt", "wrong unit"),
+                              ("trim_full_scale_beyond.txt", "beyond full scale")):
             with self.subTest(case=case):
                 done = self.run_trim("--readings", str(CASES / case))
                 self.assertEqual(done.returncode, 1)

@@ -31,11 +31,28 @@ HBT_PITCH = 6.7
 DAC_PITCH = DAC_L + 1.6
 GRID = 0.005
 VIA = 0.19
+VIA_SPACE = 0.23
+VIA_ARRAY_SPACE = 0.29
 CONT = 0.16
+
+# Current-density limits at 125 C. The kit's rules (SG13G2 Process Specification, section Maximum
+# Current Densities) hold for 11 years at 105 C: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5
+# wider than 0.3 um, 0.4 mA a Via1 to Via4 cut. They are halved here for 125 C, which is Black's
+# equation with a current exponent of 2 and an assumed activation energy of 0.9 eV (factor 0.50).
+JMAX_METAL1 = 0.5
+JMAX_METAL = 1.0
+IMAX_VIA = 0.2
+UNIT_CURRENT = 1.275
+SIDE_CURRENT = 2 * UNIT_CURRENT
+# The collector strap is as wide as the kit cell's collector pin
+COLLECTOR_STRAP = 1.85
+EMITTER_STRAP = 1.5
+TRACK = 2.8
 
 PRIMITIVES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "thickox": (44, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0)}
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+          "m4": (50, 0)}
 LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2)}
 
@@ -57,9 +74,17 @@ class Drawing:
         self.top.shapes(self.layout.layer(*LABELS[layer])).insert(label)
 
     def cuts(self, layer, x1, y1, x2, y2, size, space, margin):
-        """Fill a box with square cuts, centred, keeping margin to its edges."""
-        columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
-        rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
+        """Fill a box with square cuts, centred, keeping margin to its edges; returns their count."""
+        def fit(space):
+            columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
+            rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
+            return columns, rows
+
+        # An array of more than three rows and three columns needs the wider via space (V1.b1, Vn.b1)
+        columns, rows = fit(space)
+        if layer.startswith("via") and columns > 3 and rows > 3:
+            space = max(space, VIA_ARRAY_SPACE)
+            columns, rows = fit(space)
         x0 = round((x1 + x2 - columns * size - (columns - 1) * space) / 2 / GRID) * GRID
         y0 = round((y1 + y2 - rows * size - (rows - 1) * space) / 2 / GRID) * GRID
         for column in range(columns):
@@ -67,12 +92,16 @@ class Drawing:
                 x = x0 + column * (size + space)
                 y = y0 + row * (size + space)
                 self.box(layer, x, y, x + size, y + size)
+        return columns * rows
 
     def via1(self, x1, y1, x2, y2):
-        self.cuts("via1", x1, y1, x2, y2, VIA, 0.23, 0.06)
+        return self.cuts("via1", x1, y1, x2, y2, VIA, VIA_SPACE, 0.06)
 
     def via2(self, x1, y1, x2, y2):
-        self.cuts("via2", x1, y1, x2, y2, VIA, 0.23, 0.06)
+        return self.cuts("via2", x1, y1, x2, y2, VIA, VIA_SPACE, 0.06)
+
+    def via3(self, x1, y1, x2, y2):
+        return self.cuts("via3", x1, y1, x2, y2, VIA, VIA_SPACE, 0.06)
 
     def place(self, cell, x, y, rotation=0):
         trans = db.DCplxTrans(1.0, rotation, False, db.DVector(x, y))
@@ -117,10 +146,10 @@ def draw_inpair_core(drawing):
     dummies = [centres[0] - HBT_PITCH, centres[-1] + HBT_PITCH]
     left, right = dummies[0] - 4.2, dummies[1] + 4.2
 
-    # Track heights
-    collector_track = {"a": 5.0, "b": 6.0}
-    base_track = {"a": -5.0, "b": -6.0}
-    emitter_track = {"a": -8.5, "b": -7.5}
+    # Track heights, the same for both sides so that every unit sees the same leads, and clear of
+    # the kit cell's TRANS region (y from -2.43 to 2.88), where only its own connections may go
+    collector_y, base_y, emitter_y = 5.4, -3.2, -5.7
+    wide, narrow = TRACK, 0.6
     resistor_y = -12.0
     bottom_rail = resistor_y - DEGENERATION_W / 2 - 1.2
 
@@ -147,25 +176,40 @@ def draw_inpair_core(drawing):
         drawing.via1(x - 0.85, 1.01, x + 0.85, 1.25)
         drawing.via1(x - 0.6, 3.13, x + 0.6, 3.53)
 
-    # Wire every active unit the same way
-    for x, side in zip(centres, PAIR_UNITS):
-        drawing.via1(x - 0.6, 1.01, x + 0.6, 1.25)
-        drawing.box("m2", x - 0.6, 1.01, x + 0.6, 6.3)
-        drawing.via2(x - 0.6, collector_track[side] - 0.3, x + 0.6, collector_track[side] + 0.3)
+    # Wire every active unit the same way: collector up, base and emitter down
+    leads = []
+    for x in centres:
+        half = COLLECTOR_STRAP / 2
+        drawing.box("m1", x - half, 1.01, x + half, 1.75)
+        collector_via1 = drawing.via1(x - half, 1.01, x + half, 1.75)
+        drawing.box("m2", x - half, 1.01, x + half, collector_y + wide / 2)
+        collector_via2 = drawing.via2(x - half, collector_y - 0.45, x + half, collector_y + 0.45)
 
-        drawing.via1(x + 0.6, -1.26, x + 0.975, -1.02)
-        drawing.box("m2", x + 0.6, -1.02, x + 0.975, -6.3)
-        drawing.via2(x + 0.6, base_track[side] - 0.3, x + 0.975, base_track[side] + 0.3)
+        drawing.box("m1", x + 0.9, -1.26, x + 1.55, -1.02)
+        drawing.via1(x + 1.0, -1.26, x + 1.5, -1.02)
+        drawing.box("m2", x + 1.0, -1.04, x + 1.5, base_y - narrow / 2)
+        drawing.via2(x + 1.0, base_y - narrow / 2, x + 1.5, base_y + narrow / 2)
 
-        drawing.box("m2", x - 0.35, -0.785, x + 0.35, resistor_y - 0.5)
-        drawing.via2(x - 0.35, emitter_track[side] - 0.3, x + 0.35, emitter_track[side] + 0.3)
+        half = EMITTER_STRAP / 2
+        drawing.box("m2", x - half, -0.5, x + half, resistor_y - 0.5)
+        emitter_via2 = drawing.via2(x - half, emitter_y - 0.65, x + half, emitter_y + 0.65)
+        leads.append((collector_via1, collector_via2, emitter_via2))
 
-    # Buses, one track a port
-    span = (centres[0] - 1.0, centres[-1] + 1.0)
-    for side in "ab":
-        drawing.port("m3", "c" + side, span[0], collector_track[side] - 0.3, span[1], collector_track[side] + 0.3)
-        drawing.port("m3", "b" + side, span[0], base_track[side] - 0.3, span[1], base_track[side] + 0.3)
-        drawing.port("m3", "e" + side, span[0], emitter_track[side] - 0.3, span[1], emitter_track[side] + 0.3)
+    # Tracks: side b under its two inner units, side a in two pieces joined over it on Metal4
+    outer = {side: [x for x, unit in zip(centres, PAIR_UNITS) if unit == side] for side in "ab"}
+    bridges = []
+    for name, y, height, reach in (("c", collector_y, wide, (1.4, 1.4)), ("e", emitter_y, wide, (1.4, 1.4)),
+                                   ("b", base_y, narrow, (0.5, 1.9))):
+        inner = outer["b"]
+        drawing.port("m3", name + "b", inner[0] - reach[0], y - height / 2, inner[1] + reach[1], y + height / 2)
+        pieces = [(outer["a"][0] - reach[0] - 2.0, outer["a"][0] + reach[1]),
+                  (outer["a"][1] - reach[0], outer["a"][1] + reach[1] + 2.0)]
+        drawing.port("m3", name + "a", pieces[0][0], y - height / 2, pieces[0][1], y + height / 2)
+        drawing.box("m3", pieces[1][0], y - height / 2, pieces[1][1], y + height / 2)
+        drawing.box("m4", pieces[0][0], y - height / 2, pieces[1][1], y + height / 2)
+        ends = [(pieces[0][0] + 0.05, pieces[0][0] + 1.85), (pieces[1][1] - 1.85, pieces[1][1] - 0.05)]
+        cuts = [drawing.via3(x1, y - height / 2, x2, y + height / 2) for x1, x2 in ends]
+        bridges.append((name, height, min(cuts)))
 
     # Degeneration halves between unit pairs, each emitter jogging to its nearer head
     heads = []
@@ -184,6 +228,35 @@ def draw_inpair_core(drawing):
         drawing.place(resistor, x + half_l, resistor_y - DEGENERATION_W / 2, rotation=90)
         for head in (x - half_l - 0.28, x + half_l + 0.28):
             drawing.box("m1", head - 0.15, resistor_y, head + 0.15, bottom_rail)
+
+    # Check each lead's current density against the kit's rule at 125 C
+    collector_via1, collector_via2, emitter_via2 = (min(counts) for counts in zip(*leads))
+    kit_via1 = sum(1 for _ in npn.begin_shapes_rec(drawing.layout.layer(*LAYERS["via1"])))
+    densities = [
+        ("collector lead, Via1", UNIT_CURRENT / collector_via1, IMAX_VIA, f"mA a cut, {collector_via1} cuts"),
+        ("collector lead, Metal1 to the second Via1 row", UNIT_CURRENT / 2 / COLLECTOR_STRAP, JMAX_METAL1,
+         f"mA/um, {COLLECTOR_STRAP} um"),
+        ("collector lead, Metal2 strap", UNIT_CURRENT / COLLECTOR_STRAP, JMAX_METAL, f"mA/um, {COLLECTOR_STRAP} um"),
+        ("collector lead, Via2", UNIT_CURRENT / collector_via2, IMAX_VIA, f"mA a cut, {collector_via2} cuts"),
+        ("emitter lead, the kit cell's own Via1", UNIT_CURRENT / kit_via1, IMAX_VIA, f"mA a cut, {kit_via1} cuts"),
+        ("emitter lead, Metal2 strap", UNIT_CURRENT / EMITTER_STRAP, JMAX_METAL, f"mA/um, {EMITTER_STRAP} um"),
+        ("emitter lead, Via2", UNIT_CURRENT / emitter_via2, IMAX_VIA, f"mA a cut, {emitter_via2} cuts"),
+    ]
+    for name, height, cuts in bridges:
+        if name == "b":
+            continue
+        kind = {"c": "collector", "e": "emitter"}[name]
+        densities.append((f"{kind} track, Metal3 and Metal4", SIDE_CURRENT / height, JMAX_METAL, f"mA/um, {height} um"))
+        densities.append((f"{kind} track, Via3 to Metal4", SIDE_CURRENT / cuts, IMAX_VIA, f"mA a cut, {cuts} cuts"))
+    print(f"current density at 125 C: {UNIT_CURRENT} mA a unit lead, {SIDE_CURRENT} mA a side track")
+    over = []
+    for name, density, limit, unit in densities:
+        print(f"  {name}: {density:.3f} {unit}, rule {limit:g}")
+        if density > limit:
+            over.append(name)
+    print("  base leads carry the base current alone, a few uA")
+    if over:
+        sys.exit("current density over the rule: " + ", ".join(over))
 
 
 def dac_bit(position):

@@ -48,6 +48,7 @@ SIDE_CURRENT = 2 * UNIT_CURRENT
 COLLECTOR_STRAP = 1.85
 EMITTER_STRAP = 1.5
 TRACK = 2.8
+BRIDGE = 1.4
 
 PRIMITIVES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "thickox": (44, 0),
@@ -195,21 +196,22 @@ def draw_inpair_core(drawing):
         emitter_via2 = drawing.via2(x - half, emitter_y - 0.65, x + half, emitter_y + 0.65)
         leads.append((collector_via1, collector_via2, emitter_via2))
 
-    # Tracks: side b under its two inner units, side a in two pieces joined over it on Metal4
+    # Tracks: side b in one Metal3 piece under its two inner units, side a in two pieces joined
+    # over it by a Metal4 bridge. The bridge carries at most one unit's current and is kept narrow,
+    # because it adds capacitance to side a alone.
     outer = {side: [x for x, unit in zip(centres, PAIR_UNITS) if unit == side] for side in "ab"}
     bridges = []
     for name, y, height, reach in (("c", collector_y, wide, (1.4, 1.4)), ("e", emitter_y, wide, (1.4, 1.4)),
                                    ("b", base_y, narrow, (0.5, 1.9))):
         inner = outer["b"]
         drawing.port("m3", name + "b", inner[0] - reach[0], y - height / 2, inner[1] + reach[1], y + height / 2)
-        pieces = [(outer["a"][0] - reach[0] - 2.0, outer["a"][0] + reach[1]),
-                  (outer["a"][1] - reach[0], outer["a"][1] + reach[1] + 2.0)]
+        pieces = [(x - reach[0], x + reach[1]) for x in outer["a"]]
         drawing.port("m3", name + "a", pieces[0][0], y - height / 2, pieces[0][1], y + height / 2)
         drawing.box("m3", pieces[1][0], y - height / 2, pieces[1][1], y + height / 2)
-        drawing.box("m4", pieces[0][0], y - height / 2, pieces[1][1], y + height / 2)
-        ends = [(pieces[0][0] + 0.05, pieces[0][0] + 1.85), (pieces[1][1] - 1.85, pieces[1][1] - 0.05)]
-        cuts = [drawing.via3(x1, y - height / 2, x2, y + height / 2) for x1, x2 in ends]
-        bridges.append((name, height, min(cuts)))
+        bridge = min(BRIDGE, height)
+        drawing.box("m4", pieces[0][0], y - bridge / 2, pieces[1][1], y + bridge / 2)
+        cuts = [drawing.via3(x1, y - bridge / 2, x2, y + bridge / 2) for x1, x2 in pieces]
+        bridges.append((name, bridge, min(cuts)))
 
     # Degeneration halves between unit pairs, each emitter jogging to its nearer head
     heads = []
@@ -242,12 +244,15 @@ def draw_inpair_core(drawing):
         ("emitter lead, Metal2 strap", UNIT_CURRENT / EMITTER_STRAP, JMAX_METAL, f"mA/um, {EMITTER_STRAP} um"),
         ("emitter lead, Via2", UNIT_CURRENT / emitter_via2, IMAX_VIA, f"mA a cut, {emitter_via2} cuts"),
     ]
-    for name, height, cuts in bridges:
+    for name, bridge, cuts in bridges:
         if name == "b":
             continue
         kind = {"c": "collector", "e": "emitter"}[name]
-        densities.append((f"{kind} track, Metal3 and Metal4", SIDE_CURRENT / height, JMAX_METAL, f"mA/um, {height} um"))
-        densities.append((f"{kind} track, Via3 to Metal4", SIDE_CURRENT / cuts, IMAX_VIA, f"mA a cut, {cuts} cuts"))
+        densities.append((f"{kind} track, Metal3, the side's current", SIDE_CURRENT / TRACK, JMAX_METAL,
+                          f"mA/um, {TRACK} um"))
+        densities.append((f"{kind} bridge, Metal4, one unit's current", UNIT_CURRENT / bridge, JMAX_METAL,
+                          f"mA/um, {bridge} um"))
+        densities.append((f"{kind} bridge, Via3", UNIT_CURRENT / cuts, IMAX_VIA, f"mA a cut, {cuts} cuts"))
     print(f"current density at 125 C: {UNIT_CURRENT} mA a unit lead, {SIDE_CURRENT} mA a side track")
     over = []
     for name, density, limit, unit in densities:

@@ -53,6 +53,13 @@ def main():
     say(f"  step to magnitude {verdict.neighbour}: {verdict.step * 1e3:.4f} mV, "
         + ("accepted" if verdict.accepted else f"refused: {verdict.reason}"))
 
+    # Solve the corner's process and supply at 27 C once, where every sweep below starts; from the
+    # typical solution each sweep's first point needed gmin stepping at slow_cold
+    if not at_search:
+        start = folder / "header_corner_27c.spice"
+        start.write_text(ngspice.retarget(header.read_text(), temp=27))
+        macro.offset(start, 0, *held)
+
     # Hold the code from 27 C to each end and at each common mode at the corner, one run for all
     ends = sorted({*DRIFT_TEMPS, temperature} - {27.0})
     cases = [(f"end{index}", temperature_sweep(end), 0, *held, SEARCH_VCM) for index, end in enumerate(ends)]

@@ -8,7 +8,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from measure.operating import Macro
+from measure import ngspice
+from measure.operating import Macro, last_analysis
 from trim import search as trim
 from trim.__main__ import volts
 from trim.procedure import trim_part
@@ -273,6 +274,54 @@ class OffsetSource(unittest.TestCase):
         self.assertNotIn("rsp sp inp", shifted)
         with self.assertRaises(ValueError):
             macro.deck("header.spice", offset=math.nan)
+
+
+class Series(unittest.TestCase):
+    """Several readings in one run, the sources altered between them."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="trim_")
+        self.addCleanup(self.folder.cleanup)
+        self.header = Path(self.folder.name) / "header.spice"
+        self.header.write_text(".temp -40\n.param vdd=2.25\n.param vddd=1.08\n")
+        self.macro = Macro(ROOT, self.folder.name, "cells.spice")
+
+    def fake(self, values):
+        def run(header, gain, sign, magnitude, servo, names, analysis, vcm):
+            self.asked = dict(code=(gain, sign, magnitude), servo=servo, analysis=analysis, vcm=vcm)
+            return {name: values.get(name, 0.0) for name in names}
+        self.macro.run = run
+
+    def test_alters_only_what_changes(self):
+        self.fake({"low_vcm": 1.7, "low": -2e-4, "out15_vcm": 1.8, "out15": 3e-3, "out15_first": 2e-3,
+                   "high_vcm": 1.8})
+        cases = [("high", "dc temp 27 -40 -6.7", 0, 1, 5, 1.8), ("low", "dc temp 27 -40 -6.7", 0, 1, 5, 1.7),
+                 ("out15", "op", 15, 1, 5, 1.8)]
+        found = self.macro.series(self.header, cases)
+        lines = self.asked["analysis"].splitlines()
+        self.assertEqual(self.asked["code"], (0, 1, 5))
+        self.assertEqual(lines[0], "dc temp 27 -40 -6.7")
+        self.assertIn("alter vcmset dc = 1.7", lines)
+        self.assertIn("alter vsel0 dc = 0", lines)
+        self.assertIn("alter vsel15 dc = 0", lines)
+        self.assertFalse([line for line in lines if line.startswith("alter vmag") or line.startswith("alter vsign")])
+        self.assertEqual(last_analysis(self.asked["analysis"]), "op")
+        self.assertEqual(found["low"], (-0.0, 2e-4))
+        self.assertEqual(found["out15"], (-2e-3, -3e-3))
+
+    def test_false_null_and_wrong_common_mode_fail(self):
+        cases = [("held", "op", 0, 0, 4, 1.8)]
+        self.fake({"held_vcm": 1.8, "held": 0.3})
+        with self.assertRaisesRegex(ngspice.SimulationError, "false null"):
+            self.macro.series(self.header, cases)
+        self.fake({"held_vcm": 1.7})
+        with self.assertRaisesRegex(ngspice.SimulationError, "not 1.8 V"):
+            self.macro.series(self.header, cases)
+
+    def test_deck_sets_common_mode(self):
+        deck = self.macro.deck("header.spice", vcm=1.7)
+        self.assertIn("\nvcmset cmset 0 1.7\n", deck)
+        self.assertIn("let vin = v(null)\n", self.macro.deck("header.spice", analysis="dc temp 27 -40 -6.7\nop"))
 
 
 if __name__ == "__main__":

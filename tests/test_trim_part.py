@@ -12,6 +12,8 @@ from trim.tester import SimulatedPart
 OFFSET = 8e-3
 # Near full scale the untrimmed output sits on the stage-1 clamp, and only the sign of each reading counts
 NEAR_FULL_SCALE = 23e-3
+# Past magnitude 31 by 0.07 of a step at tt: the reading there keeps its sign but is well trimmed
+AT_FULL_SCALE = 25.1e-3
 BEYOND = 40e-3
 
 
@@ -41,7 +43,7 @@ class KnownOffset(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory(prefix="trim_part_")
         cls.parts = {}
-        for offset in (OFFSET, -OFFSET, NEAR_FULL_SCALE):
+        for offset in (OFFSET, -OFFSET, NEAR_FULL_SCALE, AT_FULL_SCALE):
             started = time.monotonic()
             say(f"\n  trim of {offset * 1e3:+g} mV")
             folder = Path(cls.folder.name) / f"part{offset * 1e3:+g}"
@@ -81,6 +83,15 @@ class KnownOffset(unittest.TestCase):
         self.assertEqual(result.sign, 1)
         self.assertGreaterEqual(result.magnitude, 25)
         self.assertLessEqual(abs(residual), lsb / 2)
+
+
+    def test_offset_at_full_scale_accepted(self):
+        part, result, residual, lsb = self.parts[AT_FULL_SCALE]
+        self.assertEqual((result.sign, result.magnitude), (1, 31))
+        self.assertGreater(result.residual, 0)
+        self.assertLessEqual(result.residual, result.lsb / 2)
+        self.assertLessEqual(abs(residual), lsb / 2)
+        self.assertIn("trim_code = 63\n", part.code_file.read_text())
 
 
 class FailingPart(unittest.TestCase):

@@ -338,9 +338,16 @@ non-volatile memory. The procedure is a binary search on the output DC:
 3. Set the magnitude bits from the MSB (16) down. Keep each bit while the output keeps the sign
    of the first reading.
 4. Compare the final magnitude with the next one up and keep the one whose output is nearer
-   zero.
-5. Write the code. If the output at magnitude 31 still has the sign of the first reading, the
-   offset is beyond full scale and the part fails.
+   zero. The difference between the two readings is the measured step.
+5. Load the code again and read the output once more. The reading must match the search's own
+   reading of that code within the reading noise, or else your tester's readings do not follow
+   the code (for example, they are taken before load_trim acts) and the part fails.
+6. Write the code.
+
+The residual must be at most half the measured step plus the reading noise. If the output at
+magnitude 31 still has the sign of the first reading, the part is accepted when that output is
+within half of the step from 30 to 31, and is beyond full scale otherwise. Every reading must lie
+within +-1 V, so readings in millivolts where volts are expected stop the procedure.
 
 One DAC unit moves the input by about 0.8 mV at tt (0.68 mV at fast_hot, 0.92 mV at slow_cold),
 so full scale is about +-25 mV at the input, and the search leaves at most half a unit at 27 C.
@@ -357,15 +364,18 @@ simulated part::
 
 It prints each reading as it is taken, then the code and the residual::
 
-    sign 1 magnitude 10: output -1.090 mV
-    sign 1 magnitude  9: output +14.746 mV
+    sign 1 magnitude 10: output -1.112 mV
+    sign 1 magnitude  9: output +15.033 mV
+    re-read at sign 1 magnitude 10
+    sign 1 magnitude 10: output -1.112 mV
     trim code 42: sign 1, magnitude 10, written to build/trim/part/code.txt
-    residual -1.090 mV at the output, -0.07 LSB (one LSB moves the output 15.836 mV)
+    residual -1.112 mV at the output, -0.07 LSB (one LSB moves the output 16.145 mV, measured beside the code)
     input-referred residual -0.055 mV
 
-The code file holds trim_sign, trim_magnitude and trim_code (sign x 32 + magnitude). A missing
-or garbled reading, or a part beyond full scale, stops the procedure with a message and exit
-status 1, and no code is written. The simulated part is the schematic macro (the drawn core is
+The code file holds trim_sign, trim_magnitude and trim_code (sign x 32 + magnitude). A missing,
+garbled or out-of-range reading, a residual over the rule, a re-read that disagrees, or a part
+beyond full scale stops the procedure with a message and exit status 1, and no code is written.
+The reading noise is 1 mV at the output unless you give ``--noise``. The simulated part is the schematic macro (the drawn core is
 not extracted there), and its input-referred residual, which needs a servo that a tester does
 not have, is printed only with ``--input-referred``.
 
@@ -373,8 +383,9 @@ not have, is printed only with ``--input-referred``.
 
 The histogram is from 30 mismatch samples of the trim bench at tt
 (``signoff sim signoff/boostif.toml trim --corner tt --samples 30``, drawn core extracted, made
-by ``make plots``). The trim bench uses the same search as the procedure, with input-referred
-readings from a servo.
+by ``make plots``). The trim bench uses the same search and the same acceptance rule as the
+procedure, with input-referred readings from a servo, and holds each code at 1.7, 1.8 and 1.9 V
+input common mode.
 
 Behavioural model
 -----------------

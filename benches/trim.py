@@ -67,6 +67,11 @@ def main():
     cases += [(f"vcm{index}", temperature_sweep(temperature), 0, *held, vcm) for index, vcm in enumerate(others)]
     if not at_search:
         cases.append(("untrimmed", temperature_sweep(temperature), 0, 0, 0, SEARCH_VCM))
+
+    # At the search corner, add both crossings of the box, supply and common mode moving with temperature
+    for index, (vdd, celsius, vcm) in enumerate(CROSSINGS if at_search else ()):
+        slopes = ((vcm - SEARCH_VCM) / (vdd - SEARCH_CORNER["vdd"]), (vdd - SEARCH_CORNER["vdd"]) / (celsius - 27))
+        cases.append((f"cross{index}", temperature_sweep(celsius), 0, *held, SEARCH_VCM, slopes))
     held_readings = macro.series(header, cases)
     offsets = {27.0: held_readings["end0"][0]}
     for index, end in enumerate(ends):
@@ -94,17 +99,16 @@ def main():
         say(f"  largest inner output offset {inner * 1e3:.4f} mV, at the ends "
             f"{max(abs(outputs[gain]) for gain in BOUNDING_CODES) * 1e3:.4f} mV")
 
-    # Hold the code at both crossings of the box, typical process, from 2.5 V and 27 C
+    # Check that each crossing sweep ended at its crossing
     crossing = []
     if at_search:
-        for vdd, celsius, vcm in CROSSINGS:
-            slopes = ((vcm - SEARCH_VCM) / (vdd - SEARCH_CORNER["vdd"]), (vdd - SEARCH_CORNER["vdd"]) / (celsius - 27))
-            _, value, values = macro.offset(typical, 0, *held, analysis=temperature_sweep(celsius), slopes=slopes)
-            if abs(values["vdd_last"] - vdd) > 1e-6 or abs(values["vcm_last"] - vcm) > 1e-6:
-                raise ngspice.SimulationError(f"step {macro.step} ended at {values['vdd_last']:.4f} V, "
-                                              f"common mode {values['vcm_last']:.4f} V, not at the crossing")
-            crossing.append(value)
-            say(f"  trimmed offset at {vdd:g} V, {celsius:g} C, common mode {vcm:g} V: {value * 1e3:+.4f} mV")
+        for index, (vdd, celsius, vcm) in enumerate(CROSSINGS):
+            reading = held_readings[f"cross{index}"]
+            if abs(reading.vdd - vdd) > 1e-6 or abs(reading.vcm - vcm) > 1e-6:
+                raise ngspice.SimulationError(f"step {macro.step} ended at {reading.vdd:.4f} V, common mode "
+                                              f"{reading.vcm:.4f} V, not at the crossing {vdd:g} V, {vcm:g} V")
+            crossing.append(reading.last)
+            say(f"  trimmed offset at {vdd:g} V, {celsius:g} C, common mode {vcm:g} V: {reading.last * 1e3:+.4f} mV")
 
     # Report
     say(f"vos_trimmed_mv = {max(map(abs, trimmed.values())) * 1e3:.6g}")

@@ -7,9 +7,10 @@
 @NODESET@
 
 * supplies and reference current into the pin. The analog supply moves with temperature by
-* @VDDSLOPE@ V/K, so that one temperature sweep from 27 C reaches a crossing of the box; a
+* v(vddslope) V/K, so that one temperature sweep from 27 C reaches a crossing of the box; a
 * supply sweep nested in a temperature sweep fell back to gmin stepping at every reset.
-bvdd vdd 0 v = {vdd} + @VDDSLOPE@ * (temper - 27)
+vvddslope vddslope 0 @VDDSLOPE@
+bvdd vdd 0 v = {vdd} + v(vddslope) * (temper - 27)
 vvddd vddd 0 {vddd}
 iref vdd iref 100u
 
@@ -18,9 +19,10 @@ xdut vdd vddd 0 iref inp inn outp outn
 + mag0 mag1 mag2 mag3 mag4 sign boostif_analog
 
 * 100 ohm differential source at the common mode set by vcmset, its difference taken from node
-* null; the common mode follows vdd by @CMSLOPE@ V/V on the way to a crossing
+* null; the common mode follows vdd by v(cmslope) V/V on the way to a crossing
 vcmset cmset 0 @VCM@
-bcm cm 0 v = v(cmset) + @CMSLOPE@ * (v(vdd) - {vdd})
+vcmslope cmslope 0 @CMSLOPE@
+bcm cm 0 v = v(cmset) + v(cmslope) * (v(vdd) - {vdd})
 ep sp cm null 0 0.5
 en cm sn null 0 0.5
 @SOURCE@

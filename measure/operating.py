@@ -2,6 +2,7 @@
 
 import math
 import re
+from collections import namedtuple
 from pathlib import Path
 
 from measure import ngspice
@@ -48,6 +49,9 @@ def temperature_sweep(end, start=27.0):
         return "op"
     count = max(1, math.ceil(abs(end - start) / MAX_TEMPERATURE_STEP))
     return f"dc temp {start:g} {end:g} {(end - start) / count:.6g}"
+
+
+Reading = namedtuple("Reading", "first last vcm vdd")
 
 
 def last_analysis(analysis):
@@ -183,45 +187,52 @@ class Macro:
     def series(self, header, cases, servo=True):
         """Several readings in one ngspice run, which saves its start-up for each reading after the first.
 
-        Each case is (name, analysis, gain, sign, magnitude, vcm); the sources are altered between
-        the analyses. A case's analysis is 'op' or a sweep that starts at 27 C, so each starts from
-        the same nodesets as a run of its own. Returns the first and last point of each case: the
-        input-referred offset with the servo, the differential output without it.
+        Each case is (name, analysis, gain, sign, magnitude, vcm), optionally followed by the
+        (common-mode, supply) slopes of a sweep to a crossing; the sources are altered between
+        the analyses. A case's analysis is 'op' or a sweep that starts at 27 C, so each starts
+        from the same nodesets as a run of its own. Returns a Reading of each case: its first and
+        last point (the input-referred offset with the servo, the differential output without
+        it) and the common mode and supply at its last point.
         """
         match = re.search(r"(?im)^\.param\s+vddd\s*=\s*(\S+)[ \t]*$", Path(header).read_text())
         if not match:
             raise ngspice.SimulationError(f"{header} sets no vddd")
         high = float(match[1])
         lines, names, state = [], [], None
-        for name, analysis, gain, sign, magnitude, vcm in cases:
+        for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
             if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
                 raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
+            cm_slope, vdd_slope = slopes[0] if slopes else (0.0, 0.0)
 
             # Set the sources that differ from the case before
-            levels = {"vcmset": vcm, "vsign": high if sign else 0.0, "vsel15": 0.0 if gain == 15 else high}
+            levels = {"vcmset": vcm, "vcmslope": cm_slope, "vvddslope": vdd_slope, "vsign": high if sign else 0.0,
+                      "vsel15": 0.0 if gain == 15 else high}
             levels.update({f"vsel{tap}": high if tap == gain else 0.0 for tap in range(15)})
             levels.update({f"vmag{bit}": high if magnitude >> bit & 1 else 0.0 for bit in range(5)})
             if state:
                 lines += [f"alter {source} dc = {value:.6g}" for source, value in levels.items()
                           if value != state[source]]
+            else:
+                first = (gain, sign, magnitude, vcm, cm_slope, vdd_slope)
             state = levels
 
             # Run the case and print its first and last point
             reading = "v(null)" if servo else "(v(outp) - v(outn))"
-            if analysis == "op":
-                lines += [analysis, f"let {name}_first = {reading}", f"let {name} = {reading}",
-                          f"let {name}_vcm = v(cm)"]
-            else:
-                lines += [analysis, "let last = length(v(null)) - 1", f"let {name}_first = {reading}[0]",
-                          f"let {name} = {reading}[last]", f"let {name}_vcm = v(cm)[last]"]
-            lines.append(f"print {name}_first {name} {name}_vcm")
-            names += [f"{name}_first", name, f"{name}_vcm"]
+            index = "" if analysis == "op" else "[last]"
+            lines.append(analysis)
+            if analysis != "op":
+                lines.append("let last = length(v(null)) - 1")
+            lines += [f"let {name}_first = {reading}{'' if analysis == 'op' else '[0]'}",
+                      f"let {name} = {reading}{index}", f"let {name}_vcm = v(cm){index}",
+                      f"let {name}_vdd = v(vdd){index}", f"print {name}_first {name} {name}_vcm {name}_vdd"]
+            names += [f"{name}_first", name, f"{name}_vcm", f"{name}_vdd"]
 
-        first = cases[0]
-        found = self.run(header, *first[2:5], servo=servo, names=names, analysis="\n".join(lines), vcm=first[5])
+        gain, sign, magnitude, vcm, cm_slope, vdd_slope = first
+        found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis="\n".join(lines),
+                         slopes=(cm_slope, vdd_slope), vcm=vcm)
         readings = {}
-        for name, *_, vcm in cases:
-            if abs(found[f"{name}_vcm"] - vcm) > 1e-6:
+        for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
+            if not slopes and abs(found[f"{name}_vcm"] - vcm) > 1e-6:
                 raise ngspice.SimulationError(f"step {self.step}: case {name} ended at common mode "
                                               f"{found[name + '_vcm']:.4f} V, not {vcm:g} V")
             values = (found[f"{name}_first"], found[name])
@@ -230,7 +241,7 @@ class Macro:
                     raise ngspice.SimulationError(f"step {self.step}: the servo settled beyond any real offset "
                                                   f"in case {name} (a false null)")
                 values = tuple(-value for value in values)
-            readings[name] = values
+            readings[name] = Reading(*values, found[f"{name}_vcm"], found[f"{name}_vdd"])
         return readings
 
     def output(self, header, gain, sign=0, magnitude=0, analysis="op", offset=0.0):

@@ -287,8 +287,8 @@ class Series(unittest.TestCase):
         self.macro = Macro(ROOT, self.folder.name, "cells.spice")
 
     def fake(self, values):
-        def run(header, gain, sign, magnitude, servo, names, analysis, vcm):
-            self.asked = dict(code=(gain, sign, magnitude), servo=servo, analysis=analysis, vcm=vcm)
+        def run(header, gain, sign, magnitude, servo, names, analysis, vcm, slopes):
+            self.asked = dict(code=(gain, sign, magnitude), servo=servo, analysis=analysis, vcm=vcm, slopes=slopes)
             return {name: values.get(name, 0.0) for name in names}
         self.macro.run = run
 
@@ -306,8 +306,22 @@ class Series(unittest.TestCase):
         self.assertIn("alter vsel15 dc = 0", lines)
         self.assertFalse([line for line in lines if line.startswith("alter vmag") or line.startswith("alter vsign")])
         self.assertEqual(last_analysis(self.asked["analysis"]), "op")
-        self.assertEqual(found["low"], (-0.0, 2e-4))
-        self.assertEqual(found["out15"], (-2e-3, -3e-3))
+        self.assertEqual(found["low"][:3], (-0.0, 2e-4, 1.7))
+        self.assertEqual(found["out15"][:2], (-2e-3, -3e-3))
+
+    def test_crossing_slopes_set_and_cleared(self):
+        self.fake({"held_vcm": 1.8, "cold_vcm": 1.7, "cold_vdd": 2.75})
+        cases = [("held", "op", 0, 0, 4, 1.8), ("cold", "dc temp 27 -40 -6.7", 0, 0, 4, 1.8, (0.4, -0.0037)),
+                 ("again", "op", 0, 0, 4, 1.8)]
+        with self.assertRaisesRegex(ngspice.SimulationError, "case again ended"):
+            self.macro.series(self.header, cases)
+        lines = self.asked["analysis"].splitlines()
+        self.assertEqual(self.asked["slopes"], (0.0, 0.0))
+        self.assertIn("alter vcmslope dc = 0.4", lines)
+        self.assertIn("alter vvddslope dc = -0.0037", lines)
+        self.assertIn("alter vcmslope dc = 0", lines)
+        self.fake({"held_vcm": 1.8, "again_vcm": 1.8, "cold_vcm": 1.7, "cold_vdd": 2.75})
+        self.assertEqual(self.macro.series(self.header, cases)["cold"].vdd, 2.75)
 
     def test_false_null_and_wrong_common_mode_fail(self):
         cases = [("held", "op", 0, 0, 4, 1.8)]

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 from trim.search import TrimError, checked, judge, search
 
-# The differential output of a part stays well inside +-1 V at gain code 0 (the stage-1 clamp
-# holds it near +-0.6 V at full-scale offsets), so a reading beyond that is in the wrong unit
+# At gain code 0 the stage-1 clamp holds the differential output near +-0.2 V (a 40 mV input
+# offset reads 0.19 V at tt), so a reading beyond +-1 V is in the wrong unit
 OUTPUT_LIMIT = 1.0
 # Reading noise of the tester at the output; a re-read may differ from the search's by this much
 NOISE = 1e-3

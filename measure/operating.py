@@ -2,6 +2,7 @@
 
 import math
 import re
+from collections import namedtuple
 from pathlib import Path
 
 from measure import ngspice
@@ -14,6 +15,7 @@ TEMPLATE = ROOT / "benches/trim_op.sp"
 SERVO_GAIN = 30
 INPUT_LIMIT = 0.15
 SEARCH_CORNER = dict(process="tt", res="typ", cap="typ", hbt="typ", temp=27, vdd=2.5, params={"vddd": 1.2})
+SEARCH_VCM = 1.8
 MAX_TEMPERATURE_STEP = 7.0
 
 # Node voltages near the rest point, for a header's first run; the self-heating HBTs can run away from zero
@@ -49,6 +51,15 @@ def temperature_sweep(end, start=27.0):
     return f"dc temp {start:g} {end:g} {(end - start) / count:.6g}"
 
 
+Reading = namedtuple("Reading", "first last vcm vdd")
+
+
+def last_analysis(analysis):
+    """The last analysis command of a control block's lines."""
+    commands = [line.strip() for line in analysis.splitlines() if line.strip().split()[:1] in (["op"], ["dc"])]
+    return commands[-1] if commands else ""
+
+
 class Macro:
     """Operating points of boostif_analog, each its own ngspice run."""
 
@@ -64,7 +75,7 @@ class Macro:
         self.recent = {}
 
     def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START,
-             analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0):
+             analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0, vcm=SEARCH_VCM):
         if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
             raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
         if not math.isfinite(offset):
@@ -73,9 +84,10 @@ class Macro:
         header = Path(header).resolve()
         fill = {"HEADER": str(header), "NETLIST": str(self.netlist), "ROOT": str(self.root),
                 "SERVO": f"{SERVO_GAIN:g}" if servo else "0", "PRINTS": prints, "STEP": str(self.step),
-                "NODESET": start, "ANALYSIS": analysis, "READ": OP_READ if analysis == "op" else SWEEP_READ,
+                "NODESET": start, "ANALYSIS": analysis,
+                "READ": OP_READ if last_analysis(analysis) == "op" else SWEEP_READ,
                 "CMSLOPE": f"{cm_slope:.6g}", "VDDSLOPE": f"{vdd_slope:.6g}", "SOURCE": "rsp sp inp 50",
-                "SAVE": f"wrnodev {save}" if save else "",
+                "SAVE": f"wrnodev {save}" if save else "", "VCM": f"{vcm:.6g}",
                 "SIGN": high if sign else low}
 
         # Put a known input offset in series with inp; without one the deck stays as the benches had it
@@ -109,7 +121,7 @@ class Macro:
         return f".include {self.latest}"
 
     def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=(), analysis="op",
-            slopes=(0.0, 0.0), offset=0.0):
+            slopes=(0.0, 0.0), offset=0.0, vcm=SEARCH_VCM):
         """One operating point, or the last point of a DC sweep that starts at 27 C.
 
         Each try starts from a converged solution of the same header, or one at 27 C, when there is
@@ -128,25 +140,27 @@ class Macro:
                     start = self.nominal_start(header)
                 if far and servo:
                     self.solve(self.search or header, gain, sign, magnitude, False, "", (), start, "op", (0.0, 0.0),
-                               offset)
+                               offset, vcm)
                     start = f".include {self.recent[self.search or header]}"
-                return self.solve(header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset)
+                return self.solve(header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset,
+                                  vcm)
             except ngspice.SimulationError as error:
                 errors.append(str(error))
                 say(f"  step {self.step} failed, trying another start: {error}")
         raise ngspice.SimulationError(f"no start converged at {code}: " + " | ".join(errors))
 
-    def solve(self, header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset=0.0):
+    def solve(self, header, gain, sign, magnitude, servo, prints, names, start, analysis, slopes, offset=0.0,
+              vcm=SEARCH_VCM):
         self.step += 1
         name = f"op{self.step:03d}"
         deck = self.deck(header, gain, sign, magnitude, servo, prints, f"{name}.ic", start, analysis, *slopes,
-                         offset=offset)
+                         offset=offset, vcm=vcm)
         found = ngspice.run(deck, self.folder, self.step, ("vin", "vout", "vin_first", "vdd_last", "vcm_last", *names),
                             name=name)
 
         # Keep the node voltages of an operating point as the start of later runs of its header, and
         # of every later run when it is at 27 C
-        if analysis != "op":
+        if analysis != "op" or vcm != SEARCH_VCM:
             return found
         lines = re.findall(r"(?m)^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", (self.folder / f"{name}.ic").read_text())
         if not lines:
@@ -169,6 +183,66 @@ class Macro:
                 raise ngspice.SimulationError(f"step {self.step}: the servo settled at {value:.3f} V, "
                                               "beyond any real offset (a false null)")
         return -found["vin_first"], -found["vin"], found
+
+    def series(self, header, cases, servo=True):
+        """Several readings in one ngspice run, which saves its start-up for each reading after the first.
+
+        Each case is (name, analysis, gain, sign, magnitude, vcm), optionally followed by the
+        (common-mode, supply) slopes of a sweep to a crossing; the sources are altered between
+        the analyses. A case's analysis is 'op' or a sweep that starts at 27 C, so each starts
+        from the same nodesets as a run of its own. Returns a Reading of each case: its first and
+        last point (the input-referred offset with the servo, the differential output without
+        it) and the common mode and supply at its last point.
+        """
+        match = re.search(r"(?im)^\.param\s+vddd\s*=\s*(\S+)[ \t]*$", Path(header).read_text())
+        if not match:
+            raise ngspice.SimulationError(f"{header} sets no vddd")
+        high = float(match[1])
+        lines, names, state = [], [], None
+        for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
+            if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
+                raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
+            cm_slope, vdd_slope = slopes[0] if slopes else (0.0, 0.0)
+
+            # Set the sources that differ from the case before
+            levels = {"vcmset": vcm, "vcmslope": cm_slope, "vvddslope": vdd_slope, "vsign": high if sign else 0.0,
+                      "vsel15": 0.0 if gain == 15 else high}
+            levels.update({f"vsel{tap}": high if tap == gain else 0.0 for tap in range(15)})
+            levels.update({f"vmag{bit}": high if magnitude >> bit & 1 else 0.0 for bit in range(5)})
+            if state:
+                lines += [f"alter {source} dc = {value:.6g}" for source, value in levels.items()
+                          if value != state[source]]
+            else:
+                first = (gain, sign, magnitude, vcm, cm_slope, vdd_slope)
+            state = levels
+
+            # Run the case and print its first and last point
+            reading = "v(null)" if servo else "(v(outp) - v(outn))"
+            index = "" if analysis == "op" else "[last]"
+            lines.append(analysis)
+            if analysis != "op":
+                lines.append("let last = length(v(null)) - 1")
+            lines += [f"let {name}_first = {reading}{'' if analysis == 'op' else '[0]'}",
+                      f"let {name} = {reading}{index}", f"let {name}_vcm = v(cm){index}",
+                      f"let {name}_vdd = v(vdd){index}", f"print {name}_first {name} {name}_vcm {name}_vdd"]
+            names += [f"{name}_first", name, f"{name}_vcm", f"{name}_vdd"]
+
+        gain, sign, magnitude, vcm, cm_slope, vdd_slope = first
+        found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis="\n".join(lines),
+                         slopes=(cm_slope, vdd_slope), vcm=vcm)
+        readings = {}
+        for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
+            if not slopes and abs(found[f"{name}_vcm"] - vcm) > 1e-6:
+                raise ngspice.SimulationError(f"step {self.step}: case {name} ended at common mode "
+                                              f"{found[name + '_vcm']:.4f} V, not {vcm:g} V")
+            values = (found[f"{name}_first"], found[name])
+            if servo:
+                if max(map(abs, values)) > INPUT_LIMIT:
+                    raise ngspice.SimulationError(f"step {self.step}: the servo settled beyond any real offset "
+                                                  f"in case {name} (a false null)")
+                values = tuple(-value for value in values)
+            readings[name] = Reading(*values, found[f"{name}_vcm"], found[f"{name}_vdd"])
+        return readings
 
     def output(self, header, gain, sign=0, magnitude=0, analysis="op", offset=0.0):
         """Differential output DC in volts at one gain code, inputs at common mode."""

@@ -14,11 +14,17 @@ PORTS = ("vdd vddd vss iref inp inn outp outn\n"
 # Every parameter in the module's order; the fit must give each of the first group
 FITTED = ("gain0_db", "g1_db", "g2_db", *(f"att{code}_db" for code in range(1, 16)),
           "z1_hz", "p1_hz", "p1b_hz", "pbus_hz", "z2_hz", "pz2_hz", "p2_hz", "z3_hz", "pz3_hz", "p3_hz",
-          "thermal_db", "thermal_hz", "i3", "deg3", "rout", "vos", "vos_tc", "trim_lsb", "trim_tc")
+          "droop_db", "droop_hz", "tnom", "vdd_nom", "vcm_nom", "gain_tc1", "gain_tc2", "gain_vdd", "gain_vcm",
+          "droop_tc1", "droop_tc2", "droop_vdd", "droop_vcm", "i3_tc1", "i3_tc2", "i3_vdd",
+          *(f"{stage}_{term}" for stage in ("pole1", "poleb", "pole2", "pole3") for term in ("tc1", "tc2", "vdd", "vcm")),
+          "i3", "deg3", "rout", "vos", "vos_tc", "trim_lsb", "trim_tc")
 
 # Set by hand: the output wire load of boostif_outbuf, the supply current at rest from the power
 # bench, the input resistance of the common-mode sense, and the reference pin near 1 V
 FIXED = {"cout": 30e-15, "idd": 19e-3, "rin": 40e3, "viref": 0.9, "riref": 1e3}
+
+# Set by the user for the supply and input common mode the model runs at; 0 takes the fit's
+OPERATING = {"vdd_op": 0.0, "vcm_op": 0.0}
 
 
 def lines(names, text):
@@ -36,7 +42,7 @@ def main():
     extra = [name for name in fitted if name not in FITTED]
     if missing or extra:
         raise SystemExit(f"{source}: missing {missing}, unknown {extra}")
-    values = {**{name: fitted[name] for name in FITTED}, **FIXED}
+    values = {**{name: fitted[name] for name in FITTED}, **FIXED, **OPERATING}
     names = list(values)
     text = ("* boostif behavioural model, ports as boostif_analog\n"
             "* Written by model/defaults.py from the parameter file of a tt run of the model bench\n"

@@ -42,7 +42,7 @@ op
 let d1 = v(vdd) - (v(s1p) + v(s1n)) / 2
 let d1_error_mv = 1000 * (d1 - 0.225 - (v(vdd) - (v(sp) + v(sn)) / 2) / 2)
 let makeup_vsg = v(vdd) - v(gates)
-let vce1 = v(s1n) - v(xinpair.ea)
+let vce1 = v(xinpair.ca) - v(xinpair.ea)
 print d1 d1_error_mv makeup_vsg vce1 v(xcmloop.ref) v(xcmloop.sense) v(xcmloop.error)
 
 * inject a voltage, then a current, at the break

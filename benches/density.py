@@ -17,14 +17,14 @@ PAIRS = ("xinpair", "xgain2", "xoutbuf")
 # npn13G2 units of each pair as (instance path, collector node, emitter node). Magic renames the
 # units of the drawn input pair, so its units are listed under both names, schematic first.
 INPAIR_UNITS = (
-    (("xdut.xinpair.xcore.xq1", "xdut.s1n", "xdut.xinpair.ea"),
-     ("xdut.xinpair.xcore.xq2", "xdut.s1p", "xdut.xinpair.eb"),
-     ("xdut.xinpair.xcore.xq3", "xdut.s1p", "xdut.xinpair.eb"),
-     ("xdut.xinpair.xcore.xq4", "xdut.s1n", "xdut.xinpair.ea")),
-    (("xdut.xinpair.xcore.x5", "xdut.s1p", "xdut.xinpair.eb"),
-     ("xdut.xinpair.xcore.x6", "xdut.s1p", "xdut.xinpair.eb"),
-     ("xdut.xinpair.xcore.x7", "xdut.s1n", "xdut.xinpair.ea"),
-     ("xdut.xinpair.xcore.x8", "xdut.s1n", "xdut.xinpair.ea")),
+    (("xdut.xinpair.xcore.xq1", "xdut.xinpair.ca", "xdut.xinpair.ea"),
+     ("xdut.xinpair.xcore.xq2", "xdut.xinpair.cb", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.xq3", "xdut.xinpair.cb", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.xq4", "xdut.xinpair.ca", "xdut.xinpair.ea")),
+    (("xdut.xinpair.xcore.x5", "xdut.xinpair.cb", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.x6", "xdut.xinpair.cb", "xdut.xinpair.eb"),
+     ("xdut.xinpair.xcore.x7", "xdut.xinpair.ca", "xdut.xinpair.ea"),
+     ("xdut.xinpair.xcore.x8", "xdut.xinpair.ca", "xdut.xinpair.ea")),
 )
 PAIR_UNITS = {
     "xgain2": (("xdut.xgain2.xq1", "xdut.s2n", "xdut.xgain2.ea"),

@@ -456,3 +456,65 @@ so it is largest at -40 C, and every resistor that would null it at -40 C takes 
 hot crossing has. Cutting the rest needs a cure that does not cost DC headroom, such as a
 low-frequency feedforward from the bus into the gain pair's loads that tracks the droop over the
 box, with its own power (about 0.3 mW left under 49.5 mW).
+
+Model figures passed through ngspice variables lost digits
+----------------------------------------------------------
+
+The one-device deck first carried its DC and transient figures from one plot to the next through
+ngspice string variables, which keep six digits, and the DC slope read 5.08 or 4.69 from run to
+run. Each figure is now measured and printed inside the plot that holds its vectors. The ac bench
+carries only finished gains in dB between plots, where six digits are ample.
+
+Block DC gains measured alone read high
+---------------------------------------
+
+The model's first DC fit took each block's DC gain from the block on its own, and the product
+was 0.2 dB high (26.29 dB on the model against 26.09 dB on the transistors at tt, model bench).
+Each stage loads its driver, so the DC gains are now taken with the blocks in place in the chain,
+which gives 26.12 dB.
+
+A model that sensed its own pins stalled the cosimulation
+---------------------------------------------------------
+
+Supply and common-mode terms that read V(vdd) and the input common mode inside the model
+stalled the logic cosimulation's transient at about 640 ns, while the same deck with the reads
+held at zero ran in 3 s. The cause was not found. The model takes the operating supply and
+input common mode as the instance parameters vdd_op and vcm_op, and the cosimulation runs in 8 s.
+
+One band scale for every stage missed the hot crossing
+------------------------------------------------------
+
+The first temperature terms scaled every pole and zero of the model by one factor. At the hot
+crossing this left 0.45 dB of error at 300 MHz and 1.0 dB worst over the band (model bench at the
+crossings). A factor for each stage brings the cold crossing to 0.22 dB worst and 300 MHz at the
+hot crossing to 0.42 dB, but the hot crossing's worst error over every code rose to 1.09 dB at
+code 15 near 2 GHz, because the model has one bus pole for every code while the deepest tap rolls
+off 0.7 dB more than tap 0 there. The per-stage factors are kept, and doc/model.rst tells you to
+load the crossing's fitted parameters for the band or the compression there.
+
+Small droops fitted with a loose pole
+-------------------------------------
+
+A block droop of 0.02 dB was first fitted as 0.036 dB with its pole at 217 MHz, because the pole
+search stopped on the edge of a coarse grid. The pole range is now searched whole at the fine
+droop step, and a droop under 0.1 dB whose pole lies on the edge of the grid is kept.
+
+Trim readings from the drift sweep's end needed gmin stepping
+-------------------------------------------------------------
+
+The trim bench's first way to add the held code at vcm 1.7 and 1.9 V started each corner reading
+from the end of the drift sweep. Each 125 C point then needed gmin stepping (7 to 11 s), and a
+fast_hot sample took 63 s against 24 s. Merging the readings into one ngspice run still needed
+gmin stepping at slow_cold, because each analysis started from the typical solution. The bench
+now solves the corner's process and supply at 27 C once and starts every sweep there, which
+gives 21 to 28 s a sample (trim bench, two samples a corner).
+
+Side a's bridge loaded its collectors
+-------------------------------------
+
+The mirrored input-pair core joins side a's two units over side b on Metal4. A 2.8 um bridge gave
+side a 4.27 fF of collector capacitance to ground against 2.43 fF on side b. A full-length Metal4
+lane for each side balanced the ground capacitance, but raised the collector-to-collector
+coupling to 6.5 fF and cost about 9 MHz of band (ac bench, release-3 AC reading). The bridge is
+now 1.4 um wide and carries one unit's current, which leaves side a about 1.0 fF more collector
+and 1.3 fF more base capacitance than side b.

@@ -34,6 +34,8 @@ cln outn 0 200f
 * starting point; the self-heating HBTs can run away from an all-zero start
 .nodeset v(tailgate)=0.85 v(xbias.rep)=1.75 v(s1p)={vdd-0.55} v(s1n)={vdd-0.55}
 .nodeset v(s2p)={vdd-0.45} v(s2n)={vdd-0.45} v(outp)={vdd-0.2} v(outn)={vdd-0.2}
+.nodeset v(gates)={vdd-0.55} v(drive)={vdd-0.55} v(xcmloop.error)={(vdd+vcm)/2-0.2}
+.nodeset v(xinpair.ca)={vdd-0.6} v(xinpair.cb)={vdd-0.6} v(xoutbuf.ka)={vdd-0.78} v(xoutbuf.kb)={vdd-0.78}
 
 .control
 op

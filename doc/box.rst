@@ -62,8 +62,8 @@ figure                      tt       tt       hbt wcs,   hbt wcs,   hbt bcs,   h
                                               cold       hot        cold       hot
 ==========================  =======  =======  =========  =========  =========  =========
 density.ft_fraction         0.934    0.945    0.937      0.951      0.931      0.936
-cmloop.d1_error_mv          11.9     8.3      -14.1      -15.7      failed     33.2
-cmloop.phase_margin_deg     66.5     78.4     67.4       80.0       failed     76.9
+cmloop.d1_error_mv          11.9     8.3      -14.1      -15.7      38.8       33.2
+cmloop.phase_margin_deg     66.5     78.4     67.4       80.0       65.5       76.9
 ac.gain_least_db            23.05    22.85    17.59      18.02      28.46      27.29
 ac.bw3_ghz                  2.172    1.750    1.703      1.437      2.543      1.960
 ac.flatness_db              1.55     0.89     1.86       1.80       1.55       0.51
@@ -78,11 +78,13 @@ Both crossings hold at the typical corner, where they are own rows of the sign-o
 configuration. With hbt wcs and the passives at bcs the least gain is 17.59 dB at the cold
 crossing (under 18 dB; 19.33 dB at DC, the rest is the droop), the band at the hot crossing
 1.437 GHz (under 1.5 GHz) and compression at the cold crossing -10.03 dBm (under -10 dBm).
-With hbt bcs and the passives at wcs the common-mode loop bench found no operating point at the
-cold crossing (gmin and source stepping failed); the ac, headroom, p1db, steps and function
-benches converged there, the same bench converged on the iteration before the last one
-(65.5 degrees, with the gain pair's degeneration at 51 ohm bypassed and the ladder at 450 ohm),
-and it still failed with the input-pair peaking branch removed, so the cause is not yet known.
+With hbt bcs and the passives at wcs the common-mode loop bench first found no operating point
+at the cold crossing (gmin and source stepping failed), because its starting point had no
+values for the make-up gates, the error amplifier and the collectors behind the new input-pair
+collector resistors. With those starting values it converges there with 65.5 degrees of margin
+and a stage-1 drop 38.8 mV above its rule (``signoff sim build/box/boostif.toml cmloop --corner
+hbt_bcs_passives_wcs --at vdd=2.75 --at temp=-40 --at vcm=1.7``, 20 December 2026); the other
+figures of the table are from the box run and were not rerun.
 
 The release-3 run of the same script (AC response, 100 ohm output-pair collector resistors,
 the p1db sweep from 1 mV) read, in the same order: least gain 21.74, 23.36, 16.27, 18.21, 27.21

@@ -4,18 +4,18 @@
 .subckt boostif_model vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mag0 mag1 mag2 mag3 mag4 sign
-+ gain0_db=26.12288 g1_db=13.1858 g2_db=11.10825 att1_db=1.008531 att2_db=2.015276 att3_db=3.020604
-+ att4_db=4.024805 att5_db=5.028111 att6_db=6.030704 att7_db=7.032729 att8_db=8.0343 att9_db=9.035504
-+ att10_db=10.03641 att11_db=11.03708 att12_db=12.03755 att13_db=13.03785 att14_db=14.038 att15_db=15.03801
-+ z1_hz=2.4457e+09 p1_hz=1.496855e+09 p1b_hz=6.059848e+09 pbus_hz=2.053783e+09 z2_hz=5.752492e+08 pz2_hz=8.161405e+08
-+ p2_hz=6.184242e+09 z3_hz=1.045162e+10 pz3_hz=1.412781e+10 p3_hz=1.412782e+10 droop_db=1.508555 droop_hz=1.246173e+07
-+ tnom=27 vdd_nom=2.5 vcm_nom=1.8 gain_tc1=-0.001163371 gain_tc2=-7.580381e-05 gain_vdd=2.197698
-+ gain_vcm=-1.128699 droop_tc1=-0.00795737 droop_tc2=1.063166e-05 droop_vdd=0.7990747 droop_vcm=-1.008223 i3_tc1=0.0001178169
-+ i3_tc2=-7.036028e-09 i3_vdd=0.1313576 pole1_tc1=-0.001872732 pole1_tc2=4.067211e-06 pole1_vdd=-0.05951672 pole1_vcm=-0.05943825
-+ poleb_tc1=-0.001690156 poleb_tc2=9.561951e-07 poleb_vdd=0.2094855 poleb_vcm=0.4383816 pole2_tc1=-0.0008319527 pole2_tc2=-3.563728e-06
-+ pole2_vdd=0.01610522 pole2_vcm=0.005394561 pole3_tc1=0 pole3_tc2=0 pole3_vdd=0 pole3_vcm=0
-+ i3=0.003938919 deg3=1.891701 rout=49.18518 vos=1.35879e-09 vos_tc=0.001448616 trim_lsb=0.0008048039
-+ trim_tc=0.001448616 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
++ gain0_db=24.603 g1_db=12.09521 g2_db=10.89522 att1_db=1.018526 att2_db=2.035541 att3_db=3.051381
++ att4_db=4.066316 att5_db=5.080568 att6_db=6.094319 att7_db=7.107725 att8_db=8.120923 att9_db=9.134038
++ att10_db=10.14719 att11_db=11.1605 att12_db=12.17411 att13_db=13.18816 att14_db=14.20281 att15_db=15.21829
++ z1_hz=2.718691e+09 p1_hz=1.969541e+09 p1b_hz=6.248899e+09 pbus_hz=1.975215e+09 z2_hz=9.108341e+08 pz2_hz=1.475997e+09
++ p2_hz=6.016781e+09 z3_hz=8.180429e+09 pz3_hz=9.13642e+09 p3_hz=1.902192e+10 droop_db=1.039416 droop_hz=1.308121e+07
++ tnom=27 vdd_nom=2.5 vcm_nom=1.8 gain_tc1=0.002628494 gain_tc2=-8.169777e-05 gain_vdd=2.163479
++ gain_vcm=-1.155714 droop_tc1=-0.004227014 droop_tc2=4.512635e-06 droop_vdd=0.6613868 droop_vcm=-0.9336516 i3_tc1=6.620792e-05
++ i3_tc2=1.804726e-07 i3_vdd=0.1357933 pole1_tc1=-0.002647864 pole1_tc2=6.018621e-06 pole1_vdd=-0.1053018 pole1_vcm=-0.03530985
++ poleb_tc1=-0.001695235 poleb_tc2=8.956826e-07 poleb_vdd=0.2075042 poleb_vcm=0.4432858 pole2_tc1=5.967347e-05 pole2_tc2=-8.601573e-08
++ pole2_vdd=-0.003707535 pole2_vcm=-0.001618368 pole3_tc1=0 pole3_tc2=0 pole3_vdd=0 pole3_vcm=0
++ i3=0.003940856 deg3=1.95203 rout=49.21434 vos=1.400531e-09 vos_tc=0.001290445 trim_lsb=0.0008381234
++ trim_tc=0.001290445 cout=3e-14 idd=0.019 rin=40000 viref=0.9 riref=1000
 + vdd_op=0 vcm_op=0
 nmodel vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15

@@ -3,7 +3,7 @@ Design review
 
 The tables keep every finding of the plan's review, of a second review of the
 plan, of the review of release 1 and of the review of the release-2 change to
-the plan, with what was done about it and what covers it now. "Pending" means
+the plan, of the review of releases 2 and 3 and of the release-4 change, with what was done about it and what covers it now. "Pending" means
 the item stands in signoff/pending. Figures name the run that gave them and
 say whether the core was extracted.
 
@@ -302,7 +302,7 @@ Findings of release 3
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - 26
+   * - R3.1
      - The p1db bench's third amplitude step (16 mV) was already about
        2 dB compressed at tt, and the small-signal gain is the mean of the
        first three steps, so op1db read about 1.7 dB high (-6.76 dBm
@@ -314,7 +314,7 @@ Findings of release 3
      - p1db bench at every corner and p1db_cross_hot; the model bench's
        comparison with the output pair block; box_slow_hot_crossing in
        signoff/pending
-   * - 27
+   * - R3.2
      - The cold crossing with hbt wcs and the passives at bcs loses 2.3 dB
        of its low-frequency gain to self-heating; without self-heating it
        would have 18.68 dB.
@@ -323,3 +323,154 @@ Findings of release 3
        or raises the gain by less than the miss, or costs the hot-crossing
        bandwidth, so the case stands unmet with 16.38 dB.
      - make box, recorded in doc/box.rst
+
+Review of releases 2 and 3, and of the release-4 change
+-------------------------------------------------------
+
+Numbers follow the review. Figures are from signoff sim runs of the release-4 design with the
+drawn core extracted unless another run is named; the sign-off figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - ngspice's AC analysis reverses the npn13G2 electrothermal loop, so
+       every AC gain below a few hundred MHz was wrong. Measured from the
+       DC gain, the release-3 band ended at 1.432, 1.318 and 1.485 GHz at
+       tt, slow_cold and fast_hot (vcm 1.7 V), although CI printed 1.744,
+       1.578 and 1.837 GHz.
+     - serious
+     - The ac bench takes the DC gain from a dc sweep and 20, 100 and
+       300 MHz from one transient, and AC only from 500 MHz. The input
+       pair's loop is cut by collector resistors fed by the make-up
+       sources, and a peaking branch across its degeneration lifts the top
+       of the band. The band is now at least 1.75 GHz at every corner and
+       crossing. A 'tool:' row records the reversal.
+     - ac bench at every corner, both vcm and both crossings; make
+       selfheat (one device); ngspice_ac_electrothermal in signoff/pending
+   * - 27
+     - The model took its DC gain from AC at 1 kHz and was 2.9 dB low for
+       DC inputs and trim codes; model_gain compared AC with AC.
+     - serious
+     - The model takes its DC gains from dc sweeps of the blocks in place
+       and its droop, with its sign, from block transients. The model bench
+       prints the DC gain error and the worst error over every code from
+       DC to 2 GHz beside model.gain_error_db.
+     - model bench at every corner (model.dc_gain_error_db,
+       model.worst_error_db, model_gain row)
+   * - 28
+     - The trim procedure never judged its own result: a tester whose
+       reading lags one code wrote magnitude 16 for a +5.3 LSB part and
+       exited 0, and readings in mV passed.
+     - serious
+     - The procedure range-checks every reading, re-reads the output at the
+       code it writes and fails unless that reading matches its own reading
+       of the code, and judges the residual against the measured step.
+     - tests/test_trim.py: lagging tester, readings in mV
+   * - 29
+     - A part whose reading at magnitude 31 kept its sign was refused even
+       when it trimmed well (25.1 mV at tt, 0.07 LSB left).
+     - moderate
+     - Such a part is accepted when its residual is within half of the
+       measured 30-to-31 step. The trim bench calls the same rule and
+       prints trim.trim_accepted.
+     - tests/test_trim.py at 31.3 and 31.6 steps; tests/test_trim_part.py
+       at 25.1 mV; trim_accepted row
+   * - 30
+     - The code held at slow_cold and fast_hot was judged only at vcm 1.8 V.
+     - moderate
+     - The trim bench holds each sample's code at vcm 1.7, 1.8 and 1.9 V at
+       every corner, and trim.vos_trimmed_mv is the worst of the three.
+     - trim bench, offset_trimmed row
+   * - 31
+     - Each emitter lead of the drawn pair carried 1.275 mA through one
+       Via2 cut and a 0.7 um Metal2 strap, and each Metal3 track 2.55 mA.
+     - serious
+     - Every lead, strap, via array and track is sized from the kit's
+       current-density limits, halved for 125 C as the layout script
+       explains, and the script prints each against its limit (worst
+       0.911 mA/um against 1.0 on the Metal3 tracks, 0.159 mA a cut against
+       0.2).
+     - make gds prints the densities; boostif_inpair_core's own sign-off
+       (DRC, LVS)
+   * - 32
+     - The A and B tracks sat at different heights, which gave about
+       0.19 mV of systematic offset and 2.9 % less transconductance than the
+       capacitance-only extraction showed.
+     - moderate
+     - Both sides' tracks now sit at the same heights and side a's two units
+       are joined over side b by a narrow Metal4 bridge (about 1 fF more on
+       side a). Extraction with resistance was tried and not adopted,
+       because Magic leaves the wires to the npn13G2 terminals without
+       resistance (core_rc_extraction in signoff/pending).
+     - boostif_inpair_core's own row; trim bench
+   * - 33
+     - The hot-crossing band rested on a 15 fF guess for the bus wire.
+     - serious
+     - The bus wire is 19 fF a line, from the kit's PCell size of the
+       16 um switch (7.78 by 3.24 um, 3.74 um pitch) and about 110 um of
+       Metal2. The ladder went to 430 ohm to keep over 5 % of band margin.
+     - ac bench at both crossings
+   * - 34
+     - Power (49.87 mW) and vce_max (1.494 V) held by almost nothing.
+     - moderate
+     - The replica runs at an eighth of I_u (0.445 mW saved), and the power
+       bench reads its full-scale window after the common-mode loop has
+       settled. Power is 49.22 mW and vce_max 1.459 V at worst.
+     - power and headroom benches
+   * - 35
+     - The shipped model had no temperature or supply terms besides the
+       offset.
+     - moderate
+     - The model carries temperature, supply and common-mode terms on its
+       gains, droop, output current and stage corners; supply and common
+       mode are instance parameters (vdd_op, vcm_op). At both crossings the
+       shipped defaults hold the gain from DC to 100 MHz within 0.5 dB.
+     - make model-crossings, recorded in doc/model.rst
+   * - 36
+     - A droop-cancelling feedback sized on the device's 4.9 ns would miss
+       the macro's 11.5 MHz droop and could not track it over the box.
+     - serious
+     - No feedback was built. The droop is cut at its source by collector
+       resistors in rhigh, whose value falls with temperature as the loop
+       does, and its residual is measured at every corner and crossing.
+     - ac bench (droop_db) at every corner and both crossings
+   * - 37
+     - Collector resistors alone can cut only about 0.3 dB of the droop
+       because of the hot crossing's headroom.
+     - serious
+     - The make-up sources feed the device end of the collector resistors,
+       so those carry only the load current; the band is restored by a
+       peaking branch across the input pair's degeneration. The droop fell
+       from about 1.5 to 1.07 dB at tt; the 0.5 dB flatness target is still
+       missed (flatness in signoff/pending).
+     - ac bench at slow_cold and both crossings; flatness in
+       signoff/pending
+   * - 38
+     - Transient sines at several frequencies at every corner and for every
+       fault would have put CI at 35 to 44 minutes.
+     - serious
+     - The ac bench runs one transient a case (three tones at once, 150 ns),
+       and the agreement frequency is shown once a corner by make
+       agreement (AC within 0.020 dB of a transient from 500 MHz).
+     - CI time in the README; make agreement, recorded in
+       doc/electrothermal.rst
+   * - 39
+     - A feedback injected ahead of the ladder would have a loop gain that
+       changes with the code, and its power was not paid for.
+     - moderate
+     - No feedback was built, so no loop gain depends on the code.
+     - steps bench; power bench
+   * - 40
+     - The droop figures left out the crossings, where the band is missed
+       too.
+     - moderate
+     - The crossings are own rows of the ac bench and hold (2.17 GHz cold,
+       1.75 GHz hot, vcm 1.7 and 1.9 V).
+     - bandwidth_cross_cold and bandwidth_cross_hot rows

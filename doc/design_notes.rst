@@ -518,3 +518,12 @@ lane for each side balanced the ground capacitance, but raised the collector-to-
 coupling to 6.5 fF and cost about 9 MHz of band (ac bench, release-3 AC reading). The bridge is
 now 1.4 um wide and carries one unit's current, which leaves side a about 1.0 fF more collector
 and 1.3 fF more base capacitance than side b.
+
+The common-mode loop bench lost its operating point in the box
+----------------------------------------------------------------
+
+With hbt bcs and the passives at wcs at the cold crossing, the common-mode loop bench found no
+operating point on the release-4 cells (gmin and source stepping failed, make box). Its starting
+values named the stage-1 outputs but not the collectors behind the new collector resistors, the
+make-up gates or the error amplifier. With those added it converges there with 65.5 degrees of
+margin, and its tt figures are unchanged (cmloop bench).

@@ -2,7 +2,7 @@
 
 boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair.
 
-This is the third release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the input pair core and the offset DAC's unit array are drawn (DRC clean, LVS matched) and simulated extracted in every bench of the macro. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
+This is the fourth release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the input pair core and the offset DAC's unit array are drawn (DRC clean, LVS matched) and simulated extracted in every bench of the macro. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
 
 The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, operating conditions, electrical characteristics, curves, the trim procedure and the limitations.
 
@@ -11,9 +11,10 @@ The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, 
 ```
             rppd split-tail                      16 taps, hv pMOS mux
  inp ──┬──► input pair ──► rppd loads ──► L-ladder ──► gain pair ──► output pair ──► outp
- inn ──┘   (2 units a side, + lv pMOS     (1 dB a section, (2 units a   (3 units a side,  outn
-       │    drawn core)     make-up,       Z0 500 ohm)      side, rppd,  100 ohm collector
-       │                    clamp)                          MIM, clamp)  resistors, 50 ohm)
+ inn ──┘   (2 units a side, + rhigh collector (1 dB a section, (2 units a   (3 units a side,  outn
+       │    drawn core,     resistors fed by  Z0 430 ohm)      side, rppd,  121 ohm collector
+       │    peaking branch) lv pMOS make-up,                   MIM, clamp)  resistors, 50 ohm)
+       │                    clamp)
        │                      ▲   ▲
        └── vcm sense ──► boostif_cmloop   │ current into one load
  iref ──► bias (replica) ──► offset DAC (6-bit sign-magnitude, 31 cascoded units, drawn array)
@@ -25,21 +26,21 @@ The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, 
 |---|---|
 | boostif | boostif_analog and the control logic (d_cosim with Icarus) |
 | boostif_analog | every analog block, the 22 level shifters and the estimated wire loads |
-| boostif_bias | IREF mirror, replica npn13G2 at a quarter of I_u on a quarter of a tail-reference unit; every tail carries I_u = 1.275 mA |
-| boostif_inpair | 380 ohm rppd loads, thin-oxide pMOS make-up sources, replica-biased clamp, split hv nMOS tails |
+| boostif_bias | IREF mirror, replica npn13G2 at an eighth of I_u on an eighth of a tail-reference unit; every tail carries I_u = 1.275 mA |
+| boostif_inpair | 380 ohm rppd loads, 52 ohm rhigh collector resistors (bypassed by 9.6 pF) fed at their device end by the thin-oxide pMOS make-up sources, a 3.3 ohm and 9.6 pF peaking branch across the core's degeneration, replica-biased clamp, split hv nMOS tails |
 | boostif_inpair_core (drawn) | four npn13G2 in an ABBA row with dummy ends, 10 ohm rppd degeneration split and interleaved |
 | boostif_cmloop | vcm sense (20 kohm rppd), reference divider, error amplifier, current-limited drive of the make-up gates |
 | boostif_dac | cascodes, magnitude and sign switches |
 | boostif_dac_units (drawn) | 31 unit current sources of about 27 uA (10 um by 1.5 um), each bit centred on the array, with end dummies |
-| boostif_atten | 15-section rsil L-ladder, Z0 500 ohm differential, 32 hv pMOS tap switches |
-| boostif_gain2 | four npn13G2, 176 ohm rppd loads, 42 ohm rppd degeneration with a 9.6 pF MIM peaking zero, replica-biased clamp |
-| boostif_outbuf | six npn13G2, 100 ohm rsil collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
+| boostif_atten | 15-section rsil L-ladder, Z0 430 ohm differential, 32 hv pMOS tap switches, bus wire of 19 fF a line from the switches' drawn pitch |
+| boostif_gain2 | four npn13G2, 176 ohm rppd loads, 45 ohm rppd degeneration with 38 ohm of it bypassed by a 4.54 pF MIM, replica-biased clamp |
+| boostif_outbuf | six npn13G2, 121 ohm rppd collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
 | boostif_lvlshift | 1.2 V to 2.5 V latch with a keeper that gives a defined state without the 1.2 V supply |
 | boostif_ctrl (rtl/) | gain and trim registers, 4-to-16 decoder; placed and routed by the kit's stock OpenROAD flow (flow/) |
 | boostif_model (model/) | Verilog-A model of boostif_analog for OpenVAF, with the same ports |
 | trim/ | production trim procedure (`python3 -m trim`) |
 
-The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, so the spread of the supply and the input common mode is shared between the input pair and the gain pair. The output pair's collector resistors make each device's power nearly independent of its own current below the thermal corner, which removes most of the output pair's self-heating rise in the gain.
+The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, so the spread of the supply and the input common mode is shared between the input pair and the gain pair. Each HBT's self-heating forms a loop: its power moves with its own signal current, its temperature follows below the thermal corner (about 11.5 MHz for the macro), and the Vbe shift acts back on the signal. Where Vce exceeds the drop across the incremental resistance in its collector and emitter paths, the gain at DC is higher than above the thermal corner, so the response droops from DC to about 100 MHz. The collector resistors of the input and output pairs shrink that loop without taking the DC headroom, because the input pair's make-up sources feed the device end of its resistors. Note that ngspice's AC analysis reverses this loop, so every gain of boostif below 500 MHz is taken from a dc sweep or a transient (doc/electrothermal.rst).
 
 ## Results
 

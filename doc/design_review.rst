@@ -381,7 +381,7 @@ drawn core extracted unless another run is named; the sign-off figures are in th
        measured 30-to-31 step. The trim bench calls the same rule and
        prints trim.trim_accepted.
      - tests/test_trim.py at 31.3 and 31.6 steps; tests/test_trim_part.py
-       at 25.1 mV; trim_accepted row
+       at 26.2 mV (0.15 of a step past magnitude 31 on the release-4 design); trim_accepted row
    * - 30
      - The code held at slow_cold and fast_hot was judged only at vcm 1.8 V.
      - moderate

@@ -295,14 +295,14 @@ class DensityUnits(unittest.TestCase):
         devices = density.pair_devices(self.netlist((self.root / "cells/boostif_inpair_core.spice").read_text()))
         self.assertEqual([device[0] for device in devices], ["xinpair"] * 4 + ["xgain2"] * 4 + ["xoutbuf"] * 6)
         inpair = self.units(devices, "xinpair")
-        self.assertEqual(inpair[0], ("xdut.xinpair.xcore.xq1", "xdut.s1n", "xdut.xinpair.ea"))
-        self.assertEqual(inpair[1], ("xdut.xinpair.xcore.xq2", "xdut.s1p", "xdut.xinpair.eb"))
+        self.assertEqual(inpair[0], ("xdut.xinpair.xcore.xq1", "xdut.xinpair.ca", "xdut.xinpair.ea"))
+        self.assertEqual(inpair[1], ("xdut.xinpair.xcore.xq2", "xdut.xinpair.cb", "xdut.xinpair.eb"))
 
     def test_drawn_core(self):
         inpair = self.units(density.pair_devices(self.netlist(DRAWN_CORE)), "xinpair")
         self.assertEqual([unit[0] for unit in inpair], [f"xdut.xinpair.xcore.x{index}" for index in (5, 6, 7, 8)])
-        self.assertEqual({unit[1:] for unit in inpair[:2]}, {("xdut.s1p", "xdut.xinpair.eb")})
-        self.assertEqual({unit[1:] for unit in inpair[2:]}, {("xdut.s1n", "xdut.xinpair.ea")})
+        self.assertEqual({unit[1:] for unit in inpair[:2]}, {("xdut.xinpair.cb", "xdut.xinpair.eb")})
+        self.assertEqual({unit[1:] for unit in inpair[2:]}, {("xdut.xinpair.ca", "xdut.xinpair.ea")})
 
     def test_unknown_or_missing_core_fails(self):
         with self.assertRaisesRegex(ngspice.SimulationError, "neither"):

@@ -12,8 +12,8 @@ from trim.tester import SimulatedPart
 OFFSET = 8e-3
 # Near full scale the untrimmed output sits on the stage-1 clamp, and only the sign of each reading counts
 NEAR_FULL_SCALE = 23e-3
-# Past magnitude 31 by 0.07 of a step at tt: the reading there keeps its sign but is well trimmed
-AT_FULL_SCALE = 25.1e-3
+# Past magnitude 31 by 0.15 of a step at tt: the reading there keeps its sign but is well trimmed
+AT_FULL_SCALE = 26.2e-3
 BEYOND = 40e-3
 
 

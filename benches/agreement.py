@@ -12,10 +12,10 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.bench import scratch_config  # noqa: E402
 from measure.tones import gains  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff/boostif.toml"
 FOLDER = ROOT / "build/agreement"
 TONES = (100e6, 200e6, 300e6, 500e6, 700e6)
 SETTLED = 100e-9
@@ -58,17 +58,6 @@ def post():
     print(f"difference_100m_db = {differences[0]:.4f}")
 
 
-def write_config():
-    """A scratch copy of the configuration with the agreement bench added."""
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    lines = [CONFIG.read_text().rstrip(), "", "# AC against transient tones, for make agreement only", "",
-             "[[bench]]", 'name = "agreement"', 'deck = "benches/agreement.sp"',
-             'post = "python3 benches/agreement.py --post"']
-    path = FOLDER / "boostif.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--post", action="store_true", help="read one run's files (signoff calls this)")
@@ -80,7 +69,7 @@ def main():
         post()
         return
 
-    config = write_config()
+    config = scratch_config(ROOT, FOLDER, "agreement", "AC against transient tones, for make agreement only")
     corners = arguments.corner or list(CORNERS)
     out = FOLDER / "run"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "agreement", "--corner", ",".join(corners),

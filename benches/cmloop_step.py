@@ -10,7 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff/boostif.toml"
+sys.path.insert(0, str(ROOT))
+
+from measure.bench import scratch_config  # noqa: E402
+
 FOLDER = ROOT / "build/cmloop_step"
 STEP_TIME = 200e-9
 SETTLED = 400e-9
@@ -75,16 +78,6 @@ def post():
         print(f"{name}_margin_deg = {margin:.2f}")
 
 
-def write_config():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    lines = [CONFIG.read_text().rstrip(), "", "# Closed-loop steps of the common-mode loop, for make cmloop-step only", "",
-             "[[bench]]", 'name = "cmloop_step"', 'deck = "benches/cmloop_step.sp"',
-             'post = "python3 benches/cmloop_step.py --post"']
-    path = FOLDER / "boostif.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--post", action="store_true", help="read one run's files (signoff calls this)")
@@ -93,7 +86,7 @@ def main():
     if arguments.post:
         post()
         return
-    config = write_config()
+    config = scratch_config(ROOT, FOLDER, "cmloop_step", "Closed-loop steps of the common-mode loop, for make cmloop-step only")
     for bench in ("cmloop_step", "cmloop"):
         out = FOLDER / bench
         command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--at",

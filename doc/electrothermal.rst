@@ -84,19 +84,21 @@ first (of the other sign) gives the damping of a two-pole loop, and from it a ph
 This is an estimate, because the loop and the thermal term add poles that a two-pole loop does
 not have.
 
-Run on 20 December 2026 (``make cmloop-step``, tt, input common mode 1.7 V, 36 s):
+Run on 20 December 2026 on the release-4 cells (``make cmloop-step``, tt, input common mode
+1.7 V):
 
 ========================== ============= ============ ============= ============== ==============
 step                       second over   2 % settling damping       margin from    margin by AC
                            first extreme                            the step       (cmloop bench)
 ========================== ============= ============ ============= ============== ==============
-input common mode, 10 mV   0.19 %        77 ns        0.89          73.3 deg       71.7 deg
-stage-1 output, 5 uA       0.21 %        75 ns        0.89          73.2 deg       71.7 deg
+input common mode, 10 mV   0.39 %        76 ns        0.87          72.5 deg       69.9 deg
+stage-1 output, 5 uA       0.47 %        73 ns        0.86          72.3 deg       69.9 deg
 ========================== ============= ============ ============= ============== ==============
 
-Both steps ring once, at about 100 ns, by 0.2 % of the first extreme, and read a margin within
-2 degrees of the AC figure. The reversed thermal term does not move the loop's margin by more
-than the two-pole estimate can resolve, so the AC figure of the cmloop bench stands.
+Both steps ring once, at about 100 ns, by under 0.5 % of the first extreme, and read a margin
+within 3 degrees of the AC figure, on the safe side. The reversed thermal term does not move the
+loop's margin by more than the two-pole estimate can resolve, so the AC figure of the cmloop
+bench stands. On the release-3 cells the same run gave 73.3 and 73.2 degrees against 71.7 by AC.
 
 Noise
 -----

@@ -48,3 +48,15 @@ def work_folder(root, bench):
     folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/bench" / bench)
     folder.mkdir(parents=True, exist_ok=True)
     return folder
+
+
+def scratch_config(root, folder, name, comment):
+    """A copy of the sign-off configuration in folder with one more bench, the deck benches/NAME.sp
+    and its post script benches/NAME.py --post, for records outside CI."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [(root / "signoff/boostif.toml").read_text().rstrip(), "", f"# {comment}", "",
+             "[[bench]]", f'name = "{name}"', f'deck = "benches/{name}.sp"',
+             f'post = "python3 benches/{name}.py --post"']
+    path = folder / "boostif.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -16,7 +16,7 @@ xtb vdd vddd 0 sp sn outp outn boostif_testbed
 
 .control
 * .noise uses the AC matrix, whose electrothermal term has the wrong sign; at 100 MHz the
-* AC gain is about 0.1 dB from the transient one, so the figure carries about 1 % of error.
+* AC gain is 0.11 to 0.13 dB under the transient one, so the figure reads up to 1.5 % high.
 
 * ngspice measures no noise analysis, so take the single point at 100 MHz
 noise v(outp,outn) vsp lin 1 100e6 100e6

@@ -13,6 +13,9 @@ vsn sn 0 dc {vcm} ac -0.5
 xtb vdd vddd 0 sp sn outp outn boostif_testbed
 
 .control
+* AC reverses the HBTs' thermal term below 500 MHz, but every code's path holds the same
+* thermal loops, so the ratio of one code to the next that the step error judges keeps it out.
+
 * gain of each code, 10 MHz to 1 GHz, written for the step-error script
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$code

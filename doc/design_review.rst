@@ -458,7 +458,7 @@ drawn core extracted unless another run is named; the sign-off figures are in th
      - serious
      - The ac bench runs one transient a case (three tones at once, 150 ns),
        and the agreement frequency is shown once a corner by make
-       agreement (AC within 0.020 dB of a transient from 500 MHz).
+       agreement (AC within 0.024 dB of a transient from 500 MHz).
      - CI time in the README; make agreement, recorded in
        doc/electrothermal.rst
    * - 39

@@ -55,21 +55,22 @@ frequency is the lowest tone from which every higher tone agrees within 0.05 dB.
 through ``signoff sim`` with a scratch copy of the configuration that adds the bench, so the
 drawn core is extracted as in sign-off.
 
-Run on 20 December 2026 (``python3 benches/agreement.py -j 1``, the make target with one core,
-input common mode 1.7 V, 3 min 25 s for the three corners). Each entry is AC minus the
-transient in dB, with the transient gain in parentheses:
+Run on 20 December 2026 on the release-4 cells (``python3 benches/agreement.py -j 3``, input
+common mode 1.7 V, 82 s for the three corners). Each entry is AC minus the transient in dB, with
+the transient gain in parentheses:
 
 ========== ================= ================= ================= ================= ================= ==========
 corner     100 MHz           200 MHz           300 MHz           500 MHz           700 MHz           agrees from
 ========== ================= ================= ================= ================= ================= ==========
-tt         -0.108 (24.718)   -0.054 (24.782)   -0.035 (24.895)   -0.018 (25.071)   -0.011 (25.019)   300 MHz
-slow_cold  -0.099 (22.324)   -0.047 (22.442)   -0.030 (22.604)   -0.016 (22.792)   -0.009 (22.648)   200 MHz
-fast_hot   -0.113 (25.665)   -0.060 (25.672)   -0.039 (25.716)   -0.020 (25.798)   -0.013 (25.737)   300 MHz
+tt         -0.124 (23.641)   -0.070 (23.633)   -0.045 (23.670)   -0.024 (23.792)   -0.016 (23.860)   300 MHz
+slow_cold  -0.130 (21.205)   -0.069 (21.245)   -0.043 (21.340)   -0.022 (21.549)   -0.015 (21.628)   300 MHz
+fast_hot   -0.113 (24.619)   -0.064 (24.581)   -0.043 (24.566)   -0.024 (24.561)   -0.016 (24.527)   300 MHz
 ========== ================= ================= ================= ================= ================= ==========
 
 AC stays under the transient at every tone, and the difference falls about as the square of the
 frequency, as the tail of a single thermal pole does. From 500 MHz, where the ac bench and the
-model bench start to read AC, the difference is at most 0.020 dB at every corner.
+model bench start to read AC, the difference is at most 0.024 dB at every corner. On the
+release-3 cells the same run gave at most 0.020 dB there.
 
 Common-mode loop
 ----------------
@@ -104,8 +105,8 @@ Noise
 -----
 
 The noise bench's .noise at 100 MHz is built on the same small-signal matrix as AC, so it
-carries the reversed thermal term. At 100 MHz the AC gain at code 0 is 0.10 to 0.11 dB under the
+carries the reversed thermal term. At 100 MHz the AC gain at code 0 is 0.11 to 0.13 dB under the
 transient gain (table above), so noise that enters behind the input pair is referred to the
-input through a gain that is up to 0.11 dB low, which reads the density at most about 1.3 %
+input through a gain that is up to 0.13 dB low, which reads the density at most about 1.5 %
 high. The noise of the input pair itself passes through the same reversed gain as the signal
 and is referred back without that error.

@@ -45,7 +45,7 @@ def response_points(folder):
     """DC and transient gains that the ac bench printed, with the frequency each stands at."""
     text = (folder / "run.log").read_text()
     points = []
-    for name, frequency in RESPONSE_POINTS:
+    for frequency, name in RESPONSE_POINTS:
         found = re.findall(rf"(?m)^{name} = (\S+)$", text)
         if len(found) != 1:
             raise ValueError(f"{folder} holds {len(found)} values of {name}")

@@ -288,38 +288,42 @@ Gain codes
 ----------
 
 The table gives the gain of each code at tt with vcm 1.8 V, from one run of the ac bench over
-every code (``signoff sim signoff/boostif.toml ac --corner tt --at code=0,...,15 --at vcm=1.8``,
-20 December 2026, drawn core extracted). The least gain is the gain at 1 kHz, under the
-self-heating shelf.
+every code (``signoff sim signoff/boostif.toml ac --corner tt --at code=0,...,15 --at vcm=1.8``
+in ``make plots``, 20 December 2026, release-4 design, drawn core extracted). The DC gain comes
+from a dc sweep and the 20 and 100 MHz gains from a transient, because ngspice's AC analysis
+reverses the HBTs' self-heating below a few hundred MHz. The 1.5 GHz gain and the band come from
+AC, which agrees with a transient within 0.025 dB from 500 MHz. The gain falls from DC to about
+100 MHz by the self-heating droop and then rises by the peaking towards 800 MHz.
 
 =====  ==============  ==============  ===============  ===============  ===========
-code   1 kHz (dB)      10 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GHz)
+code   DC (dB)         20 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GHz)
 =====  ==============  ==============  ===============  ===============  ===========
-0      23.21           23.66           24.61            23.08            1.779
-1      22.21           22.66           23.61            22.11            1.783
-2      21.22           21.67           22.61            21.14            1.784
-3      20.22           20.67           21.61            20.15            1.783
-4      19.22           19.67           20.61            19.16            1.781
-5      18.22           18.67           19.61            18.16            1.778
-6      17.22           17.67           18.61            17.16            1.774
-7      16.22           16.67           17.62            16.16            1.770
-8      15.22           15.67           16.62            15.15            1.766
-9      14.22           14.67           15.62            14.14            1.762
-10     13.22           13.67           14.62            13.14            1.759
-11     12.22           12.67           13.62            12.13            1.756
-12     11.22           11.67           12.62            11.13            1.753
-13     10.22           10.67           11.62            10.13            1.751
-14     9.22            9.67            10.62            9.13             1.749
-15     8.22            8.67            9.62             8.13             1.748
+0      24.58           23.90           23.59            22.93            1.996
+1      23.58           22.89           22.59            21.96            2.007
+2      22.57           21.89           21.58            20.98            2.014
+3      21.57           20.88           20.57            20.00            2.017
+4      20.56           19.87           19.57            19.00            2.018
+5      19.55           18.87           18.56            18.00            2.016
+6      18.54           17.85           17.55            17.00            2.014
+7      17.53           16.84           16.54            15.99            2.011
+8      16.52           15.83           15.53            14.98            2.007
+9      15.51           14.82           14.52            13.96            2.003
+10     14.50           13.81           13.51            12.95            1.999
+11     13.49           12.80           12.50            11.93            1.995
+12     12.48           11.79           11.48            10.92            1.991
+13     11.47           10.77           10.47            9.91             1.988
+14     10.45           9.76            9.46             8.89             1.986
+15     9.44            8.74            8.44             7.88             1.984
 =====  ==============  ==============  ===============  ===============  ===========
 
 .. image:: gain_codes_tt.png
 
 .. image:: step_error_tt.png
 
-The left plot is the quantity that the step error row judges. The right one shows that the
-deeper taps lose up to 0.12 dB more than their nominal attenuation at 1 GHz, because the ladder's
-deeper sections add capacitance ahead of the bus.
+The left plot is the quantity that the step error row judges. The right one shows that each
+section of the 430 ohm ladder attenuates about 1.01 dB below 100 MHz, so code 15 lies 0.17 dB
+under its nominal 15 dB there, and that the deeper taps lose a little more towards 1 GHz,
+because the ladder's deeper sections add capacitance ahead of the bus.
 
 .. image:: compression_tt.png
 

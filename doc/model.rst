@@ -209,34 +209,35 @@ Crossings of the box
 ``make model-crossings`` runs the bench with ``BOOSTIF_MODEL_SHIPPED=1`` at both crossings of
 the box, so the shipped tt defaults are compared as they are, moved only by their terms (with
 vdd_op and vcm_op set to the crossing), against the transistors at the crossing. The two
-commands of the target were run on 20 December 2026 (about 2.5 minutes each), on the defaults
-that ``make model-defaults`` wrote that day:
+commands of the target were run on 20 December 2026 on the release-4 design (about 2.5 minutes
+each), on the defaults that ``make model-defaults`` wrote that day:
 
 ============================================ ====================== ======================
 figure                                       cold: 2.75 V, -40 C,   hot: 2.25 V, 125 C,
                                              vcm 1.7 V              vcm 1.9 V
 ============================================ ====================== ======================
-DC gain, transistors and model (dB)          26.389 and 26.523      24.357 and 24.619
-dc_gain_error_db                             0.133                  0.262
-20 MHz, transistors and model (dB)           24.704 and 24.841      24.028 and 24.271
-100 MHz, transistors and model (dB)          24.046 and 24.213      23.901 and 24.147
-gain_error_db (least gain DC to 100 MHz)     0.167                  0.246
-droop DC to 100 MHz, transistors and model   2.344 and 2.310 dB     0.455 and 0.471 dB
-300 MHz, transistors and model (dB)          24.297 and 24.426      23.977 and 24.397
-worst_error_db                               0.221                  1.086
-bandwidth, transistors and model (GHz)       1.449 and 1.411        1.461 and 1.517
-p1db_error_db                                0.794                  -0.420
+DC gain, transistors and model (dB)          24.598 and 24.717      23.237 and 23.420
+dc_gain_error_db                             0.118                  0.182
+20 MHz, transistors and model (dB)           23.509 and 23.615      22.971 and 23.150
+100 MHz, transistors and model (dB)          23.046 and 23.162      22.851 and 23.024
+gain_error_db (least gain DC to 100 MHz)     0.116                  0.173
+droop DC to 100 MHz, transistors and model   1.552 and 1.555 dB     0.386 and 0.396 dB
+300 MHz, transistors and model (dB)          23.117 and 23.264      22.829 and 23.050
+worst_error_db                               0.389                  0.779
+bandwidth, transistors and model (GHz)       2.171 and 2.088        1.751 and 1.805
+p1db_error_db                                0.752                  -0.491
 ============================================ ====================== ======================
 
-The shipped model keeps the transistors' gain within 0.27 dB from DC to 100 MHz at both
-crossings, and its droop within 0.04 dB. Without its terms the model would keep the 1.44 dB
-droop of its tt fit at both crossings, against 2.34 and 0.46 dB on transistors. The band is not
-held as well at the hot crossing. There the model reads 0.42 dB high at 300 MHz and 0.43 to 0.55
-dB high from 500 MHz to 2 GHz at code 0. At code 15 it reads 1.09 dB high near 2 GHz, because
-the transistor ladder's deepest tap falls 5.57 dB from 500 MHz to 2 GHz there against 4.86 dB at
-code 0, which one bus pole for every code does not follow. The compression does not track either
-(deg3 and rout have no terms), so a deck that needs the band or the compression at a crossing
-should pass that crossing's fitted parameter file on the instance line.
+The shipped model keeps the transistors' gain within 0.19 dB from DC to 100 MHz at both
+crossings, and its droop within 0.01 dB. The band is not held as well. At both crossings the
+worst error lies at code 15 (0.39 dB cold near 1.6 GHz, 0.78 dB hot near 2 GHz), because the
+transistor ladder's deepest tap rolls off faster than tap 0, which one bus pole for every code
+does not follow. The compression does not track either (deg3 and rout have no terms), so a deck
+that needs the band or the compression at a crossing should pass that crossing's fitted
+parameter file on the instance line.
+
+On the release-3 design the same target read 0.133 and 0.262 dB of DC gain error and 0.221 and
+1.086 dB worst.
 
 An earlier version moved every band corner by one factor. With the same fit otherwise it read a
 worst error of 0.307 dB at the cold crossing and 1.015 dB at the hot one, 0.45 dB high at 300
@@ -255,28 +256,29 @@ reads the fundamental and the third-order products at 985 and 1015 MHz over a 20
 after 20 ns. The tone power is the differential amplitude at the pins of each tone into
 100 ohms. The IIP3 is taken from the lowest of four tone levels 2 dB apart, and the run fails
 if the products do not rise 3 +- 0.2 dB per dB. Run on 20 December 2026 with the present tt
-defaults (``make iip3``, 80 s):
+defaults (``make iip3``, release-4 design):
 
 ===== ============== ============== ============ ==========
 code  tone (dBm)     gain (dB)      IIP3 (dBm)   spread (dB)
 ===== ============== ============== ============ ==========
-0     -53.03         24.57          -21.19       0.13
-1     -52.03         23.56          -20.19       0.13
-5     -48.03         19.54          -16.17       0.13
-10    -43.03         14.53          -11.16       0.13
-15    -38.03         9.53           -6.16        0.13
+0     -53.03         23.68          -20.19       0.10
+1     -52.03         22.66          -19.18       0.10
+5     -48.03         18.60          -15.11       0.10
+10    -43.03         13.53          -10.05       0.10
+15    -38.03         8.46           -4.97        0.10
 ===== ============== ============== ============ ==========
 
-The gain here is at 1 GHz, above the droop, so it is about 1.5 dB under the DC gain.
+The gain here is at 1 GHz, above the droop, so it is about 0.9 dB under the DC gain.
 The products rise 3.03 dB per dB at every code, and the IIP3 rises by the attenuation of each
 code because the model compresses only in its output pair. The spread is the range of the four
 readings' intercepts.
 
 ``make model-codes`` (model/records.py codes) sweeps the gain of every code from 1 kHz to
 5 GHz on the model, whose AC is its true response because it has no self-heating of its own.
-Run on 20 December 2026 with the present tt defaults (under 1 s), every code has the same band
-(1.4945 GHz, 3 dB under its DC gain), a DC gain from 26.12 dB at code 0 to 11.08 dB at code 15,
-and a least gain up to 100 MHz 1.44 dB under it (24.68 dB at code 0). The transistor ladder's
+Run on 20 December 2026 with the present tt defaults of the release-4 design (under 1 s), every
+code has the same band (1.972 GHz, 3 dB under its largest gain, which is its DC gain), a DC gain
+from 24.60 dB at code 0 to 9.38 dB at code 15, and a least gain up to 100 MHz 1.00 dB under it
+(23.60 dB at code 0). The transistor ladder's
 deeper taps are slower than its first, which the model does not follow.
 
 An earlier output pair curve, a tanh sharpened by a knee exponent, matched the compression

@@ -83,11 +83,11 @@ The curves in doc/ are made by `make plots` from runs at tt with the drawn core 
 ![boostif_inpair_core](doc/layout_inpair_core.png)
 ![boostif_dac_units](doc/layout_dac_units.png)
 
-layout/draw.py draws both cells with the kit's npn13G2 cell and PCells, and `make gds` writes them to build/gds/. Each is signed off on its own by its configuration of kind analog (signoff/boostif_inpair_core.toml, signoff/boostif_dac_units.toml): DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone. `make layout-plots` redraws the pictures from the GDS.
+layout/draw.py draws both cells with the kit's npn13G2 cell and PCells, and `make gds` writes them to build/gds/. Every emitter and collector lead, strap, via array and Metal3 track of the input pair core is sized from the kit's current-density limits (SG13G2 Process Specification, section Maximum Current Densities), halved for 125 C, and the script prints each lead's density against its limit. Both sides' tracks sit at the same heights, so both see the same path. Each is signed off on its own by its configuration of kind analog (signoff/boostif_inpair_core.toml, signoff/boostif_dac_units.toml): DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone. `make layout-plots` redraws the pictures from the GDS.
 
 ## Supply, temperature and common-mode box
 
-`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst. Both crossings hold at tt. With hbt wcs and the passives at bcs the least gain falls to 16.3 dB and the output compresses at -10.1 dBm at the cold crossing, and the band ends at 1.4993 GHz at the hot one. The slow process at the hot crossing has 1.33 GHz of band. These cases are listed in signoff/pending with their analysis and three attempts each.
+`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-4 design. Both crossings hold at tt. With hbt wcs and the passives at bcs the least gain falls to 17.59 dB and the output compresses at -10.03 dBm at the cold crossing, and the band ends at 1.437 GHz at the hot one. The slow process at the hot crossing has 1.400 GHz of band at vcm 1.7 V. These cases are listed in signoff/pending with their analysis and attempts.
 
 ## Use
 

@@ -142,6 +142,11 @@ def high_shape(found):
     return lambda frequencies: response(frequencies, 1.0, zeros, poles)
 
 
+# Largest tone departure from DC that is taken as no droop, the bar at which AC and transients
+# are taken to agree
+NO_DROOP_DB = 0.05
+
+
 def droop_response(frequencies, droop_db, pole):
     """A droop of droop_db from DC through one pole: 1 at DC, 10^(-droop_db/20) above."""
     return shelf(frequencies, pole * 10 ** (droop_db / 20), pole)
@@ -176,10 +181,18 @@ def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0):
     droop, pole = search(np.linspace(droop - 0.1, droop + 0.1, 201), np.geomspace(1e5, 3e9, 961))
     for _ in range(2):
         droop, pole = search(np.linspace(droop - 0.01, droop + 0.01, 201), np.geomspace(pole / 1.05, pole * 1.05, 201))
+    # Tones that stay within a few hundredths of a dB of DC hold no droop that a pole inside the
+    # grid can fit, and the search then runs to its edge; take them as no droop
+    edge = not 1.1e5 < pole < 2.9e9
+    if edge and np.max(np.abs(target)) < NO_DROOP_DB:
+        return 0.0, float(f[0]), float(np.max(np.abs(target)))
+
     # A droop of a few hundredths of a dB leaves its pole loose, so only a real droop may not
     # end on the edge of the grid
-    if abs(droop) >= largest_db - 0.05 or (abs(droop) >= 0.1 and not 1.1e5 < pole < 2.9e9):
-        raise FitError(f"the droop fit ran to the edge of its grid: {droop:.2f} dB, {pole / 1e6:.2f} MHz")
+    if abs(droop) >= largest_db - 0.05 or (abs(droop) >= 0.1 and edge):
+        levels = ", ".join(f"{value:+.3f}" for value in target)
+        raise FitError(f"the droop fit ran to the edge of its grid: {droop:.2f} dB, {pole / 1e6:.2f} MHz "
+                       f"(tones against DC and band shape: {levels} dB)")
     worst = float(np.max(np.abs(20 * np.log10(np.abs(droop_response(f, droop, pole))) - target)))
     return droop, pole, worst
 

@@ -240,6 +240,17 @@ class Droop(unittest.TestCase):
         data = 4.0 * model.droop_response(self.tones, 0.02, 3e6) * self.shape(self.tones)
         self.assertLess(model.fit_droop(4.0, self.tones, data, self.shape)[2], 0.005)
 
+    def test_scatter_without_pole_is_no_droop(self):
+        say("droop: tones scattered by hundredths of a dB with no pole to fit are no droop")
+        data = 4.0 * 10 ** (np.array([0.016, 0.016, -0.009]) / 20) * self.shape(self.tones)
+        self.assertEqual(model.fit_droop(4.0, self.tones, data, self.shape)[0], 0.0)
+
+    def test_edge_droop_over_the_bar_fails(self):
+        say("droop: a 0.3 dB fall at the top tone alone runs to the grid's edge and fails")
+        data = 4.0 * 10 ** (np.array([0.0, 0.0, -0.3]) / 20) * self.shape(self.tones)
+        with self.assertRaises(model.FitError):
+            model.fit_droop(4.0, self.tones, data, self.shape)
+
     def test_bad_tones_fail(self):
         say("droop: a missing tone or a zero gain fails")
         with self.assertRaises(model.FitError):

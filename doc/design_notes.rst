@@ -527,3 +527,16 @@ operating point on the release-4 cells (gmin and source stepping failed, make bo
 values named the stage-1 outputs but not the collectors behind the new collector resistors, the
 make-up gates or the error amplifier. With those added it converges there with 65.5 degrees of
 margin, and its tt figures are unchanged (cmloop bench).
+
+The model's droop fit failed on a flat output pair
+--------------------------------------------------
+
+The first CI run on the release-4 cells stopped the model bench at fast_hot: the output pair's
+tones sat +0.016, +0.016 and -0.009 dB from its DC gain once its band shape was divided out, and
+the one-pole droop search ran to its grid's edge (0.79 dB through 3.04 GHz), which the fit
+refuses. Tones that stay within 0.05 dB of DC, the bar at which AC and transients are taken to
+agree, now count as no droop when the search ends on the edge, and a larger departure there
+still fails. The model bench then gives 0.0069 dB of gain error at fast_hot (model bench,
+fast_hot). The same run found both circuit fault patches no longer applying to the release-4
+gain pair and ladder; they were rewritten as the same decade slips on the new sizes, and each
+still fails its row at tt (bandwidth 1.110 GHz, step error 0.718 dB).

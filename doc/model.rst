@@ -169,39 +169,39 @@ pair block still runs, for p1db_error_db).
 Results
 -------
 
-The runs below were made on 20 December 2026 with the drawn core extracted and the other blocks
-as schematics, at input common mode 1.8 V, on the release-3 design (100 ohm output-pair collector
-resistors): tt by ``make model-defaults`` (2 min 5 s on one core), slow_cold and fast_hot by
-``signoff sim signoff/boostif.toml model --corner slow_cold,fast_hot -j 2`` (3 min 47 s for the
-two on two cores of a shared machine, 6 min 42 s of processor time).
+The runs below are the model bench of the release-4 CI sign-off run (``signoff run
+signoff/boostif.toml`` from ``make test`` in a clean clone, 20 December 2026), with the drawn core
+extracted and the other blocks as schematics, at input common mode 1.8 V. The tt fit is the one
+that ``make model-defaults`` wrote into the model's defaults on the same cells.
 
 ============================================ ========= ========= =========
 figure                                       tt        slow_cold fast_hot
 ============================================ ========= ========= =========
-DC gain, transistors (dB)                    26.086    23.679    26.873
-DC gain, model (dB)                          26.123    23.701    26.923
-dc_gain_error_db                             0.037     0.022     0.050
-least gain DC to 100 MHz, transistors (dB)   24.672    22.256    25.635
-least gain DC to 100 MHz, model (dB)         24.682    22.247    25.639
-gain_error_db                                0.0094    0.0086    0.0045
-droop DC to 100 MHz, transistors (dB)        1.414     1.423     1.238
-droop DC to 100 MHz, model (dB)              1.441     1.453     1.284
-worst_error_db                               0.148     0.149     0.197
-bandwidth, transistors (GHz)                 1.496     1.390     1.550
-bw3_error_ghz                                -0.005    0.002     -0.022
-step_error_difference_db                     0.038     0.041     0.029
-p1db_error_db                                0.138     0.018     0.185
-droop of the chain (dB), fitted              1.509     1.542     1.328
-droop pole (MHz), fitted                     12.46     12.35     12.72
-trim step at 27 C (mV)                       0.805     0.923     0.680
+DC gain, transistors (dB)                    24.577    21.952    25.663
+DC gain, model (dB)                          24.603    21.967    25.702
+dc_gain_error_db                             0.026     0.015     0.039
+least gain DC to 100 MHz, transistors (dB)   23.589    21.130    24.585
+least gain DC to 100 MHz, model (dB)         23.597    21.155    24.592
+gain_error_db                                0.0077    0.0254    0.0069
+droop DC to 100 MHz, transistors (dB)        0.988     0.822     1.078
+droop DC to 100 MHz, model (dB)              1.006     0.812     1.110
+worst_error_db                               0.281     0.287     0.250
+bandwidth, transistors (GHz)                 1.996     1.926     1.886
+bw3_error_ghz                                -0.025    0.001     -0.059
+step_error_difference_db                     0.042     0.045     0.035
+p1db_error_db                                0.085     -0.029    0.180
+droop of the chain (dB), fitted              1.039     0.849     1.132
+droop pole (MHz), fitted                     13.08     12.31     12.54
+trim step at 27 C (mV)                       0.838     0.966     0.708
 ============================================ ========= ========= =========
 
-The worst error lies at code 15 near 0.9 to 2 GHz at every corner, where the transistor ladder's
-deepest taps are slower than its first and the model's band is the same at every code. Each
-pair's droop comes out between 0.28 and 0.82 dB with its pole between 11.4 and 15 MHz, the input
-pair carrying the most, except the output pair at fast_hot, whose droop is 0.15 dB and whose fit
-puts its pole at 460 MHz, outside the thermal region. That pair adds little to the merged droop.
-The tt run is the one that wrote the model's defaults.
+The worst error lies at code 15 near 1 to 1.3 GHz at every corner, where the transistor ladder's
+deepest taps are slower than its first and the model's band is the same at every code. The
+input pair carries the largest droop (0.32 to 0.67 dB), the gain pair 0.28 to 0.46 dB and the
+output pair 0.15 to 0.25 dB, each with its pole between 10.7 and 18.4 MHz. At fast_hot the
+output pair's tones stay within 0.02 dB of its DC gain, which the fit takes as no droop. The
+bandwidth here is at vcm 1.8 V, and the macro's ac bench gives the sign-off figures at 1.7 and
+1.9 V.
 
 Crossings of the box
 --------------------

@@ -19,7 +19,7 @@ Block diagram
                rppd split-tail                      16 taps, hv pMOS mux
     inp ──┬──► input pair ──► rppd loads ──► L-ladder ──► gain pair ──► output pair ──► outp
     inn ──┘   (2 units a side,  + make-up,   (1 dB a section, (2 units a   (3 units a side,  outn
-          │    drawn core)      clamp)        Z0 500 ohm)     side, MIM     50 ohm back-
+          │    drawn core)      clamp)        Z0 430 ohm)     side, MIM     50 ohm back-
           │                      ▲   ▲                        peaking)      terminations)
           └── vcm sense ──► common-mode loop  │ current into one load
     iref ──► bias (replica HBT) ──► offset DAC (6-bit sign-magnitude, 31 cascoded units, drawn)
@@ -30,7 +30,9 @@ The input pair drives a 15-section rsil ladder. One hv pMOS switch a side connec
 tap to the bus of the gain pair, and the output pair drives the pads through 50 ohm
 back-terminations. A common-mode loop holds the input pair's load drop at
 0.225 V + (vdd - vcm) / 2, so that the spread of supply and input common mode is shared between
-the input pair and the gain pair. The offset DAC injects its current into one of the input
+the input pair and the gain pair. Collector resistors between the input pair and its loads,
+fed at their device end by the make-up sources, shrink the HBTs' self-heating droop without
+taking DC headroom. The offset DAC injects its current into one of the input
 pair's loads, ahead of the attenuator, so one trim code serves every gain code at the input.
 
 Ports
@@ -113,7 +115,7 @@ hot cross   tt       2.25   125 C   typical, vcm 1.9 V       1.2 V
 Electrical characteristics
 --------------------------
 
-Every figure below is from the release-3 CI sign-off run (``signoff run signoff/boostif.toml``
+Every figure below is from the release-4 CI sign-off run (``signoff run signoff/boostif.toml``
 from ``make test`` in a clean clone, 20 December 2026) unless its source says otherwise. Those
 runs simulate the transistor macro with the drawn input pair core and DAC units extracted
 (capacitance only) and the other blocks as schematics with estimated wire loads. Min and max
@@ -132,125 +134,132 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - max
      - unit
      - source
-   * - gain at code 0 (least from 1 kHz to 100 MHz)
+   * - gain at code 0 (least from DC to 100 MHz)
      - into 100 ohm differential
-     - 20.71
-     - 23.14
-     - 24.48
+     - 21.05
+     - 23.61
+     - 24.59
      - dB
-     - corners, crossings (21.74, 23.36)
-   * - gain at code 0, 100 MHz
-     - vcm 1.8 V
-     -
-     - 24.61
-     -
+     - corners, crossings (23.05, 22.85)
+   * - gain at code 0, DC
+     - dc sweep of the differential input
+     - 21.79
+     - 24.68
+     - 25.77
      - dB
-     - ac bench over every code, tt
+     - corners (ac bench)
+   * - gain droop, DC to 100 MHz
+     - self-heating, code 0
+     - 0.39
+     - 1.07
+     - 1.55
+     - dB
+     - corners, crossings (ac bench)
    * - -3 dB bandwidth at code 0
-     - below the response's largest gain
-     - 1.578
-     - 1.744
-     - 1.984
+     - below the response's largest gain, the DC gain
+     - 1.752
+     - 1.900
+     - 2.175
      - GHz
      - corners, crossings
    * - attenuation range, code 15 against code 0
-     - 10 MHz to 1 GHz
-     - 14.78
-     - 14.97
-     - 15.22
+     - DC
+     -
+     - 15.14
+     -
      - dB
-     - corners
+     - ac bench over every code, tt
    * - step error, codes 1 to 15
      - 10 MHz to 1 GHz
      -
-     - 0.030
-     - 0.045
+     - 0.024
+     - 0.041
      - dB
      - corners
    * - input offset, untrimmed
      - code 0
      -
-     - 3.9
-     - 18.1
+     - 4.4
+     - 13.7
      - mV
      - corners, 30 samples
    * - input offset, trimmed
-     - code found at tt, 2.5 V, 27 C, held
+     - code found at tt, 2.5 V, 27 C, held at vcm 1.7 to 1.9 V
      -
-     - 0.20
-     - 0.93
+     - 0.23
+     - 1.33
      - mV
-     - corners, crossings (0.67), 30 samples
+     - corners, crossings (1.10), 30 samples
    * - trimmed offset drift
      - 27 C to -40 C and to 125 C
      -
      - 1.1
-     - 3.75
+     - 3.85
      - uV/C
      - corners, 30 samples
    * - output offset, trimmed
      - any of codes 0 to 15
      -
-     - 16.5
-     - 56.6
+     - 16.3
+     - 52.0
      - mV
      - corners, 30 samples
    * - trim step, input-referred
      - one magnitude unit, 27 C
-     - 0.68
-     - 0.80
-     - 0.92
+     - 0.71
+     - 0.84
+     - 0.97
      - mV
-     - model bench fit at each corner, core extracted (runs in doc/model.rst)
+     - model bench fit at each corner, core extracted (doc/model.rst)
    * - output 1 dB compression
      - 1 GHz, code 0, into 100 ohm
-     - -9.19
+     - -9.08
      - -8.46
-     - -8.16
+     - -8.12
      - dBm
-     - corners, hot crossing (-8.20)
+     - corners, hot crossing (-8.12)
    * - input IIP3, two tones at 995 and 1005 MHz
      - code 0
      -
-     - -21.2
+     - -20.2
      -
      - dBm
      - model record (``make iip3``), tt
    * - input noise density
      - 100 MHz, code 0, source noise excluded
      -
-     - 2.22
      - 2.29
+     - 2.38
      - nV/rtHz
-     - corners, from .noise
+     - corners, from .noise (reads up to 1.5 % high, see doc/electrothermal.rst)
    * - power
      - trim at full scale, code 0, at rest
      -
-     - 49.87
+     - 49.22
      -
      - mW
      - tt
    * - largest HBT collector-emitter voltage
      - rest, -10 dBm swing, 0.3 V overload, supply ramp
      -
-     - 1.282
-     - 1.494
+     - 1.318
+     - 1.459
      - V
      - corners, crossings
    * - fT at the operating density against peak fT
      - every pair
-     - 0.910
-     - 0.923
-     - 0.937
+     - 0.913
+     - 0.925
+     - 0.938
      -
      - corners
    * - common-mode loop phase margin
      - loop broken at the make-up gates
-     - 68.5
-     - 71.7
-     - 80.8
+     - 66.5
+     - 69.9
+     - 78.4
      - deg
-     - corners, crossings
+     - corners, crossings; 72.5 deg from a closed-loop step at tt (``make cmloop-step``)
    * - start-up
      - end of the supply ramp to a settled output common mode
      -
@@ -260,9 +269,9 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - corners
    * - gain through the logic after power-up
      - 100 MHz, code 0 loaded after reset
-     - 22.18
-     - 24.56
-     - 25.44
+     - 21.08
+     - 23.50
+     - 24.43
      - dB
      - corners, transistor macro with the logic in d_cosim
    * - register clock
@@ -275,14 +284,24 @@ vcm 1.7 V, or the median of the 30 samples at tt.
    * - model minus transistors, least gain at code 0
      - model fitted from the block benches
      -
-     - 0.0021
-     - 0.0021
+     - 0.0077
+     - 0.0254
+     - dB
+     - corners (model bench in this run)
+   * - model minus transistors, DC gain
+     - model fitted from the block benches
+     -
+     - 0.026
+     - 0.039
      - dB
      - corners (model bench in this run)
 
-The flatness of the gain at code 0 from 1 kHz to 1 GHz is 1.93 dB at tt, 2.06 dB at slow_cold,
-1.49 dB at fast_hot, 2.99 dB at the cold crossing and 0.92 dB at the hot crossing (ac bench in
-the same run). It misses its design target of 0.5 dB, mostly through the self-heating shelf.
+The flatness of the gain at code 0 from DC to 1 GHz is 1.07 dB at tt, 0.90 dB at slow_cold,
+1.46 dB at fast_hot (vcm 1.7 V), 1.55 dB at the cold crossing and 0.88 dB at the hot crossing (ac
+bench in the same run). It misses its design target of 0.5 dB, mostly through the self-heating
+droop from DC to about 100 MHz. A signal that steps or that holds a DC level therefore sees up
+to 1.55 dB more gain than a tone above 100 MHz, which settles with a time constant of about
+13 ns.
 
 Gain codes
 ----------
@@ -395,9 +414,11 @@ Behavioural model
 -----------------
 
 model/boostif.va is a Verilog-A model of boostif_analog for OpenVAF, with the same ports. It has
-the three stage gains, the attenuation of each code, the poles and peaking zeros, the thermal
-shelf, tanh compression in the output pair and the offset against trim code with its
-temperature slopes. Its defaults are the fit at tt. doc/model.rst describes its use, its fit
+the three stage gains with their temperature, supply and common-mode terms, the attenuation of
+each code, the poles and peaking zeros, the self-heating droop taken with its sign from DC and
+transient runs of the blocks, tanh compression in the output pair and the offset against trim
+code with its temperature slopes. Its defaults are the fit at tt. You give the operating supply
+and input common mode as the instance parameters vdd_op and vcm_op. doc/model.rst describes its use, its fit
 and its records, including the two-tone IIP3 at every code (``make iip3``).
 
 Layout
@@ -410,7 +431,8 @@ macro. The other blocks are schematics with estimated wire loads.
 .. image:: layout_inpair_core.png
 
 boostif_inpair_core: four npn13G2 in an ABBA row between dummy ends, with the 10 ohm rppd
-degeneration split and interleaved.
+degeneration split and interleaved. Both sides' tracks sit at the same heights, and every lead
+is sized from the kit's current-density limits at 125 C.
 
 .. image:: layout_dac_units.png
 
@@ -427,9 +449,14 @@ Limitations
   clock edge with no break-before-make control, so the output can glitch while the taps change.
   Change the gain while the ADC's samples are not used.
 * The trim register is cleared by reset. Reload the stored code after every reset.
-* The gain at low frequency is lower than the gain at 100 MHz, by 0.3 dB at 2.25 V and 125 C
-  up to 2.6 dB at 2.75 V and -40 C, because of the HBTs' self-heating. The thermal shelf's pole
-  is near 15 MHz. The gain rows are judged on the least gain from 1 kHz to 100 MHz.
+* The gain at DC is higher than the gain at 100 MHz, by 0.39 dB at 2.25 V and 125 C up to
+  1.55 dB at 2.75 V and -40 C, because of the HBTs' self-heating. The droop's pole is near
+  13 MHz. The gain rows are judged on the least gain from DC to 100 MHz, which is the 100 MHz
+  gain, and the bandwidth on the highest frequency within 3 dB of the DC gain.
+* ngspice's AC analysis reverses this self-heating term below a few hundred MHz. If you
+  simulate the macro's transistors, take gains below 500 MHz from a dc sweep or a transient
+  (doc/electrothermal.rst). The behavioural model has no self-heating of its own, so its AC
+  is its true response.
 * The crossed process and passives corners of the box (HBT at its worst with the resistors at
   their best, and the slow process at 2.25 V and 125 C) miss some limits. The figures and
   their analysis are in doc/box.rst.

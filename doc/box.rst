@@ -53,7 +53,9 @@ The figures below are from the release-4 design (input-pair collector resistors 
 make-up sources, the peaking branch across the input pair's degeneration, 121 ohm rppd
 output-pair collector resistors, the 430 ohm ladder and the bus wire sized from the switch
 pitch) with the core extracted, from one run of ``python3 benches/box.py -j 3`` on
-20 December 2026. The ac figures come from the true response: the DC gain from a dc sweep,
+20 December 2026, with the release-3 drawing of the input pair core, because the core's
+release-4 mends (current densities, mirrored tracks) were not yet merged; that run was not
+repeated. The ac figures come from the true response: the DC gain from a dc sweep,
 20 and 100 MHz from a transient, AC only from 500 MHz. The limits are the specification's.
 
 ==========================  =======  =======  =========  =========  =========  =========

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.bench import scratch_config  # noqa: E402
+from measure.bench import scratch_config, signoff_sim  # noqa: E402
 from measure.tones import gains  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,17 +70,8 @@ def main():
 
     config = scratch_config(ROOT, FOLDER, "agreement", "AC against transient tones, for make agreement only")
     corners = arguments.corner or list(CORNERS)
-    out = FOLDER / "run"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "agreement", "--corner", ",".join(corners),
-               "--at", f"vcm={arguments.vcm:g}", "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
-    say(f"== {' '.join(command)}")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = FOLDER / "agreement.log"
-    log.write_text(result.stdout + result.stderr)
-    say(result.stdout.rstrip())
-    if result.returncode != 0:
-        raise SystemExit(f"signoff sim exited with {result.returncode}; see {log}")
-
+    signoff_sim(ROOT, config, "agreement", FOLDER / "run", FOLDER / "agreement.log", corners,
+                (f"vcm={arguments.vcm:g}",), arguments.jobs)
 
 if __name__ == "__main__":
     main()

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.bench import scratch_config  # noqa: E402
+from measure.bench import scratch_config, signoff_sim  # noqa: E402
 
 FOLDER = ROOT / "build/cmloop_step"
 STEP_TIME = 200e-9
@@ -88,15 +87,8 @@ def main():
         return
     config = scratch_config(ROOT, FOLDER, "cmloop_step", "Closed-loop steps of the common-mode loop, for make cmloop-step only")
     for bench in ("cmloop_step", "cmloop"):
-        out = FOLDER / bench
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--at",
-                   f"vcm={arguments.vcm:g}", "-j", "1", "--out", str(out.relative_to(ROOT))]
-        say(f"== {' '.join(command)}")
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (FOLDER / f"{bench}.log").write_text(result.stdout + result.stderr)
-        say("\n".join(line for line in result.stdout.splitlines() if line.startswith(bench)))
-        if result.returncode != 0:
-            raise SystemExit(f"signoff sim exited with {result.returncode}; see {FOLDER / f'{bench}.log'}")
+        signoff_sim(ROOT, config, bench, FOLDER / bench, FOLDER / f"{bench}.log", at=(f"vcm={arguments.vcm:g}",),
+                    show=lambda line, bench=bench: line.startswith(bench))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Corner header, leaf netlist and run folder of a command bench"""
 
 import os
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -60,3 +61,19 @@ def scratch_config(root, folder, name, comment):
     path = folder / "boostif.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def signoff_sim(root, config, bench, out, log, corners=("tt",), at=(), jobs=1, show=lambda line: True):
+    """Run one bench of config by signoff sim, keep its output in log and print the lines that
+    show picks; a run that signoff ends non-zero stops the record."""
+    command = ["signoff", "sim", str(config.relative_to(root)), bench, "--corner", ",".join(corners)]
+    for setting in at:
+        command += ["--at", setting]
+    command += ["-j", str(jobs), "--out", str(out.relative_to(root))]
+    print(f"== {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    print("\n".join(line for line in result.stdout.rstrip().splitlines() if show(line)), flush=True)
+    if result.returncode != 0:
+        raise SystemExit(f"signoff sim exited with {result.returncode}; see {log}")
+    return result.stdout

@@ -1,22 +1,9 @@
 """boostif core layout"""
 
-import os
-import shutil
 import sys
-import tempfile
 
-import klayout.db as db
-
-# Load the kit's PCells with a private temporary folder: the library writes its preprocessed
-# modules there under fixed names, so two runs sharing /tmp would overwrite each other's
-PYCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, "pycell4klayout-api/source/python")]
-tempfile.tempdir = tempfile.mkdtemp(prefix="boostif_pycells_")
-try:
-    import sg13g2_pycell_lib  # noqa: F401
-finally:
-    shutil.rmtree(tempfile.tempdir)
-    tempfile.tempdir = None
+from drawing import (CONT, HBT_PITCH, IMAX_VIA, JMAX_METAL, JMAX_METAL1, LAYERS, UNIT_CURRENT,
+                     VIA, Drawing)
 
 # Device values, kept equal to cells/boostif_inpair_core.spice and cells/boostif_dac_units.spice
 PAIR_UNITS = ["a", "b", "b", "a"]
@@ -26,113 +13,14 @@ DAC_W = 10.0
 DAC_L = 1.5
 DAC_BITS = 5
 
-# Pitches and tracks (um)
-HBT_PITCH = 6.7
+# DAC row pitch, and the leads and tracks of the input pair core (um)
 DAC_PITCH = DAC_L + 1.6
-GRID = 0.005
-VIA = 0.19
-VIA_SPACE = 0.23
-VIA_ARRAY_SPACE = 0.29
-CONT = 0.16
-
-# Current-density limits at 125 C. The kit's rules (SG13G2 Process Specification, section Maximum
-# Current Densities) hold for 11 years at 105 C: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5
-# wider than 0.3 um, 0.4 mA a Via1 to Via4 cut. They are halved here for 125 C, which is Black's
-# equation with a current exponent of 2 and an assumed activation energy of 0.9 eV (factor 0.50).
-JMAX_METAL1 = 0.5
-JMAX_METAL = 1.0
-IMAX_VIA = 0.2
-UNIT_CURRENT = 1.275
 SIDE_CURRENT = 2 * UNIT_CURRENT
 # The collector strap is as wide as the kit cell's collector pin
 COLLECTOR_STRAP = 1.85
 EMITTER_STRAP = 1.5
 TRACK = 2.8
 BRIDGE = 1.4
-
-PRIMITIVES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "thickox": (44, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-          "m4": (50, 0)}
-LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
-PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2)}
-
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
-
-    def port(self, layer, name, x1, y1, x2, y2):
-        self.box(layer, x1, y1, x2, y2)
-        self.top.shapes(self.layout.layer(*PINS[layer])).insert(db.DBox(x1, y1, x2, y2))
-        label = db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
-        self.top.shapes(self.layout.layer(*LABELS[layer])).insert(label)
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space, margin):
-        """Fill a box with square cuts, centred, keeping margin to its edges; returns their count."""
-        def fit(space):
-            columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
-            rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
-            return columns, rows
-
-        # An array of more than three rows and three columns needs the wider via space (V1.b1, Vn.b1)
-        columns, rows = fit(space)
-        if layer.startswith("via") and columns > 3 and rows > 3:
-            space = max(space, VIA_ARRAY_SPACE)
-            columns, rows = fit(space)
-        x0 = round((x1 + x2 - columns * size - (columns - 1) * space) / 2 / GRID) * GRID
-        y0 = round((y1 + y2 - rows * size - (rows - 1) * space) / 2 / GRID) * GRID
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * (size + space)
-                y = y0 + row * (size + space)
-                self.box(layer, x, y, x + size, y + size)
-        return columns * rows
-
-    def via1(self, x1, y1, x2, y2):
-        return self.cuts("via1", x1, y1, x2, y2, VIA, VIA_SPACE, 0.06)
-
-    def via2(self, x1, y1, x2, y2):
-        return self.cuts("via2", x1, y1, x2, y2, VIA, VIA_SPACE, 0.06)
-
-    def via3(self, x1, y1, x2, y2):
-        return self.cuts("via3", x1, y1, x2, y2, VIA, VIA_SPACE, 0.06)
-
-    def place(self, cell, x, y, rotation=0):
-        trans = db.DCplxTrans(1.0, rotation, False, db.DVector(x, y))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-    def pcell(self, name, **params):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            sys.exit(f"the kit has no PCell {name}")
-        return cell
-
-    def fixed(self, name):
-        library = db.Layout()
-        library.read(PRIMITIVES)
-        cell = self.layout.create_cell(name)
-        cell.copy_tree(library.cell(name))
-        return cell
-
-    def without(self, cell, name, layers):
-        """A flat copy of a cell that lacks some layers."""
-        copy = self.layout.create_cell(name)
-        copy.copy_tree(cell)
-        copy.flatten(True)
-        for layer in layers:
-            copy.shapes(self.layout.layer(*layer)).clear()
-        return copy
-
-    def write(self, path):
-        self.layout.write(path)
-        print(f"wrote {path}")
 
 
 def draw_inpair_core(drawing):

@@ -24,16 +24,16 @@ CELLS = ROOT / "cells"
 KIT_DEVICES = ("npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "rhigh",
                "cap_cmim")
 
-# Device groups as {cell: instance names}; an empty list takes every device of the cell
+# Device groups as {cell: instance names, each a regular expression}; an empty list takes every device of the cell
 GROUPS = {
-    "input pair HBTs": {"boostif_inpair_core": ["xq1", "xq2", "xq3", "xq4"]},
+    "input pair HBTs": {"boostif_inpair_core": [r"xq\d+"]},
     "input pair degeneration": {"boostif_inpair_core": ["xre1", "xre2"], "boostif_inpair": ["xrpk"]},
     "stage-1 loads and collector resistors": {"boostif_inpair": ["xrca", "xrcb", "xrka", "xrkb"]},
     "make-up sources": {"boostif_inpair": ["xmka", "xmkb"]},
     "input pair tails": {"boostif_inpair": ["xmta1", "xmta2", "xmtb1", "xmtb2"]},
     "stage-1 clamp and loop": {"boostif_inpair": ["xclampa", "xclampb"], "boostif_cmloop": []},
     "offset DAC": {"boostif_dac": [], "boostif_dac_units": []},
-    "gain pair HBTs": {"boostif_gain2": ["xq1", "xq2", "xq3", "xq4"]},
+    "gain pair HBTs": {"boostif_gain2": [r"xq\d+"]},
     "gain pair resistors, tails, clamp": {"boostif_gain2": ["xrca", "xrcb", "xrd1", "xrd2", "xrd3", "xmta1", "xmta2",
                                                             "xmtb1", "xmtb2", "xlevel", "xreplica", "xmreplica",
                                                             "xclampa", "xclampb"]},
@@ -56,7 +56,8 @@ def scratch_cells(folder, group):
         lines = []
         for line in path.read_text().splitlines():
             match = device.match(line)
-            if match and group != "all" and (kept is None or (kept and match[1] not in kept)):
+            listed = bool(match and kept) and any(re.fullmatch(name, match[1]) for name in kept)
+            if match and group != "all" and (kept is None or (kept and not listed)):
                 end = match.end()
                 line = line[:end].rstrip() + " mm_ok=0 " + line[end:]
             lines.append(line)

@@ -120,8 +120,10 @@ def record(results, seed):
                       f"{found['drift_sample']}. The untrimmed offset has a mean of {found['untrimmed_mean_mv']:+.2f} mV.",
                       ""]
             lines += [f"The run took {found['minutes']:.0f} minutes on {found['jobs']} cores, about "
-                      f"{found['per_sample_minutes']:.2f} core-minutes a sample, and signoff exited with "
-                      f"{found['status']}.", ""]
+                      f"{found['per_sample_minutes']:.2f} core-minutes a sample. signoff sim exited with "
+                      f"{found['status']}. Note that away from tt it always ends non-zero, because the row on the "
+                      f"crossings of the box (offset_trimmed_cross) is read only at the search corner and so has no "
+                      f"value here, and the drift row is missed by any sample over 5 uV/C.", ""]
         if found["failed"]:
             lines += [f"{found['failed']} samples gave no figures: "
                       f"{', '.join(map(str, found.get('failed_samples', []))) or 'no folder was written'}.", ""]

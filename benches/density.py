@@ -15,7 +15,7 @@ from measure.operating import Macro, say  # noqa: E402
 
 PAIRS = ("xinpair", "xgain2", "xoutbuf")
 # npn13G2 units of each pair as (instance path, collector node, emitter node). Magic renames the
-# units of the drawn input pair, so its units are listed under both names, schematic first.
+# units of the drawn cores, so their units are listed under both names, schematic first.
 INPAIR_UNITS = (
     (("xdut.xinpair.xcore.xq1", "xdut.xinpair.ca", "xdut.xinpair.ea"),
      ("xdut.xinpair.xcore.xq2", "xdut.xinpair.cb", "xdut.xinpair.eb"),
@@ -26,11 +26,17 @@ INPAIR_UNITS = (
      ("xdut.xinpair.xcore.x7", "xdut.xinpair.ca", "xdut.xinpair.ea"),
      ("xdut.xinpair.xcore.x8", "xdut.xinpair.ca", "xdut.xinpair.ea")),
 )
+GAIN2_UNITS = (
+    (("xdut.xgain2.xcore.xq1", "xdut.s2n", "xdut.xgain2.ea"),
+     ("xdut.xgain2.xcore.xq2", "xdut.s2p", "xdut.xgain2.eb"),
+     ("xdut.xgain2.xcore.xq3", "xdut.s2p", "xdut.xgain2.eb"),
+     ("xdut.xgain2.xcore.xq4", "xdut.s2n", "xdut.xgain2.ea")),
+    (("xdut.xgain2.xcore.x8", "xdut.s2p", "xdut.xgain2.eb"),
+     ("xdut.xgain2.xcore.x9", "xdut.s2p", "xdut.xgain2.eb"),
+     ("xdut.xgain2.xcore.x10", "xdut.s2n", "xdut.xgain2.ea"),
+     ("xdut.xgain2.xcore.x11", "xdut.s2n", "xdut.xgain2.ea")),
+)
 PAIR_UNITS = {
-    "xgain2": (("xdut.xgain2.xq1", "xdut.s2n", "xdut.xgain2.ea"),
-               ("xdut.xgain2.xq2", "xdut.s2p", "xdut.xgain2.eb"),
-               ("xdut.xgain2.xq3", "xdut.s2p", "xdut.xgain2.eb"),
-               ("xdut.xgain2.xq4", "xdut.s2n", "xdut.xgain2.ea")),
     "xoutbuf": (("xdut.xoutbuf.xq1", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
                 ("xdut.xoutbuf.xq2", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
                 ("xdut.xoutbuf.xq3", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
@@ -123,16 +129,22 @@ def subcircuit_instances(path, name, seen=None):
     return found
 
 
+def core_units(netlist, cell, choices):
+    """The units of a drawn core under the names that this netlist gives them, schematic or drawn."""
+    core = subcircuit_instances(netlist, cell)
+    if core is None:
+        raise ngspice.SimulationError(f"{netlist} holds no {cell}")
+    for units in choices:
+        if {path.rsplit(".", 1)[1] for path, _, _ in units} <= set(core):
+            return units
+    raise ngspice.SimulationError(f"{cell} holds neither the schematic's nor the drawn units: " + " ".join(core))
+
+
 def pair_devices(netlist):
     """[(pair, instance path, collector node, emitter node)] of every pair unit in this netlist."""
-    core = subcircuit_instances(netlist, "boostif_inpair_core")
-    if core is None:
-        raise ngspice.SimulationError(f"{netlist} holds no boostif_inpair_core")
-    for units in INPAIR_UNITS:
-        if {path.rsplit(".", 1)[1] for path, _, _ in units} <= set(core):
-            return [("xinpair", *unit) for unit in units] + [(pair, *unit) for pair, units in PAIR_UNITS.items() for unit in units]
-    raise ngspice.SimulationError("boostif_inpair_core holds neither the schematic's nor the drawn units: "
-                                  + " ".join(core))
+    devices = [("xinpair", *unit) for unit in core_units(netlist, "boostif_inpair_core", INPAIR_UNITS)]
+    devices += [("xgain2", *unit) for unit in core_units(netlist, "boostif_gain2_core", GAIN2_UNITS)]
+    return devices + [(pair, *unit) for pair, units in PAIR_UNITS.items() for unit in units]
 
 
 def main():

@@ -1,5 +1,6 @@
 boostif power-up, reset and gain code 0 through the logic
 .include cells/boostif_inpair.spice
+.include cells/boostif_gain2.spice
 .include cells/boostif_dac.spice
 .include cells/boostif_analog.spice
 .include cells/boostif.spice

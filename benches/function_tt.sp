@@ -1,5 +1,6 @@
 boostif sixteen gain codes loaded through the logic at 100 MHz
 .include cells/boostif_inpair.spice
+.include cells/boostif_gain2.spice
 .include cells/boostif_dac.spice
 .include cells/boostif_analog.spice
 .include cells/boostif.spice

@@ -1,6 +1,7 @@
 * boostif model fit: ladder, gain pair and output pair
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/boostif_gain2.spice
 
 .param code=0 vtone=0
 

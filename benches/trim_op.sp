@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/boostif_inpair.spice
+.include @ROOT@/cells/boostif_gain2.spice
 .include @ROOT@/cells/boostif_dac.spice
 .include @ROOT@/cells/boostif_analog.spice
 @NODESET@

@@ -13,7 +13,7 @@ UNITS = ["a", "b", "b", "a"]
 LOAD_W, LOAD_L = 10.0, 6.5
 FIXED_W, FIXED_L = 30.0, 0.5
 MIDDLE_W, MIDDLE_L = 10.0, 1.2
-PEAKING_SIDE = 55.0
+PEAKING_W, PEAKING_L = 55.0, 55.0
 
 # Emitter impedance of one unit: re = VT / I_u at 27 C, and the resistances its lead is budgeted against
 RE_UNIT = 0.02585 / (UNIT_CURRENT * 1e-3)
@@ -199,9 +199,9 @@ def draw_gain2_core(drawing):
 
     # Peaking MIM under the middle part: top plate to pa through TopMetal1 tabs under each pa head,
     # bottom plate to pb through a Metal5 tab and a Metal4 strap over the pa track
-    capacitor = drawing.pcell("cmim", w=f"{PEAKING_SIDE}u", l=f"{PEAKING_SIDE}u")
+    capacitor = drawing.pcell("cmim", w=f"{PEAKING_W}u", l=f"{PEAKING_L}u")
     mim_top = pa_track[0] - 4.5
-    drawing.place(capacitor, -PEAKING_SIDE / 2, mim_top - PEAKING_SIDE)
+    drawing.place(capacitor, -PEAKING_W / 2, mim_top - PEAKING_L)
     tab_cuts = []
     for (x1, x2), unit in far_heads:
         if unit != "a":

@@ -272,6 +272,15 @@ X8 ca ba ea vss npn13g2 nx=1
 .ends boostif_inpair_core
 """
 
+DRAWN_GAIN2_CORE = """* boostif_gain2_core, extracted
+.subckt boostif_gain2_core vdd outp outn inp inn ea eb vss
+X8 outp inn eb vss npn13g2 nx=1
+X9 outp inn eb vss npn13g2 nx=1
+X10 outn inp ea vss npn13g2 nx=1
+X11 outn inp ea vss npn13g2 nx=1
+.ends boostif_gain2_core
+"""
+
 
 class DensityUnits(unittest.TestCase):
     root = Path(__file__).resolve().parent.parent
@@ -280,12 +289,14 @@ class DensityUnits(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory(prefix="density_")
         self.addCleanup(self.folder.cleanup)
 
-    def netlist(self, core):
-        """A leaf netlist that includes a core file holding core."""
+    def netlist(self, core, gain2=None):
+        """A leaf netlist that includes a core file holding core, and the gain pair core (the schematic's by default)."""
         folder = Path(self.folder.name)
         (folder / "core.spice").write_text(core)
+        (folder / "gain2.spice").write_text(gain2 or (self.root / "cells/boostif_gain2_core.spice").read_text())
         path = folder / "cells.spice"
-        path.write_text(f"* leaf cells\n.include {self.root / 'cells/boostif_bias.spice'}\n.include core.spice\n")
+        path.write_text(f"* leaf cells\n.include {self.root / 'cells/boostif_bias.spice'}\n.include core.spice\n"
+                        ".include gain2.spice\n")
         return path
 
     def units(self, devices, pair):
@@ -304,11 +315,19 @@ class DensityUnits(unittest.TestCase):
         self.assertEqual({unit[1:] for unit in inpair[:2]}, {("xdut.xinpair.cb", "xdut.xinpair.eb")})
         self.assertEqual({unit[1:] for unit in inpair[2:]}, {("xdut.xinpair.ca", "xdut.xinpair.ea")})
 
+    def test_drawn_gain2_core(self):
+        gain2 = self.units(density.pair_devices(self.netlist(DRAWN_CORE, DRAWN_GAIN2_CORE)), "xgain2")
+        self.assertEqual([unit[0] for unit in gain2], [f"xdut.xgain2.xcore.x{index}" for index in (8, 9, 10, 11)])
+        self.assertEqual({unit[1:] for unit in gain2[:2]}, {("xdut.s2p", "xdut.xgain2.eb")})
+        self.assertEqual({unit[1:] for unit in gain2[2:]}, {("xdut.s2n", "xdut.xgain2.ea")})
+
     def test_unknown_or_missing_core_fails(self):
         with self.assertRaisesRegex(ngspice.SimulationError, "neither"):
             density.pair_devices(self.netlist(DRAWN_CORE.replace("X8 ", "X9 ")))
         with self.assertRaisesRegex(ngspice.SimulationError, "no boostif_inpair_core"):
             density.pair_devices(self.netlist("* empty\n"))
+        with self.assertRaisesRegex(ngspice.SimulationError, "no boostif_gain2_core"):
+            density.pair_devices(self.netlist(DRAWN_CORE, "* empty\n"))
         with self.assertRaises(OSError):
             density.pair_devices(Path(self.folder.name) / "absent.spice")
 

@@ -25,6 +25,7 @@ VIA = 0.19
 VIA_SPACE = 0.23
 VIA_ARRAY_SPACE = 0.29
 CONT = 0.16
+TOPVIA = 0.42
 
 # Current-density limits at 125 C. The kit's rules (SG13G2 Process Specification, section Maximum
 # Current Densities) hold for 11 years at 105 C: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5
@@ -35,17 +36,18 @@ JMAX_METAL = 1.0
 IMAX_VIA = 0.2
 UNIT_CURRENT = 1.275
 
-# Sheet and cut resistances of the kit at 27 C, typical (the kit's Magic extraction rules),
-# in ohm a square and ohm a cut
-SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088}
-CUT = {"cont": 17.0, "via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0}
+# Sheet and cut resistances of the kit at 27 C, typical (the kit's Magic extraction rules, where
+# TopMetal1 and TopVia1 are metal6 and via5), in ohm a square and ohm a cut
+SHEET = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "topmetal1": 0.018}
+CUT = {"cont": 17.0, "via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "topvia1": 2.2}
 
 PRIMITIVES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "thickox": (44, 0),
           "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-          "m4": (50, 0)}
-LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
-PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2)}
+          "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+          "mim": (36, 0)}
+LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
 
 
 class Drawing:

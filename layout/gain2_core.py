@@ -1,12 +1,6 @@
 """boostif gain pair core layout"""
 
-from drawing import (CONT, CUT, HBT_PITCH, LAYERS, SHEET, UNIT_CURRENT, VIA, VIA_SPACE, Lead, report_leads)
-
-# Upper metals, the MIM plates and their cuts, which drawing.py does not list
-LAYERS.update({"via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "mim": (36, 0)})
-SHEET.setdefault("topmetal1", 0.018)
-CUT.setdefault("topvia1", 2.2)
-TOPVIA = 0.42
+from drawing import CONT, HBT_PITCH, TOPVIA, UNIT_CURRENT, VIA, VIA_SPACE, Lead, report_leads
 
 # Device values, kept equal to cells/boostif_gain2_core.spice
 UNITS = ["a", "b", "b", "a"]

@@ -7,7 +7,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (33, 0), (128, 0), (44, 0), (63, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (33, 0), (128, 0),
+         (44, 0), (63, 0)}
 
 
 def main(gds, png, width=640):

@@ -5,6 +5,7 @@ import sys
 from drawing import (CONT, HBT_PITCH, IMAX_VIA, JMAX_METAL, JMAX_METAL1, LAYERS, UNIT_CURRENT,
                      VIA, Drawing)
 from gain2_core import draw_gain2_core
+from outbuf_core import draw_outbuf_core
 
 # Device values, kept equal to cells/boostif_inpair_core.spice and cells/boostif_dac_units.spice
 PAIR_UNITS = ["a", "b", "b", "a"]
@@ -216,6 +217,7 @@ def draw_dac_units(drawing):
 
 CELLS = {"boostif_inpair_core": draw_inpair_core, "boostif_dac_units": draw_dac_units}
 CELLS["boostif_gain2_core"] = draw_gain2_core
+CELLS["boostif_outbuf_core"] = draw_outbuf_core
 
 
 def main(name, path):

@@ -1,11 +1,13 @@
 # boostif drawn core
 
 PYTHON_EXE ?= python3
-LAYOUT_CONFIGS = signoff/boostif_inpair_core.toml signoff/boostif_dac_units.toml signoff/boostif_gain2_core.toml
+LAYOUT_CONFIGS = signoff/boostif_inpair_core.toml signoff/boostif_dac_units.toml signoff/boostif_gain2_core.toml \
+                 signoff/boostif_outbuf_core.toml
 
 .PHONY: gds layout-signoff layout-plots
 
-gds: build/gds/boostif_inpair_core.gds build/gds/boostif_dac_units.gds build/gds/boostif_gain2_core.gds
+gds: build/gds/boostif_inpair_core.gds build/gds/boostif_dac_units.gds build/gds/boostif_gain2_core.gds \
+     build/gds/boostif_outbuf_core.gds
 
 # Draw each cell on its own; the second waits for the first because the kit's PCells
 # must not be placed by two runs at once
@@ -21,6 +23,10 @@ build/gds/boostif_gain2_core.gds: layout/draw.py layout/drawing.py layout/gain2_
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_gain2_core $@
 
+build/gds/boostif_outbuf_core.gds: layout/draw.py layout/drawing.py layout/gain2_core.py layout/outbuf_core.py | build/gds/boostif_gain2_core.gds
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/draw.py boostif_outbuf_core $@
+
 # Sign off each drawn cell on its own
 layout-signoff: gds
 	@for config in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
@@ -34,3 +40,4 @@ layout-plots: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/boostif_inpair_core.gds doc/layout_inpair_core.png
 	$(PYTHON_EXE) layout/plot.py build/gds/boostif_dac_units.gds doc/layout_dac_units.png
 	$(PYTHON_EXE) layout/plot.py build/gds/boostif_gain2_core.gds doc/layout_gain2_core.png
+	$(PYTHON_EXE) layout/plot.py build/gds/boostif_outbuf_core.gds doc/layout_outbuf_core.png

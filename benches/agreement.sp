@@ -1,6 +1,7 @@
 boostif AC against transient tones at gain code 0
 .include cells/boostif_inpair.spice
 .include cells/boostif_gain2.spice
+.include cells/boostif_outbuf.spice
 .include cells/boostif_dac.spice
 .include cells/boostif_analog.spice
 .include benches/testbed.sp

@@ -1,6 +1,7 @@
 boostif stage-1 common-mode loop gain
 .include cells/boostif_inpair.spice
 .include cells/boostif_gain2.spice
+.include cells/boostif_outbuf.spice
 .include cells/boostif_dac.spice
 
 .param vcm=1.8

@@ -36,14 +36,20 @@ GAIN2_UNITS = (
      ("xdut.xgain2.xcore.x10", "xdut.s2n", "xdut.xgain2.ea"),
      ("xdut.xgain2.xcore.x11", "xdut.s2n", "xdut.xgain2.ea")),
 )
-PAIR_UNITS = {
-    "xoutbuf": (("xdut.xoutbuf.xq1", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
-                ("xdut.xoutbuf.xq2", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
-                ("xdut.xoutbuf.xq3", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
-                ("xdut.xoutbuf.xq4", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
-                ("xdut.xoutbuf.xq5", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
-                ("xdut.xoutbuf.xq6", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb")),
-}
+OUTBUF_UNITS = (
+    (("xdut.xoutbuf.xcore.xq1", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+     ("xdut.xoutbuf.xcore.xq2", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
+     ("xdut.xoutbuf.xcore.xq3", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+     ("xdut.xoutbuf.xcore.xq4", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
+     ("xdut.xoutbuf.xcore.xq5", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+     ("xdut.xoutbuf.xcore.xq6", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb")),
+    (("xdut.xoutbuf.xcore.x14", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+     ("xdut.xoutbuf.xcore.x15", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+     ("xdut.xoutbuf.xcore.x16", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"),
+     ("xdut.xoutbuf.xcore.x17", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
+     ("xdut.xoutbuf.xcore.x18", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"),
+     ("xdut.xoutbuf.xcore.x19", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb")),
+)
 CHARACTERISATION_VCE = 1.0
 BASE_CURRENTS = np.geomspace(0.2e-6, 40e-6, 71)
 COLLECTOR_RANGE = (0.45e-3, 5.5e-3)
@@ -144,7 +150,7 @@ def pair_devices(netlist):
     """[(pair, instance path, collector node, emitter node)] of every pair unit in this netlist."""
     devices = [("xinpair", *unit) for unit in core_units(netlist, "boostif_inpair_core", INPAIR_UNITS)]
     devices += [("xgain2", *unit) for unit in core_units(netlist, "boostif_gain2_core", GAIN2_UNITS)]
-    return devices + [(pair, *unit) for pair, units in PAIR_UNITS.items() for unit in units]
+    return devices + [("xoutbuf", *unit) for unit in core_units(netlist, "boostif_outbuf_core", OUTBUF_UNITS)]
 
 
 def main():

@@ -1,6 +1,7 @@
 boostif sixteen gain codes loaded through the logic at 100 MHz
 .include cells/boostif_inpair.spice
 .include cells/boostif_gain2.spice
+.include cells/boostif_outbuf.spice
 .include cells/boostif_dac.spice
 .include cells/boostif_analog.spice
 .include cells/boostif.spice

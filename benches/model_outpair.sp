@@ -1,6 +1,7 @@
 * boostif model fit: output pair compression and output resistance
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/boostif_outbuf.spice
 
 .param vac=0.02
 

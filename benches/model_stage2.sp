@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/boostif_gain2.spice
+.include @ROOT@/cells/boostif_outbuf.spice
 
 .param code=0 vtone=0
 

@@ -1,6 +1,7 @@
 boostif supply power at rest in the state that draws the most
 .include cells/boostif_inpair.spice
 .include cells/boostif_gain2.spice
+.include cells/boostif_outbuf.spice
 .include cells/boostif_dac.spice
 .include cells/boostif_analog.spice
 

@@ -1,6 +1,7 @@
 boostif gain of every attenuator code
 .include cells/boostif_inpair.spice
 .include cells/boostif_gain2.spice
+.include cells/boostif_outbuf.spice
 .include cells/boostif_dac.spice
 .include cells/boostif_analog.spice
 .include benches/testbed.sp

@@ -3,6 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/cells/boostif_inpair.spice
 .include @ROOT@/cells/boostif_gain2.spice
+.include @ROOT@/cells/boostif_outbuf.spice
 .include @ROOT@/cells/boostif_dac.spice
 .include @ROOT@/cells/boostif_analog.spice
 @NODESET@

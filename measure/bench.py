@@ -8,7 +8,7 @@ from pathlib import Path
 from measure import ngspice
 
 # Cells that include others; a run outside signoff takes every other cell of cells/ as a leaf
-PARENTS = ("boostif_inpair", "boostif_gain2", "boostif_dac", "boostif_analog")
+PARENTS = ("boostif_inpair", "boostif_gain2", "boostif_outbuf", "boostif_dac", "boostif_analog")
 
 
 def corner_header(root, folder):

@@ -281,6 +281,17 @@ X11 outn inp ea vss npn13g2 nx=1
 .ends boostif_gain2_core
 """
 
+DRAWN_OUTBUF_CORE = """* boostif_outbuf_core, extracted
+.subckt boostif_outbuf_core vdd outp outn inp inn ka kb ea eb vss
+X14 ka inp ea vss npn13g2 nx=1
+X15 ka inp ea vss npn13g2 nx=1
+X16 ka inp ea vss npn13g2 nx=1
+X17 kb inn eb vss npn13g2 nx=1
+X18 kb inn eb vss npn13g2 nx=1
+X19 kb inn eb vss npn13g2 nx=1
+.ends boostif_outbuf_core
+"""
+
 
 class DensityUnits(unittest.TestCase):
     root = Path(__file__).resolve().parent.parent
@@ -289,14 +300,16 @@ class DensityUnits(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory(prefix="density_")
         self.addCleanup(self.folder.cleanup)
 
-    def netlist(self, core, gain2=None):
-        """A leaf netlist that includes a core file holding core, and the gain pair core (the schematic's by default)."""
+    def netlist(self, core, gain2=None, outbuf=None):
+        """A leaf netlist that includes a core file holding core, and the gain and output pair cores (the
+        schematics' by default)."""
         folder = Path(self.folder.name)
         (folder / "core.spice").write_text(core)
         (folder / "gain2.spice").write_text(gain2 or (self.root / "cells/boostif_gain2_core.spice").read_text())
+        (folder / "outbuf.spice").write_text(outbuf or (self.root / "cells/boostif_outbuf_core.spice").read_text())
         path = folder / "cells.spice"
         path.write_text(f"* leaf cells\n.include {self.root / 'cells/boostif_bias.spice'}\n.include core.spice\n"
-                        ".include gain2.spice\n")
+                        ".include gain2.spice\n.include outbuf.spice\n")
         return path
 
     def units(self, devices, pair):
@@ -308,6 +321,9 @@ class DensityUnits(unittest.TestCase):
         inpair = self.units(devices, "xinpair")
         self.assertEqual(inpair[0], ("xdut.xinpair.xcore.xq1", "xdut.xinpair.ca", "xdut.xinpair.ea"))
         self.assertEqual(inpair[1], ("xdut.xinpair.xcore.xq2", "xdut.xinpair.cb", "xdut.xinpair.eb"))
+        outbuf = self.units(devices, "xoutbuf")
+        self.assertEqual(outbuf[0], ("xdut.xoutbuf.xcore.xq1", "xdut.xoutbuf.ka", "xdut.xoutbuf.ea"))
+        self.assertEqual(outbuf[1], ("xdut.xoutbuf.xcore.xq2", "xdut.xoutbuf.kb", "xdut.xoutbuf.eb"))
 
     def test_drawn_core(self):
         inpair = self.units(density.pair_devices(self.netlist(DRAWN_CORE)), "xinpair")
@@ -321,6 +337,12 @@ class DensityUnits(unittest.TestCase):
         self.assertEqual({unit[1:] for unit in gain2[:2]}, {("xdut.s2p", "xdut.xgain2.eb")})
         self.assertEqual({unit[1:] for unit in gain2[2:]}, {("xdut.s2n", "xdut.xgain2.ea")})
 
+    def test_drawn_outbuf_core(self):
+        outbuf = self.units(density.pair_devices(self.netlist(DRAWN_CORE, outbuf=DRAWN_OUTBUF_CORE)), "xoutbuf")
+        self.assertEqual([unit[0] for unit in outbuf], [f"xdut.xoutbuf.xcore.x{index}" for index in range(14, 20)])
+        self.assertEqual({unit[1:] for unit in outbuf[:3]}, {("xdut.xoutbuf.ka", "xdut.xoutbuf.ea")})
+        self.assertEqual({unit[1:] for unit in outbuf[3:]}, {("xdut.xoutbuf.kb", "xdut.xoutbuf.eb")})
+
     def test_unknown_or_missing_core_fails(self):
         with self.assertRaisesRegex(ngspice.SimulationError, "neither"):
             density.pair_devices(self.netlist(DRAWN_CORE.replace("X8 ", "X9 ")))
@@ -328,6 +350,8 @@ class DensityUnits(unittest.TestCase):
             density.pair_devices(self.netlist("* empty\n"))
         with self.assertRaisesRegex(ngspice.SimulationError, "no boostif_gain2_core"):
             density.pair_devices(self.netlist(DRAWN_CORE, "* empty\n"))
+        with self.assertRaisesRegex(ngspice.SimulationError, "no boostif_outbuf_core"):
+            density.pair_devices(self.netlist(DRAWN_CORE, outbuf="* empty\n"))
         with self.assertRaises(OSError):
             density.pair_devices(Path(self.folder.name) / "absent.spice")
 

@@ -10,8 +10,10 @@ xrcb vdd outp vss rsil w=6u l=40u      ; 50 ohm back-termination
 * The MIM bypass takes them out above about 220 MHz so that the 1 GHz swing stays off the collectors.
 xrka outn ka vss rppd w=16u l=7u       ; 121 ohm; Vce at least 0.57 V at 2.25 V and 125 C
 xrkb outp kb vss rppd w=16u l=7u       ; 121 ohm, matched to the other side
-xcka outn ka cap_cmim w=63u l=63u      ; 6 pF bypass
-xckb outp kb cap_cmim w=63u l=63u      ; 6 pF bypass
+* Each bypass MIM has its top plate on the collector, so that the bottom plate's capacitance to the
+* substrate sits on the 25 ohm output instead of the collector.
+xcka ka outn cap_cmim w=63u l=63u      ; 6 pF bypass
+xckb kb outp cap_cmim w=63u l=63u      ; 6 pF bypass
 
 * ABABAB row, three units a side for 3.825 mA a side
 xq1 ka inp ea vss npn13G2 Nx=1         ; one unit at I_u

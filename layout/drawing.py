@@ -137,13 +137,16 @@ class Lead:
         self.against = against
         self.pieces = []
 
-    def wire(self, layer, length, width):
-        self.pieces.append((layer, SHEET[layer] * length / width, self.current / width,
+    def wire(self, layer, length, width, current=None):
+        """A piece of metal; current, when given, is what this piece alone carries."""
+        current = self.current if current is None else current
+        self.pieces.append((layer, SHEET[layer] * length / width, current / width,
                             JMAX_METAL1 if layer == "m1" else JMAX_METAL, f"{layer} {length:g} by {width:g} um"))
         return self
 
-    def cuts(self, layer, count):
-        self.pieces.append((layer, CUT[layer] / count, self.current / count, IMAX_VIA, f"{count} {layer} cuts"))
+    def cuts(self, layer, count, current=None):
+        current = self.current if current is None else current
+        self.pieces.append((layer, CUT[layer] / count, current / count, IMAX_VIA, f"{count} {layer} cuts"))
         return self
 
     @property

@@ -42,8 +42,15 @@ def collector_and_base(drawing, x, unit):
     low, high = COLLECTOR_TRACKS[unit]
     drawing.box("m1", x - half, 1.01, x + half, 2.7)
     via1 = drawing.via1(x - half, 1.01, x + half, 2.7)
-    drawing.box("m2", x - half, 1.01, x + half, high)
     via2 = drawing.via2(x - half, low, x + half, high)
+    if unit == "a":
+        drawing.box("m2", x - half, 1.01, x + half, high)
+    else:
+        # Side b's strap narrows under side a's track to keep the collectors apart
+        other = COLLECTOR_TRACKS["a"]
+        drawing.box("m2", x - half, 1.01, x + half, other[0] - 0.3)
+        drawing.box("m2", x - 0.925, other[0] - 0.3, x + 0.925, other[1] + 0.3)
+        drawing.box("m2", x - half, other[1] + 0.3, x + half, high)
 
     base_low, base_high = BASE_TRACKS[unit]
     drawing.box("m1", x + 0.9, -1.26, x + 1.55, -1.02)
@@ -72,7 +79,7 @@ def emitter(drawing, x, unit, piece):
     return near_via1, far["via1"], far["via2"], island_via2, island_via3
 
 
-def collector_resistor(drawing, resistor, x1, side):
+def collector_resistor(drawing, resistor, x1, side, riser):
     """Collector resistor over the tracks, its bottom head down to the side's collector track; returns the
     cut counts of its head pad."""
     x2 = x1 + COLLECTOR_W
@@ -83,33 +90,38 @@ def collector_resistor(drawing, resistor, x1, side):
         drawing.box("m3", x1 + 0.02, COLLECTOR_TRACKS["b"][0], x2 - 0.02, bottom[0])
         return counts
 
-    # Side a's head reaches the lower track over the upper one on Metal4
+    # Side a's head reaches the lower track on a Metal4 riser beyond the end of the upper track, so that
+    # the two collectors do not overlap
     counts = stack(drawing, "m1", "m4", x1 + 0.02, bottom[0], x2 - 0.02, bottom[1])
-    low, high = COLLECTOR_TRACKS["a"]
-    drawing.box("m4", x1 + 0.02, low, x2 - 0.02, bottom[0])
-    counts["track"] = drawing.via3(x1 + 0.02, low, x2 - 0.02, high)
+    drawing.box("m4", riser[0], COLLECTOR_TRACKS["a"][0], riser[1], bottom[0])
     return counts
 
 
-def bypass(drawing, capacitor, side, junction_x, plate_x):
-    """6 pF MIM beside the resistors: bottom plate to the collector side's Metal4 through a Metal5 tab,
-    top plate to the output junction through a TopMetal1 tab. Returns the cut counts of both tabs."""
+def bypass(drawing, capacitor, side, junction_x, plate_x, collector):
+    """6 pF MIM beside the resistors: top plate to the collector's Metal4 through a TopMetal1 tab, bottom
+    plate to the output junction through a Metal5 tab. Returns the cut counts of both tabs."""
     sign = -1 if side == "a" else 1
     inner = sign * (plate_x + 0.6)
     drawing.place(capacitor, inner if side == "b" else inner - BYPASS_SIDE, RESISTOR_Y - 10.0)
-    tab = sorted((inner, sign * (COLLECTOR_W + 3.5)))
-    low, high = COLLECTOR_TRACKS[side][0], RESISTOR_Y - 0.13
-    drawing.box("m5", tab[0], low, tab[1], high)
-    drawing.box("m4", tab[0], low, tab[1], high)
-    plate_via4 = drawing.cuts("via4", tab[0], low, tab[1], high, VIA, VIA_SPACE, 0.06)
 
+    # Top plate to the collector: TopMetal1 onto a Metal5 island over the collector's Metal4
+    island = sorted((sign * (COLLECTOR_W + 3.5), sign * (plate_x - 1.1)))
+    low, high = collector
+    joined = sorted((island[0] if side == "a" else island[1], sign * COLLECTOR_W))
+    drawing.box("m4", joined[0], low, joined[1], high)
+    drawing.box("m5", island[0], low, island[1], high)
+    via4 = drawing.cuts("via4", island[0], low, island[1], high, VIA, VIA_SPACE, 0.06)
+    topvia1 = drawing.cuts("topvia1", island[0], low, island[1], high, TOPVIA, TOPVIA, 0.42)
+    reach = sorted((sign * (COLLECTOR_W + 3.5), sign * (plate_x + 3.0)))
+    drawing.box("topmetal1", reach[0], low, reach[1], high)
+
+    # Bottom plate to the output junction: a Metal5 tab down a stack to the junction's Metal2
     x1, x2 = sorted(junction_x)
-    island = (x1 + 0.5, JUNCTION[0] + 0.07, x2 - 0.5, JUNCTION[1])
-    counts = stack(drawing, "m2", "m5", *island)
-    counts["topvia1"] = drawing.cuts("topvia1", *island, TOPVIA, TOPVIA, 0.42)
-    reach = sorted((sign * (plate_x + 3.0), sign * 1.5))
-    drawing.box("topmetal1", reach[0], island[1], reach[1], island[3])
-    return plate_via4, counts
+    junction = (x1 + 0.5, JUNCTION[0] + 0.07, x2 - 0.5, JUNCTION[1])
+    counts = stack(drawing, "m2", "m5", *junction)
+    tab = sorted((sign * (plate_x + 0.6), sign * 1.5))
+    drawing.box("m5", tab[0], junction[1], tab[1], junction[3])
+    return {"via4": via4, "topvia1": topvia1}, counts
 
 
 def draw_outbuf_core(drawing):
@@ -161,10 +173,16 @@ def draw_outbuf_core(drawing):
     # Collector resistors side by side over the tracks, side a on the left
     resistor = drawing.pcell("rppd", w=f"{COLLECTOR_W}u", l=f"{COLLECTOR_L}u")
     spans = {"a": (-COLLECTOR_W - 1.0, -1.0), "b": (1.0, COLLECTOR_W + 1.0)}
-    head_cuts = {side: collector_resistor(drawing, resistor, spans[side][0], side) for side in "ab"}
-    drawing.box("m4", spans["b"][0] + 0.02, COLLECTOR_TRACKS["b"][0], spans["b"][1] + 10.0, RESISTOR_Y - 0.13)
+    riser = (spans["a"][0] + 0.02, sides["b"][0] - COLLECTOR_HALF - 0.5)
+    head_cuts = {side: collector_resistor(drawing, resistor, spans[side][0], side, riser) for side in "ab"}
+
+    # Metal4 over each collector track, side a's along its whole length in parallel with the Metal3
+    low, high = COLLECTOR_TRACKS["a"]
+    drawing.box("m4", sides["a"][0] - COLLECTOR_HALF, low, sides["a"][-1] + COLLECTOR_HALF, high)
+    track_via3 = drawing.via3(sides["a"][0] - COLLECTOR_HALF, low, sides["a"][-1] + COLLECTOR_HALF, high)
+    drawing.box("m4", spans["b"][0] + 0.02, COLLECTOR_TRACKS["b"][0], spans["b"][1] + 2.5, RESISTOR_Y - 0.13)
     drawing.via3(spans["b"][0] + 0.02, COLLECTOR_TRACKS["b"][0], spans["b"][1] - 0.02, COLLECTOR_TRACKS["b"][1])
-    drawing.box("m4", spans["a"][0] - 10.0, COLLECTOR_TRACKS["a"][0], spans["a"][0] + 0.02, RESISTOR_Y - 0.13)
+    collectors = {"a": (low, low + 7.6), "b": (COLLECTOR_TRACKS["b"][0], RESISTOR_Y - 0.5)}
 
     # Back-terminations over the resistors, each on an output junction with its resistor's top head
     termination = drawing.pcell("rsil", w=f"{TERMINATION_W}u", l=f"{TERMINATION_L}u")
@@ -185,7 +203,8 @@ def draw_outbuf_core(drawing):
     # Bypass MIMs outside the resistors, clear of the row's dummies
     bypass_capacitor = drawing.pcell("cmim", w=f"{BYPASS_SIDE}u", l=f"{BYPASS_SIDE}u")
     plate_x = right + 0.8
-    bypass_cuts = {side: bypass(drawing, bypass_capacitor, side, spans[side], plate_x) for side in "ab"}
+    bypass_cuts = {side: bypass(drawing, bypass_capacitor, side, spans[side], plate_x, collectors[side])
+                   for side in "ab"}
 
     # Leads of one unit's emitter: the strap, the near pad down to its piece, the far pad up to pa
     leads = []
@@ -222,12 +241,19 @@ def draw_outbuf_core(drawing):
         heads = head_cuts[side]
         lead = (Lead(f"collector lead, side {side}'s far pin along its track to the resistor head", SIDE_CURRENT,
                      0.01 * COLLECTOR, "1 % of the 121 ohm collector resistor")
-                .cuts("via1", collector_via1).wire("m2", COLLECTOR_TRACKS[side][1] - 2.7, 2 * COLLECTOR_HALF)
-                .cuts("via2", collector_via2).wire("m3", along, TRACK))
+                .cuts("via1", collector_via1, UNIT_CURRENT)
+                .wire("m2", COLLECTOR_TRACKS[side][1] - 2.7, 2 * COLLECTOR_HALF, UNIT_CURRENT)
+                .cuts("via2", collector_via2, UNIT_CURRENT))
+        if side == "b":
+            lead.wire("m2", TRACK + 0.6, 1.85, UNIT_CURRENT)
         if side == "a":
-            lead.cuts("via3", heads["track"]).wire("m4", RESISTOR_Y - COLLECTOR_TRACKS["a"][1], COLLECTOR_W)
+            # Metal3 and Metal4 in parallel have the sheet of one layer at twice the width
+            along = max(sides["a"]) - sum(riser) / 2
+            lead.wire("m3", along, 2 * TRACK).wire("m4", COLLECTOR_TRACKS["b"][1] + 0.5 - COLLECTOR_TRACKS["a"][1],
+                                                   riser[1] - riser[0])
             lead.cuts("via3", heads["via3"])
         else:
+            lead.wire("m3", along, TRACK)
             lead.wire("m3", RESISTOR_Y - COLLECTOR_TRACKS["b"][1], COLLECTOR_W)
         leads.append(lead.cuts("via2", heads["via2"]).cuts("via1", heads["via1"]))
 
@@ -245,13 +271,14 @@ def draw_outbuf_core(drawing):
                  .cuts("via1", vdd).wire("m2", TERMINATION_W / 3, 2 * (rail[1] - rail[0])))
 
     # Bypass MIM leads, counted against the resistor that they bypass
-    plate_via4, top = min(bypass_cuts.values(), key=lambda cuts: cuts[0])
-    leads.append(Lead("bypass lead, collector Metal4 to the MIM's bottom plate", 0.0, 0.01 * COLLECTOR,
+    top, bottom = min(bypass_cuts.values(), key=lambda cuts: cuts[0]["via4"])
+    leads.append(Lead("bypass lead, collector Metal4 to the MIM's top plate", 0.0, 0.01 * COLLECTOR,
                       "1 % of the 121 ohm collector resistor")
-                 .wire("m4", 10.0, RESISTOR_Y - 0.13 - COLLECTOR_TRACKS["b"][0]).cuts("via4", plate_via4))
-    leads.append(Lead("bypass lead, output junction to the MIM's top plate", 0.0, 0.01 * COLLECTOR,
+                 .cuts("via4", top["via4"]).cuts("topvia1", top["topvia1"])
+                 .wire("topmetal1", plate_x - COLLECTOR_W - 3.5, collectors["a"][1] - collectors["a"][0]))
+    leads.append(Lead("bypass lead, output junction to the MIM's bottom plate", 0.0, 0.01 * COLLECTOR,
                       "1 % of the 121 ohm collector resistor")
-                 .cuts("via2", top["via2"]).cuts("via3", top["via3"]).cuts("via4", top["via4"])
-                 .cuts("topvia1", top["topvia1"]).wire("topmetal1", plate_x - 1.0 - COLLECTOR_W / 2, JUNCTION[1] - JUNCTION[0] - 0.07))
+                 .cuts("via2", bottom["via2"]).cuts("via3", bottom["via3"]).cuts("via4", bottom["via4"])
+                 .wire("m5", plate_x + 0.6 - 1.0 - COLLECTOR_W / 2, JUNCTION[1] - JUNCTION[0] - 0.07))
     report_leads(leads)
     return leads

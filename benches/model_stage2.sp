@@ -1,6 +1,8 @@
 * boostif model fit: ladder, gain pair and output pair
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/boostif_gain2.spice
+.include @ROOT@/cells/boostif_outbuf.spice
 
 .param code=0 vtone=0
 

@@ -1,6 +1,9 @@
 * boostif output pair core with its drawn leads
 * Diagnosis copy of cells/boostif_outbuf_core.spice: every lead inside the drawn core is put in
-* series as the kit's wire resistor, at the values that layout/outbuf_core.py prints
+* series as the kit's wire resistor, at the values that layout/outbuf_core.py prints.
+* Run once on the ac bench's deck at tt, vcm 1.7 V, the other cores extracted: the schematic core
+* gave 24.682 dB at DC, 23.613 dB least gain and a 1.864 GHz band, this copy 24.616 dB, 23.556 dB
+* and 1.869 GHz.
 .subckt boostif_outbuf_core vdd outp outn inp inn ka kb ea eb vss
 * back-terminations, their half of the output junction
 xrca vdd ta vss rsil w=6u l=40u

@@ -16,6 +16,11 @@ xtb vdd vddd 0 sp sn outp outn boostif_testbed
 .control
 let worst = 0
 
+* The thin-oxide tap switches see the stage-1 outputs and the bus on their sources and drains,
+* and every tap lies between the two stage-1 outputs, so the largest gate voltage to any of
+* those four nodes bounds every switch's oxide.
+let oxide = 0
+
 * at rest, trim off and at either full scale
 foreach case 0 1 2
   if $case = 0
@@ -37,7 +42,13 @@ foreach case 0 1 2
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.kb) - v(xtb.xdut.xoutbuf.eb)))
   let worst = max(worst, vce)
-  echo "rest, trim case $case: vce = $&vce"
+  foreach node s1p s1n busp busn
+    foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let oxide = max(oxide, vecmax(v(xtb.xdut.$node) - v(xtb.xdut.g$tap)))
+      let oxide = max(oxide, vecmax(v(xtb.xdut.g$tap) - v(xtb.xdut.$node)))
+    end
+  end
+  echo "rest, trim case $case: vce = $&vce, oxide so far = $&oxide"
 end
 
 * 0.3 V differential overload, both signs, trim at full scale
@@ -55,7 +66,13 @@ foreach vid 0.3 -0.3
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.kb) - v(xtb.xdut.xoutbuf.eb)))
   let worst = max(worst, vce)
-  echo "overload $vid V: vce = $&vce"
+  foreach node s1p s1n busp busn
+    foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let oxide = max(oxide, vecmax(v(xtb.xdut.$node) - v(xtb.xdut.g$tap)))
+      let oxide = max(oxide, vecmax(v(xtb.xdut.g$tap) - v(xtb.xdut.$node)))
+    end
+  end
+  echo "overload $vid V: vce = $&vce, oxide so far = $&oxide"
 end
 
 * 1 GHz swing sized for -10 dBm into 100 ohm
@@ -77,8 +94,14 @@ tran 5p 8n 0 10p
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.kb) - v(xtb.xdut.xoutbuf.eb)))
   let worst = max(worst, vce)
+  foreach node s1p s1n busp busn
+    foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let oxide = max(oxide, vecmax(v(xtb.xdut.$node) - v(xtb.xdut.g$tap)))
+      let oxide = max(oxide, vecmax(v(xtb.xdut.g$tap) - v(xtb.xdut.$node)))
+    end
+  end
 let vswing = vecmax(v(outp,outn))
-echo "swing: out peak $&vswing V, vce = $&vce"
+echo "swing: out peak $&vswing V, vce = $&vce, oxide so far = $&oxide"
 
 * supply ramp with the logic unpowered
 alterparam vac=0
@@ -94,9 +117,16 @@ tran 1n 3u
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.ka) - v(xtb.xdut.xoutbuf.ea)))
   let vce = max(vce, vecmax(v(xtb.xdut.xoutbuf.kb) - v(xtb.xdut.xoutbuf.eb)))
   let worst = max(worst, vce)
-echo "vdd-first ramp: vce = $&vce"
+  foreach node s1p s1n busp busn
+    foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let oxide = max(oxide, vecmax(v(xtb.xdut.$node) - v(xtb.xdut.g$tap)))
+      let oxide = max(oxide, vecmax(v(xtb.xdut.g$tap) - v(xtb.xdut.$node)))
+    end
+  end
+echo "vdd-first ramp: vce = $&vce, oxide so far = $&oxide"
 
 let vce_max_v = worst
-print vce_max_v
+let switch_oxide_v = oxide
+print vce_max_v switch_oxide_v
 .endc
 .end

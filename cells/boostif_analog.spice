@@ -15,29 +15,33 @@ xoutbuf vdd vss s2p s2n outp outn tailgate boostif_outbuf
 * offset DAC on the stage-1 loads
 xdac vdd vss tailgate s1p s1n tsign tsignb t0 t1 t2 t3 t4 boostif_dac
 
-* level shifters; tap k is on with its gate low, tap 15 takes an active-low select
-xls0 sel0 gx0 g0 vdd vddd vss boostif_lvlshift
-xls1 sel1 gx1 g1 vdd vddd vss boostif_lvlshift
-xls2 sel2 gx2 g2 vdd vddd vss boostif_lvlshift
-xls3 sel3 gx3 g3 vdd vddd vss boostif_lvlshift
-xls4 sel4 gx4 g4 vdd vddd vss boostif_lvlshift
-xls5 sel5 gx5 g5 vdd vddd vss boostif_lvlshift
-xls6 sel6 gx6 g6 vdd vddd vss boostif_lvlshift
-xls7 sel7 gx7 g7 vdd vddd vss boostif_lvlshift
-xls8 sel8 gx8 g8 vdd vddd vss boostif_lvlshift
-xls9 sel9 gx9 g9 vdd vddd vss boostif_lvlshift
-xls10 sel10 gx10 g10 vdd vddd vss boostif_lvlshift
-xls11 sel11 gx11 g11 vdd vddd vss boostif_lvlshift
-xls12 sel12 gx12 g12 vdd vddd vss boostif_lvlshift
-xls13 sel13 gx13 g13 vdd vddd vss boostif_lvlshift
-xls14 sel14 gx14 g14 vdd vddd vss boostif_lvlshift
-xls15 sel15 g15 gx15 vdd vddd vss boostif_lvlshift
+* Level shifters, then the tap drive. d15 is the shifter's inverted output, because sel15 is
+* active low and the shifter's power-up keeper must leave tap 15 on.
+xls0 sel0 d0 dx0 vdd vddd vss boostif_lvlshift
+xls1 sel1 d1 dx1 vdd vddd vss boostif_lvlshift
+xls2 sel2 d2 dx2 vdd vddd vss boostif_lvlshift
+xls3 sel3 d3 dx3 vdd vddd vss boostif_lvlshift
+xls4 sel4 d4 dx4 vdd vddd vss boostif_lvlshift
+xls5 sel5 d5 dx5 vdd vddd vss boostif_lvlshift
+xls6 sel6 d6 dx6 vdd vddd vss boostif_lvlshift
+xls7 sel7 d7 dx7 vdd vddd vss boostif_lvlshift
+xls8 sel8 d8 dx8 vdd vddd vss boostif_lvlshift
+xls9 sel9 d9 dx9 vdd vddd vss boostif_lvlshift
+xls10 sel10 d10 dx10 vdd vddd vss boostif_lvlshift
+xls11 sel11 d11 dx11 vdd vddd vss boostif_lvlshift
+xls12 sel12 d12 dx12 vdd vddd vss boostif_lvlshift
+xls13 sel13 d13 dx13 vdd vddd vss boostif_lvlshift
+xls14 sel14 d14 dx14 vdd vddd vss boostif_lvlshift
+xls15 sel15 dx15 d15 vdd vddd vss boostif_lvlshift
 xls16 mag0 t0 tx0 vdd vddd vss boostif_lvlshift
 xls17 mag1 t1 tx1 vdd vddd vss boostif_lvlshift
 xls18 mag2 t2 tx2 vdd vddd vss boostif_lvlshift
 xls19 mag3 t3 tx3 vdd vddd vss boostif_lvlshift
 xls20 mag4 t4 tx4 vdd vddd vss boostif_lvlshift
 xls21 sign tsign tsignb vdd vddd vss boostif_lvlshift
+xtapdrive vdd vss s1p s1n tailgate
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_tapdrive
 
 * wire loads of the switch lines and the stage-2 to stage-3 run
 xcg0 g0 vss cparasitic c=8f

@@ -58,40 +58,42 @@ xshunt15 tapp15 tapn15 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowes
 xtermination tapp15 tapn15 vss rsil w=1u l=14.56u b=3 ; 430 ohm, so every section sees Z0
 
 * Select one tap pair
-* Every switch has its drain on the bus, where even finger counts share the drain
-* diffusion and cut its capacitance by a third.
-xswitchp0 busp g0 inp vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn0 busn g0 inn vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp1 busp g1 tapp1 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn1 busn g1 tapn1 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp2 busp g2 tapp2 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn2 busn g2 tapn2 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp3 busp g3 tapp3 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn3 busn g3 tapn3 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp4 busp g4 tapp4 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn4 busn g4 tapn4 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp5 busp g5 tapp5 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn5 busn g5 tapn5 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp6 busp g6 tapp6 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn6 busn g6 tapn6 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp7 busp g7 tapp7 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn7 busn g7 tapn7 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp8 busp g8 tapp8 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn8 busn g8 tapn8 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp9 busp g9 tapp9 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn9 busn g9 tapn9 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp10 busp g10 tapp10 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn10 busn g10 tapn10 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp11 busp g11 tapp11 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn11 busn g11 tapn11 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp12 busp g12 tapp12 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn12 busn g12 tapn12 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp13 busp g13 tapp13 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn13 busn g13 tapn13 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp14 busp g14 tapp14 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn14 busn g14 tapn14 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchp15 busp g15 tapp15 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
-xswitchn15 busn g15 tapn15 vdd sg13_hv_pmos w=16u l=0.4u ng=8 ; 16 um balances on resistance against bus capacitance
+* Thin-oxide switches, driven between vdd and a rail 1.0 V under the stage-1 common mode, give
+* about three times the conductance of an hv pMOS for each fF on the bus. Their n-wells stay at
+* vdd, because a well tied to its tap couples every off tap into the bus through the well junction.
+* Every switch has its drain on the bus, where even finger counts share the drain diffusion.
+xswitchp0 busp g0 inp vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn0 busn g0 inn vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp1 busp g1 tapp1 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn1 busn g1 tapn1 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp2 busp g2 tapp2 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn2 busn g2 tapn2 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp3 busp g3 tapp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn3 busn g3 tapn3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp4 busp g4 tapp4 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn4 busn g4 tapn4 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp5 busp g5 tapp5 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn5 busn g5 tapn5 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp6 busp g6 tapp6 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn6 busn g6 tapn6 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp7 busp g7 tapp7 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn7 busn g7 tapn7 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp8 busp g8 tapp8 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn8 busn g8 tapn8 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp9 busp g9 tapp9 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn9 busn g9 tapn9 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp10 busp g10 tapp10 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn10 busn g10 tapn10 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp11 busp g11 tapp11 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn11 busn g11 tapn11 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp12 busp g12 tapp12 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn12 busn g12 tapn12 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp13 busp g13 tapp13 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn13 busn g13 tapn13 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp14 busp g14 tapp14 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn14 busn g14 tapn14 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp15 busp g15 tapp15 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn15 busn g15 tapn15 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
 
 * Add estimated wire loads
 xwirebusp busp vss cparasitic c=19f ; bus past 16 switches and on to the gain pair, 110 um of Metal2 at 0.169 fF/um

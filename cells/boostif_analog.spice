@@ -7,8 +7,11 @@ xbias vdd vss iref tailgate boostif_bias
 * signal path
 xinpair vdd vss inp inn s1p s1n tailgate makeup clamp1 boostif_inpair
 xcmloop vdd vss inp inn s1p s1n tailgate makeup clamp1 boostif_cmloop
-xatten vdd vss s1p s1n busp busn
+xatten vdd vss s1p s1n tapbusp tapbusn
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_atten
+* bus run inside the drawn attenuator, from the far switch to its port (layout script's estimate)
+xrbusp tapbusp busp Rparasitic R=2.72
+xrbusn tapbusn busn Rparasitic R=2.72
 xgain2 vdd vss busp busn s2p s2n tailgate boostif_gain2
 xoutbuf vdd vss s2p s2n outp outn tailgate boostif_outbuf
 

@@ -37,98 +37,199 @@ xseriesn14 tapn13 tapn14 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um w
 xseriesp15 tapp14 tapp15 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
 xseriesn15 tapn14 tapn15 vss rsil w=2u l=5.63u b=0 ; 23.4 ohm series arm, 2 um wide for matching
 
-* Shunt the lines at every tap
-xshunt1 tapp1 tapn1 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt2 tapp2 tapn2 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt3 tapp3 tapn3 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt4 tapp4 tapn4 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt5 tapp5 tapn5 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt6 tapp6 tapn6 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt7 tapp7 tapn7 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt8 tapp8 tapn8 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt9 tapp9 tapn9 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt10 tapp10 tapn10 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt11 tapp11 tapn11 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt12 tapp12 tapn12 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt13 tapp13 tapn13 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt14 tapp14 tapn14 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
-xshunt15 tapp15 tapn15 vss rsil w=0.5u l=21.14u b=11 ; 3.53 kohm at the narrowest width for the least capacitance
+* Shunt the lines at every tap, ten straight segments of a serpentine, five a side of the
+* centre line; 3.54 kohm in all
+xshunt1_0 tapp1 shunt1_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt1_1 shunt1_1 shunt1_2 vss rsil w=0.5u l=24.97u b=0
+xshunt1_2 shunt1_2 shunt1_3 vss rsil w=0.5u l=24.97u b=0
+xshunt1_3 shunt1_3 shunt1_4 vss rsil w=0.5u l=24.97u b=0
+xshunt1_4 shunt1_4 shunt1_5 vss rsil w=0.5u l=24.97u b=0
+xshunt1_5 shunt1_5 shunt1_6 vss rsil w=0.5u l=24.97u b=0
+xshunt1_6 shunt1_6 shunt1_7 vss rsil w=0.5u l=24.97u b=0
+xshunt1_7 shunt1_7 shunt1_8 vss rsil w=0.5u l=24.97u b=0
+xshunt1_8 shunt1_8 shunt1_9 vss rsil w=0.5u l=24.97u b=0
+xshunt1_9 shunt1_9 tapn1 vss rsil w=0.5u l=24.97u b=0
+xshunt2_0 tapp2 shunt2_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt2_1 shunt2_1 shunt2_2 vss rsil w=0.5u l=24.97u b=0
+xshunt2_2 shunt2_2 shunt2_3 vss rsil w=0.5u l=24.97u b=0
+xshunt2_3 shunt2_3 shunt2_4 vss rsil w=0.5u l=24.97u b=0
+xshunt2_4 shunt2_4 shunt2_5 vss rsil w=0.5u l=24.97u b=0
+xshunt2_5 shunt2_5 shunt2_6 vss rsil w=0.5u l=24.97u b=0
+xshunt2_6 shunt2_6 shunt2_7 vss rsil w=0.5u l=24.97u b=0
+xshunt2_7 shunt2_7 shunt2_8 vss rsil w=0.5u l=24.97u b=0
+xshunt2_8 shunt2_8 shunt2_9 vss rsil w=0.5u l=24.97u b=0
+xshunt2_9 shunt2_9 tapn2 vss rsil w=0.5u l=24.97u b=0
+xshunt3_0 tapp3 shunt3_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt3_1 shunt3_1 shunt3_2 vss rsil w=0.5u l=24.97u b=0
+xshunt3_2 shunt3_2 shunt3_3 vss rsil w=0.5u l=24.97u b=0
+xshunt3_3 shunt3_3 shunt3_4 vss rsil w=0.5u l=24.97u b=0
+xshunt3_4 shunt3_4 shunt3_5 vss rsil w=0.5u l=24.97u b=0
+xshunt3_5 shunt3_5 shunt3_6 vss rsil w=0.5u l=24.97u b=0
+xshunt3_6 shunt3_6 shunt3_7 vss rsil w=0.5u l=24.97u b=0
+xshunt3_7 shunt3_7 shunt3_8 vss rsil w=0.5u l=24.97u b=0
+xshunt3_8 shunt3_8 shunt3_9 vss rsil w=0.5u l=24.97u b=0
+xshunt3_9 shunt3_9 tapn3 vss rsil w=0.5u l=24.97u b=0
+xshunt4_0 tapp4 shunt4_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt4_1 shunt4_1 shunt4_2 vss rsil w=0.5u l=24.97u b=0
+xshunt4_2 shunt4_2 shunt4_3 vss rsil w=0.5u l=24.97u b=0
+xshunt4_3 shunt4_3 shunt4_4 vss rsil w=0.5u l=24.97u b=0
+xshunt4_4 shunt4_4 shunt4_5 vss rsil w=0.5u l=24.97u b=0
+xshunt4_5 shunt4_5 shunt4_6 vss rsil w=0.5u l=24.97u b=0
+xshunt4_6 shunt4_6 shunt4_7 vss rsil w=0.5u l=24.97u b=0
+xshunt4_7 shunt4_7 shunt4_8 vss rsil w=0.5u l=24.97u b=0
+xshunt4_8 shunt4_8 shunt4_9 vss rsil w=0.5u l=24.97u b=0
+xshunt4_9 shunt4_9 tapn4 vss rsil w=0.5u l=24.97u b=0
+xshunt5_0 tapp5 shunt5_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt5_1 shunt5_1 shunt5_2 vss rsil w=0.5u l=24.97u b=0
+xshunt5_2 shunt5_2 shunt5_3 vss rsil w=0.5u l=24.97u b=0
+xshunt5_3 shunt5_3 shunt5_4 vss rsil w=0.5u l=24.97u b=0
+xshunt5_4 shunt5_4 shunt5_5 vss rsil w=0.5u l=24.97u b=0
+xshunt5_5 shunt5_5 shunt5_6 vss rsil w=0.5u l=24.97u b=0
+xshunt5_6 shunt5_6 shunt5_7 vss rsil w=0.5u l=24.97u b=0
+xshunt5_7 shunt5_7 shunt5_8 vss rsil w=0.5u l=24.97u b=0
+xshunt5_8 shunt5_8 shunt5_9 vss rsil w=0.5u l=24.97u b=0
+xshunt5_9 shunt5_9 tapn5 vss rsil w=0.5u l=24.97u b=0
+xshunt6_0 tapp6 shunt6_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt6_1 shunt6_1 shunt6_2 vss rsil w=0.5u l=24.97u b=0
+xshunt6_2 shunt6_2 shunt6_3 vss rsil w=0.5u l=24.97u b=0
+xshunt6_3 shunt6_3 shunt6_4 vss rsil w=0.5u l=24.97u b=0
+xshunt6_4 shunt6_4 shunt6_5 vss rsil w=0.5u l=24.97u b=0
+xshunt6_5 shunt6_5 shunt6_6 vss rsil w=0.5u l=24.97u b=0
+xshunt6_6 shunt6_6 shunt6_7 vss rsil w=0.5u l=24.97u b=0
+xshunt6_7 shunt6_7 shunt6_8 vss rsil w=0.5u l=24.97u b=0
+xshunt6_8 shunt6_8 shunt6_9 vss rsil w=0.5u l=24.97u b=0
+xshunt6_9 shunt6_9 tapn6 vss rsil w=0.5u l=24.97u b=0
+xshunt7_0 tapp7 shunt7_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt7_1 shunt7_1 shunt7_2 vss rsil w=0.5u l=24.97u b=0
+xshunt7_2 shunt7_2 shunt7_3 vss rsil w=0.5u l=24.97u b=0
+xshunt7_3 shunt7_3 shunt7_4 vss rsil w=0.5u l=24.97u b=0
+xshunt7_4 shunt7_4 shunt7_5 vss rsil w=0.5u l=24.97u b=0
+xshunt7_5 shunt7_5 shunt7_6 vss rsil w=0.5u l=24.97u b=0
+xshunt7_6 shunt7_6 shunt7_7 vss rsil w=0.5u l=24.97u b=0
+xshunt7_7 shunt7_7 shunt7_8 vss rsil w=0.5u l=24.97u b=0
+xshunt7_8 shunt7_8 shunt7_9 vss rsil w=0.5u l=24.97u b=0
+xshunt7_9 shunt7_9 tapn7 vss rsil w=0.5u l=24.97u b=0
+xshunt8_0 tapp8 shunt8_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt8_1 shunt8_1 shunt8_2 vss rsil w=0.5u l=24.97u b=0
+xshunt8_2 shunt8_2 shunt8_3 vss rsil w=0.5u l=24.97u b=0
+xshunt8_3 shunt8_3 shunt8_4 vss rsil w=0.5u l=24.97u b=0
+xshunt8_4 shunt8_4 shunt8_5 vss rsil w=0.5u l=24.97u b=0
+xshunt8_5 shunt8_5 shunt8_6 vss rsil w=0.5u l=24.97u b=0
+xshunt8_6 shunt8_6 shunt8_7 vss rsil w=0.5u l=24.97u b=0
+xshunt8_7 shunt8_7 shunt8_8 vss rsil w=0.5u l=24.97u b=0
+xshunt8_8 shunt8_8 shunt8_9 vss rsil w=0.5u l=24.97u b=0
+xshunt8_9 shunt8_9 tapn8 vss rsil w=0.5u l=24.97u b=0
+xshunt9_0 tapp9 shunt9_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt9_1 shunt9_1 shunt9_2 vss rsil w=0.5u l=24.97u b=0
+xshunt9_2 shunt9_2 shunt9_3 vss rsil w=0.5u l=24.97u b=0
+xshunt9_3 shunt9_3 shunt9_4 vss rsil w=0.5u l=24.97u b=0
+xshunt9_4 shunt9_4 shunt9_5 vss rsil w=0.5u l=24.97u b=0
+xshunt9_5 shunt9_5 shunt9_6 vss rsil w=0.5u l=24.97u b=0
+xshunt9_6 shunt9_6 shunt9_7 vss rsil w=0.5u l=24.97u b=0
+xshunt9_7 shunt9_7 shunt9_8 vss rsil w=0.5u l=24.97u b=0
+xshunt9_8 shunt9_8 shunt9_9 vss rsil w=0.5u l=24.97u b=0
+xshunt9_9 shunt9_9 tapn9 vss rsil w=0.5u l=24.97u b=0
+xshunt10_0 tapp10 shunt10_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt10_1 shunt10_1 shunt10_2 vss rsil w=0.5u l=24.97u b=0
+xshunt10_2 shunt10_2 shunt10_3 vss rsil w=0.5u l=24.97u b=0
+xshunt10_3 shunt10_3 shunt10_4 vss rsil w=0.5u l=24.97u b=0
+xshunt10_4 shunt10_4 shunt10_5 vss rsil w=0.5u l=24.97u b=0
+xshunt10_5 shunt10_5 shunt10_6 vss rsil w=0.5u l=24.97u b=0
+xshunt10_6 shunt10_6 shunt10_7 vss rsil w=0.5u l=24.97u b=0
+xshunt10_7 shunt10_7 shunt10_8 vss rsil w=0.5u l=24.97u b=0
+xshunt10_8 shunt10_8 shunt10_9 vss rsil w=0.5u l=24.97u b=0
+xshunt10_9 shunt10_9 tapn10 vss rsil w=0.5u l=24.97u b=0
+xshunt11_0 tapp11 shunt11_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt11_1 shunt11_1 shunt11_2 vss rsil w=0.5u l=24.97u b=0
+xshunt11_2 shunt11_2 shunt11_3 vss rsil w=0.5u l=24.97u b=0
+xshunt11_3 shunt11_3 shunt11_4 vss rsil w=0.5u l=24.97u b=0
+xshunt11_4 shunt11_4 shunt11_5 vss rsil w=0.5u l=24.97u b=0
+xshunt11_5 shunt11_5 shunt11_6 vss rsil w=0.5u l=24.97u b=0
+xshunt11_6 shunt11_6 shunt11_7 vss rsil w=0.5u l=24.97u b=0
+xshunt11_7 shunt11_7 shunt11_8 vss rsil w=0.5u l=24.97u b=0
+xshunt11_8 shunt11_8 shunt11_9 vss rsil w=0.5u l=24.97u b=0
+xshunt11_9 shunt11_9 tapn11 vss rsil w=0.5u l=24.97u b=0
+xshunt12_0 tapp12 shunt12_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt12_1 shunt12_1 shunt12_2 vss rsil w=0.5u l=24.97u b=0
+xshunt12_2 shunt12_2 shunt12_3 vss rsil w=0.5u l=24.97u b=0
+xshunt12_3 shunt12_3 shunt12_4 vss rsil w=0.5u l=24.97u b=0
+xshunt12_4 shunt12_4 shunt12_5 vss rsil w=0.5u l=24.97u b=0
+xshunt12_5 shunt12_5 shunt12_6 vss rsil w=0.5u l=24.97u b=0
+xshunt12_6 shunt12_6 shunt12_7 vss rsil w=0.5u l=24.97u b=0
+xshunt12_7 shunt12_7 shunt12_8 vss rsil w=0.5u l=24.97u b=0
+xshunt12_8 shunt12_8 shunt12_9 vss rsil w=0.5u l=24.97u b=0
+xshunt12_9 shunt12_9 tapn12 vss rsil w=0.5u l=24.97u b=0
+xshunt13_0 tapp13 shunt13_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt13_1 shunt13_1 shunt13_2 vss rsil w=0.5u l=24.97u b=0
+xshunt13_2 shunt13_2 shunt13_3 vss rsil w=0.5u l=24.97u b=0
+xshunt13_3 shunt13_3 shunt13_4 vss rsil w=0.5u l=24.97u b=0
+xshunt13_4 shunt13_4 shunt13_5 vss rsil w=0.5u l=24.97u b=0
+xshunt13_5 shunt13_5 shunt13_6 vss rsil w=0.5u l=24.97u b=0
+xshunt13_6 shunt13_6 shunt13_7 vss rsil w=0.5u l=24.97u b=0
+xshunt13_7 shunt13_7 shunt13_8 vss rsil w=0.5u l=24.97u b=0
+xshunt13_8 shunt13_8 shunt13_9 vss rsil w=0.5u l=24.97u b=0
+xshunt13_9 shunt13_9 tapn13 vss rsil w=0.5u l=24.97u b=0
+xshunt14_0 tapp14 shunt14_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt14_1 shunt14_1 shunt14_2 vss rsil w=0.5u l=24.97u b=0
+xshunt14_2 shunt14_2 shunt14_3 vss rsil w=0.5u l=24.97u b=0
+xshunt14_3 shunt14_3 shunt14_4 vss rsil w=0.5u l=24.97u b=0
+xshunt14_4 shunt14_4 shunt14_5 vss rsil w=0.5u l=24.97u b=0
+xshunt14_5 shunt14_5 shunt14_6 vss rsil w=0.5u l=24.97u b=0
+xshunt14_6 shunt14_6 shunt14_7 vss rsil w=0.5u l=24.97u b=0
+xshunt14_7 shunt14_7 shunt14_8 vss rsil w=0.5u l=24.97u b=0
+xshunt14_8 shunt14_8 shunt14_9 vss rsil w=0.5u l=24.97u b=0
+xshunt14_9 shunt14_9 tapn14 vss rsil w=0.5u l=24.97u b=0
+xshunt15_0 tapp15 shunt15_1 vss rsil w=0.5u l=24.97u b=0 ; 354 ohm a segment at the narrowest width for the least capacitance
+xshunt15_1 shunt15_1 shunt15_2 vss rsil w=0.5u l=24.97u b=0
+xshunt15_2 shunt15_2 shunt15_3 vss rsil w=0.5u l=24.97u b=0
+xshunt15_3 shunt15_3 shunt15_4 vss rsil w=0.5u l=24.97u b=0
+xshunt15_4 shunt15_4 shunt15_5 vss rsil w=0.5u l=24.97u b=0
+xshunt15_5 shunt15_5 shunt15_6 vss rsil w=0.5u l=24.97u b=0
+xshunt15_6 shunt15_6 shunt15_7 vss rsil w=0.5u l=24.97u b=0
+xshunt15_7 shunt15_7 shunt15_8 vss rsil w=0.5u l=24.97u b=0
+xshunt15_8 shunt15_8 shunt15_9 vss rsil w=0.5u l=24.97u b=0
+xshunt15_9 shunt15_9 tapn15 vss rsil w=0.5u l=24.97u b=0
 
-* Terminate in Z0
-xtermination tapp15 tapn15 vss rsil w=1u l=14.56u b=3 ; 430 ohm, so every section sees Z0
+* Terminate in Z0, one straight half a side
+xterminationp tapp15 termination vss rsil w=0.8u l=24.15u b=0 ; 217 ohm, so every section sees Z0
+xterminationn termination tapn15 vss rsil w=0.8u l=24.15u b=0 ; 217 ohm, matched
 
 * Select one tap pair
 * Thin-oxide switches, driven between vdd and a rail 1.0 V under the stage-1 common mode, give
 * about three times the conductance of an hv pMOS for each fF on the bus. Their n-wells stay at
 * vdd, because a well tied to its tap couples every off tap into the bus through the well junction.
-* Every switch has its drain on the bus, where even finger counts share the drain diffusion.
-xswitchp0 busp g0 inp vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn0 busn g0 inn vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp1 busp g1 tapp1 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn1 busn g1 tapn1 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp2 busp g2 tapp2 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn2 busn g2 tapn2 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp3 busp g3 tapp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn3 busn g3 tapn3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp4 busp g4 tapp4 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn4 busn g4 tapn4 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp5 busp g5 tapp5 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn5 busn g5 tapn5 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp6 busp g6 tapp6 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn6 busn g6 tapn6 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp7 busp g7 tapp7 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn7 busn g7 tapn7 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp8 busp g8 tapp8 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn8 busn g8 tapn8 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp9 busp g9 tapp9 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn9 busn g9 tapn9 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp10 busp g10 tapp10 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn10 busn g10 tapn10 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp11 busp g11 tapp11 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn11 busn g11 tapn11 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp12 busp g12 tapp12 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn12 busn g12 tapn12 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp13 busp g13 tapp13 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn13 busn g13 tapn13 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp14 busp g14 tapp14 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn14 busn g14 tapn14 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp15 busp g15 tapp15 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn15 busn g15 tapn15 vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-
-* Add estimated wire loads
-xwirebusp busp vss cparasitic c=19f ; bus past 16 switches and on to the gain pair, 110 um of Metal2 at 0.169 fF/um
-xwirebusn busn vss cparasitic c=19f ; bus past 16 switches and on to the gain pair, 110 um of Metal2 at 0.169 fF/um
-xwiretapp0 inp vss cparasitic c=2f ; tap to its switch
-xwiretapn0 inn vss cparasitic c=2f ; tap to its switch
-xwiretapp1 tapp1 vss cparasitic c=2f ; tap to its switch
-xwiretapn1 tapn1 vss cparasitic c=2f ; tap to its switch
-xwiretapp2 tapp2 vss cparasitic c=2f ; tap to its switch
-xwiretapn2 tapn2 vss cparasitic c=2f ; tap to its switch
-xwiretapp3 tapp3 vss cparasitic c=2f ; tap to its switch
-xwiretapn3 tapn3 vss cparasitic c=2f ; tap to its switch
-xwiretapp4 tapp4 vss cparasitic c=2f ; tap to its switch
-xwiretapn4 tapn4 vss cparasitic c=2f ; tap to its switch
-xwiretapp5 tapp5 vss cparasitic c=2f ; tap to its switch
-xwiretapn5 tapn5 vss cparasitic c=2f ; tap to its switch
-xwiretapp6 tapp6 vss cparasitic c=2f ; tap to its switch
-xwiretapn6 tapn6 vss cparasitic c=2f ; tap to its switch
-xwiretapp7 tapp7 vss cparasitic c=2f ; tap to its switch
-xwiretapn7 tapn7 vss cparasitic c=2f ; tap to its switch
-xwiretapp8 tapp8 vss cparasitic c=2f ; tap to its switch
-xwiretapn8 tapn8 vss cparasitic c=2f ; tap to its switch
-xwiretapp9 tapp9 vss cparasitic c=2f ; tap to its switch
-xwiretapn9 tapn9 vss cparasitic c=2f ; tap to its switch
-xwiretapp10 tapp10 vss cparasitic c=2f ; tap to its switch
-xwiretapn10 tapn10 vss cparasitic c=2f ; tap to its switch
-xwiretapp11 tapp11 vss cparasitic c=2f ; tap to its switch
-xwiretapn11 tapn11 vss cparasitic c=2f ; tap to its switch
-xwiretapp12 tapp12 vss cparasitic c=2f ; tap to its switch
-xwiretapn12 tapn12 vss cparasitic c=2f ; tap to its switch
-xwiretapp13 tapp13 vss cparasitic c=2f ; tap to its switch
-xwiretapn13 tapn13 vss cparasitic c=2f ; tap to its switch
-xwiretapp14 tapp14 vss cparasitic c=2f ; tap to its switch
-xwiretapn14 tapn14 vss cparasitic c=2f ; tap to its switch
-xwiretapp15 tapp15 vss cparasitic c=2f ; tap to its switch
-xwiretapn15 tapn15 vss cparasitic c=2f ; tap to its switch
+* Every switch has its two drains on the bus, where an even finger count shares the drain diffusion.
+xswitchp0 busp g0 inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn0 busn g0 inn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp1 busp g1 tapp1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn1 busn g1 tapn1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp2 busp g2 tapp2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn2 busn g2 tapn2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp3 busp g3 tapp3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn3 busn g3 tapn3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp4 busp g4 tapp4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn4 busn g4 tapn4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp5 busp g5 tapp5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn5 busn g5 tapn5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp6 busp g6 tapp6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn6 busn g6 tapn6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp7 busp g7 tapp7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn7 busn g7 tapn7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp8 busp g8 tapp8 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn8 busn g8 tapn8 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp9 busp g9 tapp9 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn9 busn g9 tapn9 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp10 busp g10 tapp10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn10 busn g10 tapn10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp11 busp g11 tapp11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn11 busn g11 tapn11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp12 busp g12 tapp12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn12 busn g12 tapn12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp13 busp g13 tapp13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn13 busn g13 tapn13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp14 busp g14 tapp14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn14 busn g14 tapn14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp15 busp g15 tapp15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchn15 busn g15 tapn15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
 
 .ends boostif_atten

@@ -213,7 +213,8 @@ def draw_dac_units(drawing):
         drawing.port("m3", f"d{bit}", inner[0] - 0.1, y - 0.3, inner[1] + 0.1, y + 0.3)
 
 
-CELLS = {"boostif_inpair_core": draw_inpair_core, "boostif_dac_units": draw_dac_units}
+CELLS = {"boostif_inpair_core": draw_inpair_core, "boostif_dac_units": draw_dac_units,
+         "boostif_atten": __import__("atten").draw_atten}
 
 
 def main(name, path):

@@ -1,11 +1,11 @@
 # boostif drawn core
 
 PYTHON_EXE ?= python3
-LAYOUT_CONFIGS = signoff/boostif_inpair_core.toml signoff/boostif_dac_units.toml
+LAYOUT_CONFIGS = signoff/boostif_inpair_core.toml signoff/boostif_dac_units.toml signoff/boostif_atten.toml
 
 .PHONY: gds layout-signoff layout-plots
 
-gds: build/gds/boostif_inpair_core.gds build/gds/boostif_dac_units.gds
+gds: build/gds/boostif_inpair_core.gds build/gds/boostif_dac_units.gds build/gds/boostif_atten.gds
 
 # Draw each cell on its own; the second waits for the first because the kit's PCells
 # must not be placed by two runs at once
@@ -16,6 +16,10 @@ build/gds/boostif_inpair_core.gds: layout/draw.py
 build/gds/boostif_dac_units.gds: layout/draw.py | build/gds/boostif_inpair_core.gds
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_dac_units $@
+
+build/gds/boostif_atten.gds: layout/draw.py layout/drawing.py layout/atten.py | build/gds/boostif_dac_units.gds
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/draw.py boostif_atten $@
 
 # Sign off each drawn cell on its own
 layout-signoff: gds
@@ -29,3 +33,4 @@ tt plots: gds
 layout-plots: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/boostif_inpair_core.gds doc/layout_inpair_core.png
 	$(PYTHON_EXE) layout/plot.py build/gds/boostif_dac_units.gds doc/layout_dac_units.png
+	$(PYTHON_EXE) layout/plot.py build/gds/boostif_atten.gds doc/layout_atten.png

@@ -13,6 +13,7 @@ SWITCH_W, SWITCH_L, SWITCH_NG = 16.0, 0.13, 4
 ARM_OHM = 23.4
 SWITCH_OHM = 230.0
 TAP_OHM = 107.0
+PATH_OHM = SWITCH_OHM + TAP_OHM
 
 # Tap pitch and the heights of the p half; the n half is its mirror image about y = 0 (um)
 PITCH = 8.0
@@ -21,7 +22,7 @@ ACTIVE = 3.5
 FINGER = SWITCH_W / SWITCH_NG
 SEGMENT_BOTTOM = 10.4
 LADDER_Y = 37.5
-TAP_WIRE = 2.4
+TAP_WIRE = 3.0
 
 # Layers that the shared primitives do not name
 KIT_LAYERS = {"nwell": (31, 0), "extblock": (111, 0)}
@@ -107,18 +108,24 @@ def draw_half(drawing, sign, cells, leads):
         origin = x - DEVICE_WIDTH / 2
         half.switch(switch, origin)
         top = ACTIVE + FINGER
-        columns = []
-        for column in SOURCES + DRAINS:
+        # Sources go up to Metal2 over the top of the fingers alone and drains down on Metal1, so
+        # that no Metal2 runs beside a drain column; the bus would otherwise take about 6 fF from
+        # every tap, as the first drawing did.
+        source_cuts = 0
+        for column in SOURCES:
             cx = origin + column
-            half.box("m1", cx - 0.145, ACTIVE + 0.05, cx + 0.145, top - 0.05)
-            columns.append(half.via(1, cx - 0.145, ACTIVE + 0.05, cx + 0.145, top - 0.05))
-            if column in SOURCES:
-                half.box("m2", cx - 0.145, ACTIVE, cx + 0.145, top + 1.5)
-            else:
-                half.box("m2", cx - 0.145, BUS[0], cx + 0.145, top)
+            half.box("m1", cx - 0.145, top - 1.55, cx + 0.145, top - 0.05)
+            source_cuts += half.via(1, cx - 0.145, top - 1.55, cx + 0.145, top - 0.05)
+            half.box("m2", cx - 0.145, top - 1.55, cx + 0.145, top + 1.5)
+        for column in DRAINS:
+            cx = origin + column
+            half.box("m1", cx - 0.08, ACTIVE - 0.5, cx + 0.08, ACTIVE + 0.2)
         half.box("m2", origin, top + 0.9, origin + DEVICE_WIDTH, top + 1.5)
-        half.box("m2", origin + DRAINS[0] - 0.145, BUS[0] + 0.2, origin + DRAINS[1] + 0.145, BUS[1] - 0.2)
-        drain = half.via(2, origin + DRAINS[0] - 0.145, BUS[0] + 0.2, origin + DRAINS[1] + 0.145, BUS[1] - 0.2)
+        bar = (origin + DRAINS[0] - 0.08, BUS[0], origin + DRAINS[1] + 0.08, ACTIVE - 0.5)
+        half.box("m1", *bar)
+        half.box("m2", *bar)
+        drain_cuts = half.via(1, *bar)
+        drain = half.via(2, *bar)
 
         # Gate strap over the fingers' far ends, out to the link between the halves
         half.box("poly", origin + GATES[0], top + 0.18, origin + GATES[1], top + 0.62)
@@ -127,13 +134,10 @@ def draw_half(drawing, sign, cells, leads):
         half.box("m1", x + 2.8, 0.0, x + 3.2, top + 0.53)
 
         # Each tap's lead: tap wire, the device's source columns, and its drains to the bus
-        source_cuts = sum(columns[:len(SOURCES)])
-        drain_cuts = sum(columns[len(SOURCES):])
-        leads.append(Lead(f"switch {side}{tap}, tap to source", 0.0, SWITCH_OHM / 100, "1 % of the switch")
+        leads.append(Lead(f"switch {side}{tap}, tap to source", 0.0, PATH_OHM / 100, "1 % of the switch and the tap")
                      .cuts("via1", junction).wire("m2", LADDER_Y - top - 1.2, TAP_WIRE).cuts("via1", source_cuts))
-        leads.append(Lead(f"switch {side}{tap}, drain to bus", 0.0, SWITCH_OHM / 100, "1 % of the switch")
-                     .cuts("via1", drain_cuts).wire("m2", ACTIVE - BUS[1] + 0.2, DRAINS[1] - DRAINS[0] + 0.29)
-                     .cuts("via2", drain))
+        leads.append(Lead(f"switch {side}{tap}, drain to bus", 0.0, PATH_OHM / 100, "1 % of the switch and the tap")
+                     .cuts("via1", drain_cuts).cuts("via2", drain))
 
         if tap == 0:
             continue
@@ -216,7 +220,7 @@ def draw_atten(drawing):
 
     # Bus run from the far switch to the port, the worst case for the band
     run = taps[-1] + 1.0 - (left + 2.5)
-    bus = Lead("bus, far switch to its port", 0.0, (SWITCH_OHM + TAP_OHM) / 100, "1 % of the switch and the tap")
+    bus = Lead("bus, far switch to its port", 0.0, PATH_OHM / 100, "1 % of the switch and the tap")
     bus.pieces.append(("m3", SHEET["m3"] * run / (BUS[1] - BUS[0]) / 2, 0.0, 1.0,
                        f"m3 and m4 in parallel, {run:g} by {BUS[1] - BUS[0]:g} um"))
     leads.append(bus)

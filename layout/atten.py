@@ -84,7 +84,6 @@ def draw_half(drawing, sign, cells, leads):
     segment, termination, switch = cells
     side = "p" if sign > 0 else "n"
     taps = [tap * PITCH for tap in range(SECTIONS + 1)]
-    head = ARM_L / 2 + 0.2
     segment_top = SEGMENT_BOTTOM + SHUNT_L
 
     # Series arms along the ladder line, every one the same way round; lengths[k] is the arm
@@ -108,6 +107,7 @@ def draw_half(drawing, sign, cells, leads):
         origin = x - DEVICE_WIDTH / 2
         half.switch(switch, origin)
         top = ACTIVE + FINGER
+
         # Sources go up to Metal2 over the top of the fingers alone and drains down on Metal1, so
         # that no Metal2 runs beside a drain column; the bus would otherwise take about 6 fF from
         # every tap, as the first drawing did.
@@ -170,12 +170,11 @@ def draw_half(drawing, sign, cells, leads):
             leads.append(Lead(f"termination {side}, tap 15 to the head", 0.0, 2.15, "1 % of the 215 ohm half")
                          .wire("m1", 5.6, 1.96))
 
-    # Arm wiring: half a junction at either end
-    junction_r = SHEET["m1"] * 1.97 / 1.96
+    # Arm wiring, half a junction at either end
     for tap in range(1, SECTIONS + 1):
         leads.append(Lead(f"arm {side}{tap}, its two half junctions", 0.0, ARM_OHM / 100, "1 % of 23.4 ohm")
                      .wire("m1", 1.97, 1.96))
-    return taps, junction_r
+    return taps
 
 
 def draw_atten(drawing):
@@ -188,15 +187,15 @@ def draw_atten(drawing):
 
     leads = []
     for sign in (1, -1):
-        taps, _ = draw_half(drawing, sign, cells, leads)
+        taps = draw_half(drawing, sign, cells, leads)
 
-    # One n-well under both switch rows, tied to vdd at the row's left end
+    # One n-well under both switch rows, tied to vdd at the row's left end and between columns
     left, right = taps[0] - 5.0, taps[-1] + 7.5
     outer = ACTIVE + FINGER + 0.31
     Half(drawing, 1).box("nwell", left, -outer, right, outer)
     drawing.place(tap_well, left + 0.5, -2.0)
 
-    # Well ties between the columns, so that no p+ diffusion is more than 20 um from one (LU.a)
+    # Keep every p+ diffusion within 20 um of a well tie (LU.a)
     column_tie = drawing.pcell("ntap1", w="1u", l="1.6u")
     for x in taps[:-1]:
         drawing.place(column_tie, x + 5.0, -0.8)
@@ -225,4 +224,4 @@ def draw_atten(drawing):
                        f"m3 and m4 in parallel, {run:g} by {BUS[1] - BUS[0]:g} um"))
     leads.append(bus)
     report_leads(leads)
-    print(f"  per cut: via1 {CUT['via1']} ohm; arm heads' contacts are in the kit's rsil model")
+    print(f"  via cuts at {CUT['via1']} ohm; the arm heads' own contacts are in the kit's rsil model")

@@ -9,7 +9,7 @@ xinvn inb in vss vss sg13_lv_nmos w=1u l=0.13u
 xinvp inb in vddd vddd sg13_lv_pmos w=2u l=0.13u
 
 * cross-coupled pMOS loads
-* short and narrow so that the input nMOS wins the fight, wide enough to charge a 15 um switch gate in about 1 ns
+* short and narrow so that the input nMOS wins the fight; the tap drive or a DAC switch gate is their only load
 xpa outb out vdd vdd sg13_hv_pmos w=1u l=0.45u
 xpb out outb vdd vdd sg13_hv_pmos w=1u l=0.45u
 

@@ -4,6 +4,7 @@ import sys
 
 from drawing import (CONT, HBT_PITCH, IMAX_VIA, JMAX_METAL, JMAX_METAL1, LAYERS, UNIT_CURRENT,
                      VIA, Drawing)
+from atten import draw_atten
 from gain2_core import draw_gain2_core
 from outbuf_core import draw_outbuf_core
 
@@ -215,9 +216,8 @@ def draw_dac_units(drawing):
         drawing.port("m3", f"d{bit}", inner[0] - 0.1, y - 0.3, inner[1] + 0.1, y + 0.3)
 
 
-CELLS = {"boostif_inpair_core": draw_inpair_core, "boostif_dac_units": draw_dac_units}
-CELLS["boostif_gain2_core"] = draw_gain2_core
-CELLS["boostif_outbuf_core"] = draw_outbuf_core
+CELLS = {"boostif_inpair_core": draw_inpair_core, "boostif_dac_units": draw_dac_units,
+         "boostif_gain2_core": draw_gain2_core, "boostif_outbuf_core": draw_outbuf_core, "boostif_atten": draw_atten}
 
 
 def main(name, path):

@@ -1,43 +1,44 @@
-# boostif drawn core
+# boostif drawn cells
 
 PYTHON_EXE ?= python3
-LAYOUT_CONFIGS = signoff/boostif_inpair_core.toml signoff/boostif_dac_units.toml signoff/boostif_gain2_core.toml \
-                 signoff/boostif_outbuf_core.toml
+DRAWN = boostif_inpair_core boostif_dac_units boostif_gain2_core boostif_outbuf_core boostif_atten
+LAYOUT_CONFIGS = $(DRAWN:%=signoff/%.toml)
+LAYOUT_SOURCES = layout/draw.py layout/drawing.py layout/gain2_core.py layout/outbuf_core.py layout/atten.py
 
 .PHONY: gds layout-signoff layout-plots
 
-gds: build/gds/boostif_inpair_core.gds build/gds/boostif_dac_units.gds build/gds/boostif_gain2_core.gds \
-     build/gds/boostif_outbuf_core.gds
+gds: $(DRAWN:%=build/gds/%.gds)
 
-# Draw each cell on its own; the second waits for the first because the kit's PCells
-# must not be placed by two runs at once
-build/gds/boostif_inpair_core.gds: layout/draw.py
+# Draw each cell on its own, one after the other, because the kit's PCells must not be
+# placed by two runs at once
+build/gds/boostif_inpair_core.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_inpair_core $@
 
-build/gds/boostif_dac_units.gds: layout/draw.py | build/gds/boostif_inpair_core.gds
+build/gds/boostif_dac_units.gds: $(LAYOUT_SOURCES) | build/gds/boostif_inpair_core.gds
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_dac_units $@
 
-build/gds/boostif_gain2_core.gds: layout/draw.py layout/drawing.py layout/gain2_core.py | build/gds/boostif_dac_units.gds
+build/gds/boostif_gain2_core.gds: $(LAYOUT_SOURCES) | build/gds/boostif_dac_units.gds
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_gain2_core $@
 
-build/gds/boostif_outbuf_core.gds: layout/draw.py layout/drawing.py layout/gain2_core.py layout/outbuf_core.py | build/gds/boostif_gain2_core.gds
+build/gds/boostif_outbuf_core.gds: $(LAYOUT_SOURCES) | build/gds/boostif_gain2_core.gds
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_outbuf_core $@
+
+build/gds/boostif_atten.gds: $(LAYOUT_SOURCES) | build/gds/boostif_outbuf_core.gds
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/draw.py boostif_atten $@
 
 # Sign off each drawn cell on its own
 layout-signoff: gds
 	@for config in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# The macro's benches simulate the extracted core, so everything that runs them needs the GDS
+# The macro's benches simulate the extracted cells, so everything that runs them needs the GDS
 signoff: gds layout-signoff
 tt plots: gds
 
 # Pictures of the drawn cells; the PNGs are committed with this rule
 layout-plots: gds
-	$(PYTHON_EXE) layout/plot.py build/gds/boostif_inpair_core.gds doc/layout_inpair_core.png
-	$(PYTHON_EXE) layout/plot.py build/gds/boostif_dac_units.gds doc/layout_dac_units.png
-	$(PYTHON_EXE) layout/plot.py build/gds/boostif_gain2_core.gds doc/layout_gain2_core.png
-	$(PYTHON_EXE) layout/plot.py build/gds/boostif_outbuf_core.gds doc/layout_outbuf_core.png
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/layout_$${cell#boostif_}.png || exit 1; done

@@ -7,11 +7,15 @@
 xsensep s1p sense vss rppd w=0.5u l=77u      ; 40 kohm, 0.4 % of the stage-1 differential load
 xsensen s1n sense vss rppd w=0.5u l=77u      ; 40 kohm, matched
 
-* Hang the rail one drop under the sensed level. The drop is 1.0 V, not the 1.2 V that the thin
-* oxide could carry at rest, because the 0.3 V overload lifts one stage-1 output 0.15 V over the
-* common mode and with it the on switch's source.
-xdrop sense rail vss rppd w=0.5u l=57.7u     ; 30 kohm, with the sense pair 50 kohm at 20 uA
-xsink rail tailgate vss vss sg13_hv_nmos w=4.6u l=1u   ; 20 uA, I_u / 64
+* Hang the rail one drop under the sensed level. The drop stays near 1.0 V at the slow, hot,
+* low-supply end, not the 1.2 V that the thin oxide could carry at rest, because the 0.3 V overload
+* lifts one stage-1 output 0.15 V over the common mode and with it the on switch's source.
+xdrop sense rail vss rppd w=0.5u l=57.7u     ; 30 kohm, with the sense pair 50 kohm
+xsink rail tailgate vss vss sg13_hv_nmos w=2.3u l=1u   ; 10 uA, I_u / 128
+* Give the rail a path to vss that needs no bias, so that through a supply ramp it sits at half
+* the sensed level and the selected tap conducts before the tails draw base current from the bus.
+* At rest it adds the rail's own level to the drop: (sense + 0.5 V) / 2 in all, 1.05 to 1.3 V.
+xstart rail vss vss rppd w=0.5u l=96.2u      ; 50 kohm
 * Tie the rail to the sensed level, not to vss, so that it follows the stage-1 outputs through a
 * supply ramp and takes the gate charge of a code change
 xcrail sense rail cap_cmim w=18.2u l=18.2u   ; 0.5 pF, 25 ns with the drop resistors

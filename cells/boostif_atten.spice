@@ -195,41 +195,41 @@ xterminationp tapp15 termination vss rsil w=0.8u l=24.15u b=0 ; 217 ohm, so ever
 xterminationn termination tapn15 vss rsil w=0.8u l=24.15u b=0 ; 217 ohm, matched
 
 * Select one tap pair
-* Thin-oxide switches, driven between vdd and a rail 1.0 V under the stage-1 common mode, give
+* Thin-oxide switches, driven between vdd and a rail about 1.1 V under the stage-1 common mode, give
 * about three times the conductance of an hv pMOS for each fF on the bus. Their n-wells stay at
 * vdd, because a well tied to its tap couples every off tap into the bus through the well junction.
 * Every switch has its two drains on the bus, where an even finger count shares the drain diffusion.
-xswitchp0 busp g0 inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn0 busn g0 inn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp1 busp g1 tapp1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn1 busn g1 tapn1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp2 busp g2 tapp2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn2 busn g2 tapn2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp3 busp g3 tapp3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn3 busn g3 tapn3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp4 busp g4 tapp4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn4 busn g4 tapn4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp5 busp g5 tapp5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn5 busn g5 tapn5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp6 busp g6 tapp6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn6 busn g6 tapn6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp7 busp g7 tapp7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn7 busn g7 tapn7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp8 busp g8 tapp8 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn8 busn g8 tapn8 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp9 busp g9 tapp9 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn9 busn g9 tapn9 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp10 busp g10 tapp10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn10 busn g10 tapn10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp11 busp g11 tapp11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn11 busn g11 tapn11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp12 busp g12 tapp12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn12 busn g12 tapn12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp13 busp g13 tapp13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn13 busn g13 tapn13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp14 busp g14 tapp14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn14 busn g14 tapn14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchp15 busp g15 tapp15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
-xswitchn15 busn g15 tapn15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive
+xswitchp0 busp g0 inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn0 busn g0 inn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp1 busp g1 tapp1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn1 busn g1 tapn1 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp2 busp g2 tapp2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn2 busn g2 tapn2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp3 busp g3 tapp3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn3 busn g3 tapn3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp4 busp g4 tapp4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn4 busn g4 tapn4 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp5 busp g5 tapp5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn5 busn g5 tapn5 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp6 busp g6 tapp6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn6 busn g6 tapn6 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp7 busp g7 tapp7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn7 busn g7 tapn7 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp8 busp g8 tapp8 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn8 busn g8 tapn8 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp9 busp g9 tapp9 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn9 busn g9 tapn9 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp10 busp g10 tapp10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn10 busn g10 tapn10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp11 busp g11 tapp11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn11 busn g11 tapn11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp12 busp g12 tapp12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn12 busn g12 tapn12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp13 busp g13 tapp13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn13 busn g13 tapn13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp14 busp g14 tapp14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn14 busn g14 tapn14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchp15 busp g15 tapp15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
+xswitchn15 busn g15 tapn15 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; about 230 ohm at slow process, 125 C and 1.0 V of drive, the least it gets
 
 .ends boostif_atten

@@ -26,7 +26,8 @@ iinp 0 s1p dc 0 pwl(0 0 200n 0 200.1n {istep})
 iinn 0 s1n dc 0 pwl(0 0 200n 0 200.1n {istep})
 
 * stage-1 loads as in the macro: gain code 0, trim 0
-xatten vdd 0 s1p s1n busp busn 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd boostif_atten
+xatten vdd 0 s1p s1n busp busn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_atten
+xtapdrive vdd 0 s1p s1n tailgate vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_tapdrive
 xdac vdd 0 tailgate s1p s1n 0 vdd 0 0 0 0 0 boostif_dac
 xgain2 vdd 0 busp busn s2p s2n tailgate boostif_gain2
 xoutbuf vdd 0 s2p s2n outp outn tailgate boostif_outbuf

@@ -38,23 +38,7 @@ vt4 t4 0 dc {(floor(mag/16) - 2*floor(mag/32)) * vdd}
 
 * next stage: the ladder at code 0 and the gain pair on its bus
 xatten vdd 0 s1p s1n busp busn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_atten
-vg0 g0 0 0
-vgoff goff 0 {vdd}
-rg1 g1 goff 1k
-rg2 g2 goff 1k
-rg3 g3 goff 1k
-rg4 g4 goff 1k
-rg5 g5 goff 1k
-rg6 g6 goff 1k
-rg7 g7 goff 1k
-rg8 g8 goff 1k
-rg9 g9 goff 1k
-rg10 g10 goff 1k
-rg11 g11 goff 1k
-rg12 g12 goff 1k
-rg13 g13 goff 1k
-rg14 g14 goff 1k
-rg15 g15 goff 1k
+xtapdrive vdd 0 s1p s1n tailgate vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_tapdrive
 xgain2 vdd 0 busp busn s2p s2n tailgate boostif_gain2
 xcs2p s2p 0 cparasitic c=15f
 xcs2n s2n 0 cparasitic c=15f

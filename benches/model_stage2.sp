@@ -22,40 +22,25 @@ bdn dn 0 v = 2 * v(cm) - v(dp)
 xrp dp s1p 0 rppd w=6u l=8.5u
 xrn dn s1n 0 rppd w=6u l=8.5u
 
-* the ladder, tap code selected with its gate low
+* the ladder, the code's tap selected through the tap drive
 xatten vdd 0 s1p s1n busp busn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_atten
-vg0 d0 0 dc {code==0 ? 0 : vdd}
-vg1 d1 0 dc {code==1 ? 0 : vdd}
-vg2 d2 0 dc {code==2 ? 0 : vdd}
-vg3 d3 0 dc {code==3 ? 0 : vdd}
-vg4 d4 0 dc {code==4 ? 0 : vdd}
-vg5 d5 0 dc {code==5 ? 0 : vdd}
-vg6 d6 0 dc {code==6 ? 0 : vdd}
-vg7 d7 0 dc {code==7 ? 0 : vdd}
-vg8 d8 0 dc {code==8 ? 0 : vdd}
-vg9 d9 0 dc {code==9 ? 0 : vdd}
-vg10 d10 0 dc {code==10 ? 0 : vdd}
-vg11 d11 0 dc {code==11 ? 0 : vdd}
-vg12 d12 0 dc {code==12 ? 0 : vdd}
-vg13 d13 0 dc {code==13 ? 0 : vdd}
-vg14 d14 0 dc {code==14 ? 0 : vdd}
-vg15 d15 0 dc {code==15 ? 0 : vdd}
-rg0 d0 g0 1k
-rg1 d1 g1 1k
-rg2 d2 g2 1k
-rg3 d3 g3 1k
-rg4 d4 g4 1k
-rg5 d5 g5 1k
-rg6 d6 g6 1k
-rg7 d7 g7 1k
-rg8 d8 g8 1k
-rg9 d9 g9 1k
-rg10 d10 g10 1k
-rg11 d11 g11 1k
-rg12 d12 g12 1k
-rg13 d13 g13 1k
-rg14 d14 g14 1k
-rg15 d15 g15 1k
+vg0 d0 0 dc {code==0 ? vdd : 0}
+vg1 d1 0 dc {code==1 ? vdd : 0}
+vg2 d2 0 dc {code==2 ? vdd : 0}
+vg3 d3 0 dc {code==3 ? vdd : 0}
+vg4 d4 0 dc {code==4 ? vdd : 0}
+vg5 d5 0 dc {code==5 ? vdd : 0}
+vg6 d6 0 dc {code==6 ? vdd : 0}
+vg7 d7 0 dc {code==7 ? vdd : 0}
+vg8 d8 0 dc {code==8 ? vdd : 0}
+vg9 d9 0 dc {code==9 ? vdd : 0}
+vg10 d10 0 dc {code==10 ? vdd : 0}
+vg11 d11 0 dc {code==11 ? vdd : 0}
+vg12 d12 0 dc {code==12 ? vdd : 0}
+vg13 d13 0 dc {code==13 ? vdd : 0}
+vg14 d14 0 dc {code==14 ? vdd : 0}
+vg15 d15 0 dc {code==15 ? vdd : 0}
+xtapdrive vdd 0 s1p s1n tailgate d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_tapdrive
 
 * gain pair loaded by the output pair, which drives the bench load
 xgain2 vdd 0 busp busn s2p s2n tailgate boostif_gain2

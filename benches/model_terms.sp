@@ -26,7 +26,8 @@ rsn sn inn 50
 xinpair vdd 0 inp inn s1p s1n tailgate makeup clamp1 boostif_inpair
 xcmloop vdd 0 inp inn s1p s1n tailgate makeup clamp1 boostif_cmloop
 xdac vdd 0 tailgate s1p s1n 0 vdd 0 0 0 0 0 boostif_dac
-xatten vdd 0 s1p s1n busp busn 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd boostif_atten
+xatten vdd 0 s1p s1n busp busn g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_atten
+xtapdrive vdd 0 s1p s1n tailgate vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 boostif_tapdrive
 xgain2 vdd 0 busp busn s2p s2n tailgate boostif_gain2
 xcs2p s2p 0 cparasitic c=15f
 xcs2n s2n 0 cparasitic c=15f

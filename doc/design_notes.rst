@@ -540,3 +540,86 @@ still fails. The model bench then gives 0.0069 dB of gain error at fast_hot (mod
 fast_hot). The same run found both circuit fault patches no longer applying to the release-4
 gain pair and ladder; they were rewritten as the same decade slips on the new sizes, and each
 still fails its row at tt (bandwidth 1.110 GHz, step error 0.718 dB).
+
+Via arrays and spacing in the drawn gain pair core
+--------------------------------------------------
+
+The first DRC of boostif_gain2_core failed V2.a and V2.b where a via array drawn over a track
+overlapped another Via2 array already placed there, and M2.b where the collector straps sat
+0.20 um from the load pads. Only one via array is now drawn for each metal overlap, and the load
+row was moved up 0.2 um. The kit also forbids Via4 within 0.81 um of a MIM, so the peaking
+capacitor's bottom plate is reached through a Metal5 tab whose Via4 sits 1.0 um away, and its top
+plate through TopMetal1 tabs onto Metal5 islands. A resistor head has a single 0.3 um row of
+contacts, too few cuts for the emitter lead's budget, so Metal1 pads reach outward from each head
+to take more Via1 rows.
+
+The output pair core lost band to its bypass capacitors
+-------------------------------------------------------
+
+The 9.6 pF peaking MIM of boostif_outbuf_core, drawn as one 80 by 80 um plate, failed MIM.g
+(at most 5625 um2 a MIM), so it is drawn and netlisted as two 80 by 40 um halves. The first cut
+then lost 66 MHz of band at tt against the schematic core (1.798 against 1.864 GHz, ac bench,
+extracted) and 0.18 dB at 1.5 GHz. Each collector-resistor bypass MIM had its Metal5 bottom
+plate on the collector (52 fF to vss), and side a's Metal4 plate crossed side b's track (13 fF
+between the collectors), so the collectors split their signal current between the bypass and
+that capacitance. With the top plates on the collectors the bottom-plate capacitance sits on the
+25 ohm outputs, and with side a's riser moved beyond side b's track the collectors carry 25 fF to
+vss and 9.5 fF between them (band 1.814 GHz). A 0.35 um gap left one collector's Metal4 island
+open after the mirror, which failed LVS and left the core bench without an operating point at
+slow_cold. The joining box now overlaps the riser.
+
+The tap bus floated through the supply ramp
+-------------------------------------------
+
+With thin-oxide tap switches driven from a rail hung under the stage-1 common mode, the headroom
+bench's supply ramp at slow_cold reached 1.83 V of Vce. The rail's drop needs the tail bias, so
+until the bias was up every switch stayed off, and the gain pair's base current pulled the
+floating bus down. Two drives without a bias-free path were tried (2 pF rail capacitor with a
+100 kohm drop at 10 uA gave 1.504 V in the ramp at the slow, hot point; 0.5 pF with 50 kohm at
+20 uA gave 1.832 V at slow_cold). A 50 kohm resistor from the rail to vss now holds the rail at
+half the sensed level before the bias is up, and the ramp at slow_cold gives 1.433 V (headroom
+bench, schematic ladder).
+
+Tap-to-bus coupling in the drawn ladder
+---------------------------------------
+
+The first drawing of boostif_atten gave 0.214 dB of step error at the slow, hot, low-supply
+point (code 15 at 1 GHz, steps bench, extracted). Metal2 stacked over the switches' source and
+drain columns put 6.3 fF from every tap onto its bus line, which couples the off taps into the
+bus in the way the tied n-well would. The drains now leave on Metal1 towards the bus and the
+sources rise to Metal2 only over the top 1.5 um of the fingers, which leaves 1.9 fF, and the
+step error there is 0.042 dB. The serpentine shunts also failed EXTB.b, Via3 cuts sat past the
+bus end and LU.a failed on the switch columns. One EXTBlock now covers each serpentine, Via3 is
+drawn only inside the bus, and well ties sit between the switch columns.
+
+Resistor bodies slowed every transient after the ladder was drawn
+------------------------------------------------------------------
+
+With boostif_atten extracted, the ac bench at tt took 403 s against about 60 s with its
+schematic, and the power and headroom transients 11 to 15 minutes. Magic leaves the body of every
+poly resistor as a net of its own, with capacitance to its neighbours and to vss, and signoff
+ties each such net to ground through 1e15 ohm. The drawn ladder has 182 of them (150 serpentine
+segments, 30 series arms, the termination), and the cold operating points needed gmin stepping.
+A 1e12 ohm shunt on every node (ngspice option rshunt in the configuration's spice options) brings
+the ac bench back to 70 s and gives the same figures to four digits (least gain 23.7008 dB and
+band 2.2934 GHz against 23.7008 dB and 2.2935 GHz, a copy of the tt run at vcm 1.7 V). Dropping the
+floating bodies instead also ran in 61 s but would have left under half of Magic's capacitance
+on the ladder. Note that the kit's rsil and rppd models already carry their bodies' capacitance
+to the substrate, so the extraction counts that part twice, which errs towards less band.
+
+The trimmed offset over a population is carried by the gain pair
+----------------------------------------------------------------
+
+The review's 300 samples at slow_cold put one sample over the 1.5 mV limit. A diagnosis with
+mismatch in one device group at a time (benches/offset_diagnosis.py, doc/offset_carriers.rst)
+shows that the gain pair's HBT area mismatch carries about 90 % of the part that the correction
+does not follow: its input-referred offset moves 1.27 to 1.30 times from tt to slow_cold, while
+the DAC correction moves 1.08 times, which leaves 0.33 to 0.37 mV rms there. The input pair
+itself tracks within 0.04 mV. Three cures were tried in scratch copies. Make-up sources at
+L = 0.6 um cut their own share from 0.045 to 0.036 mV rms at slow_cold and cost 20 MHz of band at
+the slow, hot, low-supply point. Stage-1 loads of about 600 ohm left the gain pair's untracked part
+at 0.321 mV and cost 76 MHz there. Four gain-pair units a side at half the unit current cut it to
+0.08 to 0.10 mV, because less high injection leaves less of the device slope that moves with
+process and temperature, but they put the pair under 0.9 of peak fT at fast_hot, and four units a
+side at the full unit current would cost about 12.75 mW against 0.2 mW of power left. No cure
+was adopted, and the targets stand in signoff/pending.

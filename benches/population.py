@@ -90,8 +90,9 @@ def record(results, seed):
              "The trim bench finds each sample's code at tt, 2.5 V and 27 C and holds it at the corner's process, "
              "supply and temperature at input common modes of 1.7, 1.8 and 1.9 V. The trimmed offset of a sample is "
              "the largest of those three magnitudes, and its drift is the larger slope from 27 C to -40 C or 125 C at "
-             "the corner's process. The samples use their own seed, not the sign-off's seeds 1 to 30. The core and the "
-             "DAC units are the extracted netlists of the drawn cells, and every other block is a schematic.", "",
+             "the corner's process. The samples use their own seed, not the sign-off's seeds 1 to 30. Every cell with "
+             "a layout in signoff/boostif.toml (the input pair core, the DAC units, the ladder, the gain pair core and the "
+             "output pair core) is the netlist extracted from its drawing, and every other block is a schematic.", "",
              "The design target is a worst trimmed offset under 1.2 mV over 300 samples at slow_cold and fast_hot, "
              "against the specification's limit of 1.5 mV.", "",
              "Results", "-------", ""]

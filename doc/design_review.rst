@@ -3,7 +3,7 @@ Design review
 
 The tables keep every finding of the plan's review, of a second review of the
 plan, of the review of release 1 and of the review of the release-2 change to
-the plan, of the review of releases 2 and 3 and of the release-4 change, with what was done about it and what covers it now. "Pending" means
+the plan, of the review of releases 2 and 3 and of the release-4 change, and of the review of release 4 and the release-5 change, with what was done about it and what covers it now. "Pending" means
 the item stands in signoff/pending. Figures name the run that gave them and
 say whether the core was extracted.
 
@@ -474,3 +474,106 @@ drawn core extracted unless another run is named; the sign-off figures are in th
      - The crossings are own rows of the ac bench and hold (2.17 GHz cold,
        1.75 GHz hot, vcm 1.7 and 1.9 V).
      - bandwidth_cross_cold and bandwidth_cross_hot rows
+
+Review of release 4, and of the release-5 change
+------------------------------------------------
+
+Numbers follow the review. Figures are from signoff sim runs of the release-5 design, with all
+five drawn cells extracted, unless another run is named; the sign-off figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - The band held only on the diagonal of process and temperature: slow
+       process and passives at 2.25 V, 125 C, vcm 1.7 V gave 1.400 GHz, and
+       hbt wcs with passives bcs at the hot crossing 1.435 GHz, because the
+       hv pMOS tap switch had its least drive and its back bias there.
+     - serious
+     - The tap switches are thin-oxide pMOS (sg13_lv_pmos, 16 um, L 0.13 um)
+       driven by boostif_tapdrive between vdd and a rail hung under the
+       stage-1 common mode. The ladder is drawn and runs extracted. The band
+       at the slow, hot, low-supply point is 2.15 GHz in the attenuator's
+       own run and holds its own row; the crossed hot case of make box is
+       recorded in doc/box.rst.
+     - bandwidth_slow_hot and step_error_slow_hot rows; make box
+   * - 42
+     - One of 300 trim samples at slow_cold exceeded 1.5 mV, eleven exceeded
+       1.0 mV, and the drift reached 8.5 uV/C; most of the process and
+       temperature shift was random.
+     - serious
+     - A diagnosis with mismatch in one device group at a time
+       (doc/offset_carriers.rst) puts about 90 % of the untracked part in
+       the gain pair's HBT area mismatch, whose input-referred share moves
+       1.27 times from tt to slow_cold against the correction's 1.08. Three
+       cures were tried and none adopted (design notes). make population runs
+       300 samples at slow_cold and fast_hot with its own seed
+       (doc/population.rst). Pending.
+     - trim bench over 30 samples in CI; make population
+   * - 43
+     - Six of eight leaf cells, among them the ladder and bus, the gain pair
+       and the output pair, were schematics with estimated wire loads.
+     - moderate
+     - boostif_gain2_core, boostif_outbuf_core and boostif_atten are drawn,
+       DRC clean, LVS matched and signed off on their own, and run extracted
+       in every bench of the macro. The parents keep tails, clamps and the
+       tap drive as schematics.
+     - each drawn cell's own configuration; every bench of the macro
+   * - 44
+     - An n-well tied to each tap would couple every off switch's drain
+       junction into the bus, worth 0.13 to 0.30 dB of step error at code 15.
+     - serious
+     - Not used. The thin-oxide switches keep their n-well at vdd. The drawn
+       ladder's first cut showed the same mechanism through 6.3 fF of
+       tap-to-bus wiring (0.214 dB); the drains now leave on Metal1 and the
+       step error at the slow, hot point is 0.044 dB.
+     - step_error_slow_hot row
+   * - 45
+     - Thin-oxide switches on a rail 1.2 V under the common mode: level
+       shifters sourced from the rail could not turn on, the power-up keeper
+       put up to 2.75 V across thin oxide, and the overload added 0.15 V.
+     - serious
+     - The level shifters stay referenced to vss and an hv inverter between
+       vdd and the rail drives each tap's gates. At power-up the keeper
+       leaves tap 15 selected and its inverter holds the gate at the rail,
+       which a 50 kohm resistor to vss keeps at half the sensed level until
+       the bias is up. The drop is (sense + 0.5 V) / 2, 1.05 to 1.3 V over
+       the box. The largest gate-to-source or gate-to-drain voltage over the
+       box, the ramp and the overload is a row against the kit's 1.65 V.
+     - switch_oxide rows (headroom bench: rest, 1 GHz swing, overload,
+       supply ramp)
+   * - 46
+     - A lead budget of 1 % of a 2 ohm degeneration half cannot be drawn,
+       and a capacitance-only extraction reads about 0.5 dB more gain than
+       the part has.
+     - moderate
+     - Leads are budgeted against the impedance they add to (3 % of a unit's
+       emitter impedance, 1 % of a load, back-termination or arm), printed
+       by make gds, and enter the parents as the kit's Rparasitic where they
+       end at a port. The share inside each drawn cell was shown once by a
+       schematic run with the estimates in place: 0.041 dB at 1.5 GHz in the
+       gain pair, 0.066 dB at DC in the output pair.
+     - make gds prints; the recorded diagnosis runs (benches/diagnosis/)
+   * - 47
+     - The ladder and peaking-capacitor faults patched schematics that no
+       longer run once their cells are drawn.
+     - moderate
+     - Both faults now patch the layout script and rebuild the GDS (the
+       ladder's section 8 arms and the gain pair's peaking MIM drawn a decade
+       short). The peaking fault moves the model's fitted gain-pair zero from
+       0.90 to 4.15 GHz.
+     - the faults check of CI
+   * - 48
+     - The offset cures cost band at the slow, hot, low-supply point.
+     - moderate
+     - Each cure was budgeted there first: longer make-up sources cost
+       20 MHz and larger stage-1 loads 76 MHz on the release-4 design. None
+       was adopted; the thin-oxide switches leave that point far over its
+       target.
+     - bandwidth_slow_hot row

@@ -2,14 +2,14 @@
 
 boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair.
 
-This is the fourth release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the input pair core and the offset DAC's unit array are drawn (DRC clean, LVS matched) and simulated extracted in every bench of the macro. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
+This is the fifth release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the whole signal path is drawn: the input pair core, the offset DAC's unit array, the attenuator with its tap switches and bus, the gain pair core and the output pair core are DRC clean, LVS matched and simulated extracted in every bench of the macro. The tap switches are thin-oxide pMOS driven from a rail under the stage-1 common mode, which holds the band at the slow process's hot, low-supply end. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
 
 The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, operating conditions, electrical characteristics, curves, the trim procedure and the limitations.
 
 ## Block diagram
 
 ```
-            rppd split-tail                      16 taps, hv pMOS mux
+            rppd split-tail                   16 taps, thin-oxide pMOS mux
  inp ──┬──► input pair ──► rppd loads ──► L-ladder ──► gain pair ──► output pair ──► outp
  inn ──┘   (2 units a side, + rhigh collector (1 dB a section, (2 units a   (3 units a side,  outn
        │    drawn core,     resistors fed by  Z0 430 ohm)      side, rppd,  121 ohm collector
@@ -25,16 +25,19 @@ The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, 
 | cell | contents |
 |---|---|
 | boostif | boostif_analog and the control logic (d_cosim with Icarus) |
-| boostif_analog | every analog block, the 22 level shifters and the estimated wire loads |
+| boostif_analog | every analog block, the 22 level shifters, the tap drive, the bus run as wire resistors and the estimated wire loads of the switch lines |
 | boostif_bias | IREF mirror, replica npn13G2 at an eighth of I_u on an eighth of a tail-reference unit; every tail carries I_u = 1.275 mA |
 | boostif_inpair | 380 ohm rppd loads, 52 ohm rhigh collector resistors (bypassed by 9.6 pF) fed at their device end by the thin-oxide pMOS make-up sources, a 3.3 ohm and 9.6 pF peaking branch across the core's degeneration, replica-biased clamp, split hv nMOS tails |
 | boostif_inpair_core (drawn) | four npn13G2 in an ABBA row with dummy ends, 10 ohm rppd degeneration split and interleaved |
 | boostif_cmloop | vcm sense (20 kohm rppd), reference divider, error amplifier, current-limited drive of the make-up gates |
 | boostif_dac | cascodes, magnitude and sign switches |
 | boostif_dac_units (drawn) | 31 unit current sources of about 27 uA (10 um by 1.5 um), each bit centred on the array, with end dummies |
-| boostif_atten | 15-section rsil L-ladder, Z0 430 ohm differential, 32 hv pMOS tap switches, bus wire of 19 fF a line from the switches' drawn pitch |
-| boostif_gain2 | four npn13G2, 176 ohm rppd loads, 45 ohm rppd degeneration with 38 ohm of it bypassed by a 4.54 pF MIM, replica-biased clamp |
-| boostif_outbuf | six npn13G2, 121 ohm rppd collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
+| boostif_atten (drawn) | 15-section rsil L-ladder, Z0 430 ohm differential, p and n ladders mirrored about the bus, 32 thin-oxide pMOS tap switches (16 um, L 0.13 um) in n-wells at vdd |
+| boostif_tapdrive | rail one drop under the sensed stage-1 common mode, 16 hv inverters that drive each tap's gates between vdd (off) and the rail (on) |
+| boostif_gain2 | replica-biased clamp, split hv nMOS tails, the drawn core's port leads as wire resistors |
+| boostif_gain2_core (drawn) | four npn13G2 in an ABBA row with dummy ends, 176 ohm rppd loads side by side, 45 ohm rppd degeneration with 38 ohm of it bypassed by a 4.54 pF MIM |
+| boostif_outbuf | split hv nMOS tails, the drawn core's port leads as wire resistors, the run to the pads |
+| boostif_outbuf_core (drawn) | six npn13G2 interleaved with dummy ends, 121 ohm rppd collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
 | boostif_lvlshift | 1.2 V to 2.5 V latch with a keeper that gives a defined state without the 1.2 V supply |
 | boostif_ctrl (rtl/) | gain and trim registers, 4-to-16 decoder; placed and routed by the kit's stock OpenROAD flow (flow/) |
 | boostif_model (model/) | Verilog-A model of boostif_analog for OpenVAF, with the same ports |
@@ -84,12 +87,27 @@ signoff/pending holds the tool row for ngspice's reversed AC, the flatness targe
 
 The curves in doc/ are made by `make plots` from runs at tt with the drawn core extracted; the [datasheet](doc/datasheet.rst) lists them with their runs.
 
-## Drawn core
+## Drawn cells
 
 ![boostif_inpair_core](doc/layout_inpair_core.png)
 ![boostif_dac_units](doc/layout_dac_units.png)
+![boostif_gain2_core](doc/layout_gain2_core.png)
+![boostif_outbuf_core](doc/layout_outbuf_core.png)
+![boostif_atten](doc/layout_atten.png)
 
-layout/draw.py draws both cells with the kit's npn13G2 cell and PCells, and `make gds` writes them to build/gds/. Every emitter and collector lead, strap, via array and Metal3 track of the input pair core is sized from the kit's current-density limits (SG13G2 Process Specification, section Maximum Current Densities), halved for 125 C, and the script prints each lead's density against its limit. Both sides' tracks sit at the same heights, so both see the same path. Each is signed off on its own by its configuration of kind analog (signoff/boostif_inpair_core.toml, signoff/boostif_dac_units.toml): DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone. `make layout-plots` redraws the pictures from the GDS.
+layout/draw.py draws every cell with the kit's npn13G2 cell and PCells (layout/drawing.py holds the common primitives, and the gain pair core, the output pair core and the attenuator have a module each), and `make gds` writes them to build/gds/. Each drawn cell is signed off on its own by its configuration of kind analog (signoff/boostif_*.toml): DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the cell alone. `make layout-plots` redraws the pictures from the GDS.
+
+| cell | arrangement | own row |
+|---|---|---|
+| boostif_inpair_core | ABBA row with dummy ends, degeneration split and interleaved, mirrored tracks | transconductance of one side |
+| boostif_dac_units | 31 units and dummies, each bit centred on the array | full-scale current |
+| boostif_gain2_core | ABBA row with dummy ends, a fixed degeneration part under each emitter, the bypassed middle part and its MIM, loads side by side | DC gain into its loads |
+| boostif_outbuf_core | six units ABABAB with dummy ends, one rsil piece under each emitter, the peaking MIM in two halves, collector resistors with their bypass MIMs, back-terminations above | DC gain into its loads |
+| boostif_atten | p and n ladders mirrored about the bus, each tap's two switches side by side at one pitch, shunts as ten-segment serpentines | attenuation of tap 5 |
+
+Magic extracts capacitance only, so the script estimates the resistance of every lead that carries signal or DC current from the kit's sheet and cut resistances (Via1 to Via4 at 9 ohm a cut) and prints it against its budget: 3 % of a unit's emitter impedance for an emitter lead, 1 % of the resistor for a load, collector-resistor, back-termination or ladder-arm lead. It also prints each piece's current density against the kit's rule at 125 C (SG13G2 Process Specification, section Maximum Current Densities, halved for 125 C) and stops on any lead over either. The closest leads are the output pair's emitter leads (0.53 against 0.79 ohm) and collector leads (1.16 against 1.21 ohm) and the gain pair's peaking link (0.83 against 0.97 ohm); the ladder arms carry 0.11 ohm against 0.23 ohm. Leads that end at a port of a drawn cell enter its parent schematic as the kit's wire resistor (Rparasitic). The share inside a cell was shown once by a schematic run with every estimate in place (benches/diagnosis/): 0.041 dB at 1.5 GHz for the gain pair core and 0.066 dB at DC for the output pair core.
+
+Magic leaves each poly resistor's body as a net of its own, tied to ground by 1e15 ohm, and the drawn ladder has 182 of them. The configuration therefore sets ngspice's node shunt to 1e12 ohm, which keeps every figure to four digits and makes the transients about six times faster (doc/design_notes.rst).
 
 ## Supply, temperature and common-mode box
 

@@ -16,7 +16,7 @@ Block diagram
 
 ::
 
-               rppd split-tail                      16 taps, hv pMOS mux
+               rppd split-tail                  16 taps, thin-oxide pMOS mux
     inp ──┬──► input pair ──► rppd loads ──► L-ladder ──► gain pair ──► output pair ──► outp
     inn ──┘   (2 units a side,  + make-up,   (1 dB a section, (2 units a   (3 units a side,  outn
           │    drawn core)      clamp)        Z0 430 ohm)     side, MIM     50 ohm back-
@@ -26,8 +26,10 @@ Block diagram
                │ tail gate line of every pair
     clk, rst_n, load_gain, load_trim, gain[3:0], trim[5:0] ──► boostif_ctrl (vddd) ──► 22 level shifters (vdd)
 
-The input pair drives a 15-section rsil ladder. One hv pMOS switch a side connects the selected
-tap to the bus of the gain pair, and the output pair drives the pads through 50 ohm
+The input pair drives a 15-section rsil ladder. One thin-oxide pMOS switch a side connects the
+selected tap to the bus of the gain pair. Its gate is driven between vdd and a rail hung 1.05
+to 1.3 V under the stage-1 common mode, so the switch keeps its drive at the hot, low-supply end of
+the box and its gate oxide stays inside the kit's 1.65 V rating, and the output pair drives the pads through 50 ohm
 back-terminations. A common-mode loop holds the input pair's load drop at
 0.225 V + (vdd - vcm) / 2, so that the spread of supply and input common mode is shared between
 the input pair and the gain pair. Collector resistors between the input pair and its loads,
@@ -115,10 +117,11 @@ hot cross   tt       2.25   125 C   typical, vcm 1.9 V       1.2 V
 Electrical characteristics
 --------------------------
 
-Every figure below is from the release-4 CI sign-off run (``signoff run signoff/boostif.toml``
-from ``make test`` in a clean clone, 20 December 2026) unless its source says otherwise. Those
-runs simulate the transistor macro with the drawn input pair core and DAC units extracted
-(capacitance only) and the other blocks as schematics with estimated wire loads. Min and max
+Every figure below is from the release-5 CI sign-off run (``signoff run signoff/boostif.toml``
+from ``make test`` in a clean clone, 21 December 2026) unless its source says otherwise. Those
+runs simulate the transistor macro with the five drawn cells extracted (capacitance only, with
+the drawn leads' resistance estimated at their ports) and the bias, the common-mode loop, the
+tap drive, the tails, the clamps and the level shifters as schematics. Min and max
 are taken over the three corners at input common modes 1.7 and 1.9 V and, where the source says
 so, over the two crossings and 30 mismatch samples at every corner. Typical is tt at
 vcm 1.7 V, or the median of the 30 samples at tt.
@@ -136,32 +139,32 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - source
    * - gain at code 0 (least from DC to 100 MHz)
      - into 100 ohm differential
-     - 21.05
-     - 23.61
-     - 24.59
+     - 21.09
+     - 23.72
+     - 24.75
      - dB
-     - corners, crossings (23.05, 22.85)
+     - corners, crossings (23.08, 23.05)
    * - gain at code 0, DC
      - dc sweep of the differential input
-     - 21.79
-     - 24.68
-     - 25.77
+     - 21.84
+     - 24.81
+     - 25.94
      - dB
      - corners (ac bench)
    * - gain droop, DC to 100 MHz
      - self-heating, code 0
-     - 0.39
-     - 1.07
-     - 1.55
+     - 0.40
+     - 1.09
+     - 1.57
      - dB
      - corners, crossings (ac bench)
    * - -3 dB bandwidth at code 0
      - below the response's largest gain, the DC gain
-     - 1.752
-     - 1.900
-     - 2.175
+     - 2.470
+     - 2.664
+     - 2.984
      - GHz
-     - corners, crossings
+     - corners, crossings; 2.106 at the slow, hot point
    * - attenuation range, code 15 against code 0
      - DC
      -
@@ -172,36 +175,36 @@ vcm 1.7 V, or the median of the 30 samples at tt.
    * - step error, codes 1 to 15
      - 10 MHz to 1 GHz
      -
-     - 0.024
-     - 0.041
+     - 0.043
+     - 0.057
      - dB
-     - corners
+     - corners; 0.045 at the slow, hot point
    * - input offset, untrimmed
      - code 0
      -
-     - 4.4
-     - 13.7
+     - 4.5
+     - 14.2
      - mV
      - corners, 30 samples
    * - input offset, trimmed
      - code found at tt, 2.5 V, 27 C, held at vcm 1.7 to 1.9 V
      -
-     - 0.23
-     - 1.33
+     - 0.26
+     - 0.89
      - mV
-     - corners, crossings (1.10), 30 samples
+     - corners, crossings (0.78), 30 samples
    * - trimmed offset drift
      - 27 C to -40 C and to 125 C
      -
-     - 1.1
-     - 3.85
+     - 1.3
+     - 4.34
      - uV/C
      - corners, 30 samples
    * - output offset, trimmed
      - any of codes 0 to 15
      -
-     - 16.3
-     - 52.0
+     - 12.4
+     - 47.4
      - mV
      - corners, 30 samples
    * - trim step, input-referred
@@ -213,11 +216,11 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - model bench fit at each corner, core extracted (doc/model.rst)
    * - output 1 dB compression
      - 1 GHz, code 0, into 100 ohm
-     - -9.08
-     - -8.46
-     - -8.12
+     - -9.16
+     - -8.50
+     - -8.16
      - dBm
-     - corners, hot crossing (-8.12)
+     - corners, hot crossing (-8.16)
    * - input IIP3, two tones at 995 and 1005 MHz
      - code 0
      -
@@ -228,14 +231,14 @@ vcm 1.7 V, or the median of the 30 samples at tt.
    * - input noise density
      - 100 MHz, code 0, source noise excluded
      -
-     - 2.29
-     - 2.38
+     - 2.14
+     - 2.20
      - nV/rtHz
      - corners, from .noise (reads up to 1.5 % high, see doc/electrothermal.rst)
    * - power
      - trim at full scale, code 0, at rest
      -
-     - 49.22
+     - 49.28
      -
      - mW
      - tt
@@ -243,9 +246,16 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - rest, -10 dBm swing, 0.3 V overload, supply ramp
      -
      - 1.318
-     - 1.459
+     - 1.460
      - V
      - corners, crossings
+   * - tap switch gate to source or drain
+     - rest, -10 dBm swing, 0.3 V overload, supply ramp
+     -
+     - 1.479
+     - 1.552
+     - V
+     - corners, crossings, slow, hot point; the kit rates 1.65 V
    * - fT at the operating density against peak fT
      - every pair
      - 0.913
@@ -255,9 +265,9 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - corners
    * - common-mode loop phase margin
      - loop broken at the make-up gates
-     - 66.5
+     - 66.4
      - 69.9
-     - 78.4
+     - 78.7
      - deg
      - corners, crossings; 72.5 deg from a closed-loop step at tt (``make cmloop-step``)
    * - start-up
@@ -269,9 +279,9 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - corners
    * - gain through the logic after power-up
      - 100 MHz, code 0 loaded after reset
-     - 21.08
-     - 23.50
-     - 24.43
+     - 21.13
+     - 23.60
+     - 24.59
      - dB
      - corners, transistor macro with the logic in d_cosim
    * - register clock
@@ -284,24 +294,29 @@ vcm 1.7 V, or the median of the 30 samples at tt.
    * - model minus transistors, least gain at code 0
      - model fitted from the block benches
      -
-     - 0.0077
-     - 0.0254
+     - 0.012
+     - 0.097
      - dB
      - corners (model bench in this run)
    * - model minus transistors, DC gain
      - model fitted from the block benches
      -
-     - 0.026
-     - 0.039
+     - 0.028
+     - 0.042
      - dB
      - corners (model bench in this run)
 
-The flatness of the gain at code 0 from DC to 1 GHz is 1.07 dB at tt, 0.90 dB at slow_cold,
-1.46 dB at fast_hot (vcm 1.7 V), 1.55 dB at the cold crossing and 0.88 dB at the hot crossing (ac
+The flatness of the gain at code 0 from DC to 1 GHz is 1.09 dB at tt, 1.18 dB at slow_cold,
+1.22 dB at fast_hot (vcm 1.7 V), 1.57 dB at the cold crossing and 0.43 dB at the hot crossing (ac
 bench in the same run). It misses its design target of 0.5 dB, mostly through the self-heating
 droop from DC to about 100 MHz. A signal that steps or that holds a DC level therefore sees up
-to 1.55 dB more gain than a tone above 100 MHz, which settles with a time constant of about
-13 ns.
+to 1.57 dB more gain than a tone above 100 MHz, which settles with a time constant of about
+13 ns. At slow_cold the top of the band also rises up to 0.54 dB over the DC gain (vcm 1.9 V).
+
+The gain-code table and the curves below are from the release-4 design (``make plots``,
+20 December 2026) and were not made again for release 5. Release 5 leaves every gain and
+attenuation in place and changes the response above about 1 GHz, where its band is 0.6 to
+0.8 GHz wider (see the table above).
 
 Gain codes
 ----------
@@ -424,9 +439,13 @@ and its records, including the two-tone IIP3 at every code (``make iip3``).
 Layout
 ------
 
-The input pair core and the DAC unit array are drawn with the kit's npn13G2 cell and PCells,
-DRC clean and LVS matched, and are simulated extracted (capacitance only) in every bench of the
-macro. The other blocks are schematics with estimated wire loads.
+The whole signal path is drawn with the kit's npn13G2 cell and PCells, DRC clean and LVS
+matched, and is simulated extracted (capacitance only) in every bench of the macro: the input
+pair core, the DAC unit array, the attenuator, the gain pair core and the output pair core.
+The bias, the common-mode loop, the tails, the clamps, the tap drive and the level shifters are
+schematics with estimated wire loads. The resistance of every drawn lead that ends at a port of
+a drawn cell is in the parent schematic as the kit's wire resistor, with the layout script's
+estimate.
 
 .. image:: layout_inpair_core.png
 
@@ -438,6 +457,23 @@ is sized from the kit's current-density limits at 125 C.
 
 boostif_dac_units: 31 unit current sources of about 27 uA (10 um by 1.5 um) and end dummies,
 each bit centred on the array.
+
+.. image:: layout_atten.png
+
+boostif_atten: the p and n ladders mirrored about the bus, each shunt a ten-segment rsil
+serpentine, and each tap's two switches side by side at one pitch along the bus.
+
+.. image:: layout_gain2_core.png
+
+boostif_gain2_core: four npn13G2 in an ABBA row between dummy ends, a 6.6 ohm rppd piece under
+each emitter, the 38 ohm middle part with its 4.54 pF MIM, and the two 176 ohm loads side by
+side.
+
+.. image:: layout_outbuf_core.png
+
+boostif_outbuf_core: six npn13G2 in an ABABAB row between dummy ends, a 6 ohm rsil piece under
+each emitter, the 9.6 pF peaking MIM in two halves, the 121 ohm collector resistors with their
+6 pF bypass MIMs and the 50 ohm back-terminations.
 
 The control logic is placed and routed by the kit's stock OpenROAD flow (``make flow``) on a
 103 um by 103 um die with 106 standard cells.
@@ -460,5 +496,6 @@ Limitations
 * The crossed process and passives corners of the box (HBT at its worst with the resistors at
   their best, and the slow process at 2.25 V and 125 C) miss some limits. The figures and
   their analysis are in doc/box.rst.
-* The output 1 dB compression and the transient figures come from schematic-level transistor
-  runs with the drawn core extracted. Nothing but the two drawn cells has been extracted.
+* The output 1 dB compression and the transient figures come from transistor runs with the
+  five drawn cells extracted (capacitance only) and the other blocks as schematics. The pads and
+  the run to them are not drawn; they are an estimated 30 fF a side.

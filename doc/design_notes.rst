@@ -623,3 +623,16 @@ at 0.321 mV and cost 76 MHz there. Four gain-pair units a side at half the unit 
 process and temperature, but they put the pair under 0.9 of peak fT at fast_hot, and four units a
 side at the full unit current would cost about 12.75 mW against 0.2 mW of power left. No cure
 was adopted, and the targets stand in signoff/pending.
+
+CI grew past its 30 minutes with the signal path drawn
+-------------------------------------------------------
+
+The first release-5 CI run took 2742 s on 8 cores, against 797 s for release 4 and the 30 minutes
+that CI aims at. It passed, but every run of the macro had become slower with the ladder
+extracted: 128 finger-split thin-oxide pMOS, 1960 capacitors and 182 floating resistor bodies.
+An operating point of the trim bench took 9.0 s against 4.7 s with the ladder's schematic
+(6.5 s with the extracted ladder but without its capacitors, the same offset to ten digits), and
+the trim bench's 90 samples took 59 % of the simulation time. ngspice's KLU solver gained 8 % on
+an operating point and lost 6 % on the ac bench, so it was not kept. The remedies not yet made
+are a capacitor-free copy of the netlist for the trim bench's DC runs and a ladder drawn with
+fewer, longer shunt segments and fewer switch fingers; ci_time in signoff/pending keeps the miss.

@@ -47,41 +47,44 @@ The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, 
 
 ## Results
 
-The figures below come from the release-4 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone with an empty HOME, 20 December 2026). It ended in SIGNOFF PASS for boostif, with all 30 rows met and the four planted faults caught, and in SIGNOFF PASS for both drawn cells. In every run of the macro boostif_inpair_core and boostif_dac_units are the netlists that Magic extracted from the drawn layout (capacitance only), and the other blocks are schematics with estimated wire loads. signoff's own table labels these figures "on the schematic" because most blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot).
+The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit 9f626a3 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 36 rows met and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), and the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V.
 
 Every gain below 500 MHz comes from the DC and transient response: the DC gain from a dc sweep of the differential input, and the 20, 100 and 300 MHz gains from one transient with three small tones after 100 ns of settling. AC is read only from 500 MHz up, where it agrees with a transient within 0.024 dB (`make agreement`), because ngspice's AC analysis reverses the HBTs' self-heating below that.
 
-| row | limit | tt | slow_cold | fast_hot | cold crossing | hot crossing | status |
-|---|---|---|---|---|---|---|---|
-| least gain at code 0, DC to 100 MHz | at least 18 dB | 23.55 dB | 21.05 dB | 24.58 dB | 23.05 dB | 22.85 dB | met |
-| bandwidth, 3 dB under the largest gain (DC included) | at least 1.5 GHz | 1.900 GHz | 1.821 GHz | 1.796 GHz | 2.175 GHz | 1.752 GHz | met |
-| step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.024 dB | 0.040 dB | 0.041 dB | | | met |
-| trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.52 mV | 1.33 mV | 0.56 mV | 1.10 mV (worse of the two) | | met |
-| output 1 dB compression, 1 GHz | at least -10 dBm | -8.46 dBm | -9.08 dBm | -8.22 dBm | | -8.12 dBm | met |
-| power, trim at full scale, gain code 0 | at most 50 mW | 49.22 mW | | | | | met |
-| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.452 V | 1.351 V | 1.459 V | 1.214 V | met |
-| fT at the operating density against peak fT | at least 0.9 | 0.925 | 0.938 | 0.913 | | | met |
-| stage-1 common-mode loop phase margin | at least 45 deg | 69.9 deg | 72.1 deg | 69.9 deg | 66.5 deg | 78.4 deg | met |
-| gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.50 dB | 21.08 dB | 24.43 dB | | | met |
-| start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | | | met |
-| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.077 dB | | | | | met |
-| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.0077 dB | 0.0254 dB | 0.0069 dB | | | met |
-| trim code accepted by the production rule | 1 | 1 in every sample | | | | | met |
-| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | met |
-| logic through d_cosim into the model, failed checks | 0 | 0 | | | | | met |
-| routed logic: setup slack, hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, 0 ns; 0 | 3.395 ns, 0.197 ns, 0 | | | | | met |
-| untrimmed input offset (reported) | | 12.8 mV | 13.7 mV | 12.7 mV | | | reported |
-| output offset over codes 0 to 15 (reported) | | 52.0 mV | 50.3 mV | 51.9 mV | | | reported |
-| input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.29 | 2.38 | 2.36 | | | met |
-| trimmed offset drift (stretch) | at most 5 uV/C | 3.50 | 3.47 | 3.85 | | | met |
-| flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.07 dB | 0.90 dB | 1.46 dB | 1.55 dB | 0.88 dB | target missed (pending) |
-| droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.07 dB | 0.90 dB | 1.18 dB | 1.55 dB | 0.39 dB | |
+| row | limit | tt | slow_cold | fast_hot | cold crossing | hot crossing | slow, hot point | status |
+|---|---|---|---|---|---|---|---|---|
+| least gain at code 0, DC to 100 MHz | at least 18 dB | 23.64 dB | 21.09 dB | 24.73 dB | 23.08 dB | 23.05 dB | | met |
+| bandwidth, 3 dB under the largest gain (DC included) | at least 1.5 GHz | 2.664 GHz | 2.585 GHz | 2.553 GHz | 2.984 GHz | 2.470 GHz | 2.106 GHz | met |
+| step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.043 dB | 0.057 dB | 0.036 dB | | | 0.045 dB | met |
+| trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.47 mV | 0.89 mV | 0.60 mV | 0.78 mV (worse of the two) | | | met |
+| output 1 dB compression, 1 GHz | at least -10 dBm | -8.50 dBm | -9.16 dBm | -8.21 dBm | | -8.16 dBm | | met |
+| power, trim at full scale, gain code 0 | at most 50 mW | 49.28 mW | | | | | | met |
+| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.429 V | 1.351 V | 1.460 V | 1.216 V | | met |
+| largest tap-switch gate to source or drain (same cases) | at most 1.65 V | 1.479 V | 1.398 V | 1.552 V | 1.502 V | 1.396 V | 1.385 V | met |
+| fT at the operating density against peak fT | at least 0.9 | 0.925 | 0.938 | 0.913 | | | | met |
+| stage-1 common-mode loop phase margin | at least 45 deg | 69.9 deg | 72.1 deg | 69.9 deg | 66.4 deg | 78.7 deg | | met |
+| gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.60 dB | 21.13 dB | 24.59 dB | | | | met |
+| start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | | | | met |
+| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.064 dB | | | | | | met |
+| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.012 dB | 0.037 dB | 0.097 dB | | | | met |
+| trim code accepted by the production rule | 1 | 1 in every sample | | | | | | met |
+| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | | met |
+| logic through d_cosim into the model, failed checks | 0 | 0 | | | | | | met |
+| routed logic: setup slack, hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, 0 ns; 0 | 3.395 ns, 0.197 ns, 0 | | | | | | met |
+| untrimmed input offset (reported) | | 13.2 mV | 14.2 mV | 13.2 mV | | | | reported |
+| output offset over codes 0 to 15 (reported) | | 45.6 mV | 43.6 mV | 47.4 mV | | | | reported |
+| input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.14 | 2.20 | 2.20 | | | | met |
+| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 4.34 | 3.85 | | | | met |
+| flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.09 dB | 1.18 dB | 1.22 dB | 1.57 dB | 0.43 dB | 0.38 dB | target missed (pending) |
+| droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.09 dB | 0.92 dB | 1.19 dB | 1.57 dB | 0.40 dB | 0.36 dB | |
 
-The flatness and droop figures are at vcm 1.7 V at the three corners (0.90, 0.74 and 1.12 dB of flatness at 1.9 V). The model's DC gain is within 0.039 dB of the transistors at every corner, and its worst error over every code from DC to 2 GHz is 0.29 dB (model bench in the same run; doc/model.rst).
+The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29 and 1.01 dB of flatness at 1.9 V). With the thin-oxide tap switches the bus no longer limits the band, so the peaking zeros, which were sized against the old bus pole, now lift the top of the band above the DC gain by up to 0.54 dB (slow_cold, vcm 1.9 V). The model's DC gain is within 0.042 dB of the transistors at every corner, and its worst error over every code from DC to 2 GHz is 0.38 dB (model bench in the same run; doc/model.rst).
 
-The planted faults are a decade slip in a ladder arm (caught by step_error), a decade slip in the gain pair's peaking capacitor, which moves the gain pair's zero that the model fits (caught by bandwidth), a degeneration width slip in the layout script (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations end in SIGNOFF PASS: boostif_inpair_core and boostif_dac_units, each DRC clean and LVS matched with one row on the cell alone. The whole of CI took 797 s (13 minutes) on 8 cores.
+The planted faults are a decade slip in a ladder arm and a decade slip in the gain pair's peaking capacitor, both typed into the layout script now that those cells run extracted (caught by step_error and by bandwidth; the peaking slip moves the gain pair's zero that the model fits from 0.90 to 4.15 GHz), a degeneration width slip in the input pair core's drawing (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations each end in SIGNOFF PASS, DRC clean and LVS matched with one row on the cell alone.
 
-signoff/pending holds the tool row for ngspice's reversed AC, the flatness target, the trimmed-offset target of 1.0 mV, the crossed corners of the box that the attempts so far did not meet (see below), and two items seen but not yet worked (the slow process's supply ramp at the cold crossing and the input pair under overload). The worst trimmed offset, 1.33 mV at slow_cold and vcm 1.9 V, keeps 0.17 mV to its limit.
+The whole of CI took 2742 s (45.7 minutes) on 8 cores, over the 30 minutes that CI aims at. The extracted ladder makes every run of the macro slower (each ac case about 85 s against about 50 s in release 4, each trim sample about 100 s against about 35 s), and the trim bench's 90 samples take 59 % of the simulation time. The cause and the next steps are in signoff/pending (ci_time).
+
+signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the flatness target, the trimmed-offset targets over 30 and over 300 samples, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.89 mV at slow_cold, is lower than release 4's 1.33 mV because the drawn ladder's extra devices change every later device's mismatch draw, not because its spread changed (see the population record).
 
 ![Gain of every code at tt](doc/gain_codes_tt.png)
 
@@ -119,7 +122,7 @@ You need the sign-off command `signoff` on the PATH; the project uses it as its 
 
 | command | what it does |
 |---|---|
-| `make tt` | every bench at the typical corner on the nominal macro, printing each row with its limit and figure (3.5 minutes on 8 cores, measured on 20 December 2026) |
+| `make tt` | every bench at the typical corner on the nominal macro, printing each row with its limit and figure (3.5 minutes on 8 cores on the release-4 design, 20 December 2026; not timed on release 5) |
 | `make test` | unit tests, the logic testbench, the drawn cells' own sign-off, then the whole sign-off; this is what CI runs |
 | `make trim-part OFFSET=8m` | the production trim procedure on a simulated part |
 | `make model`, `make iip3`, `make model-codes` | build the Verilog-A model, and run its records (doc/model.rst) |
@@ -128,5 +131,6 @@ You need the sign-off command `signoff` on the PATH; the project uses it as its 
 | `make flow` | the OpenROAD flow of boostif_ctrl, with its slack and routing violations |
 | `make plots` | the datasheet's curves from runs at tt, and the layout pictures |
 | `make box` | the supply, temperature and common-mode box with process and passives crossed (doc/box.rst) |
+| `make population` | the trim bench over a population at slow_cold and fast_hot with its own seed (doc/population.rst); POPULATION_SAMPLES sets the count, 300 by default |
 
 `.ci/run` installs what is missing and runs `make test` from a clean build.

@@ -16,6 +16,7 @@ if __package__ in (None, ""):
 from measure import ngspice  # noqa: E402
 from measure.bench import named_corner_header  # noqa: E402
 from measure.operating import Macro, say, temperature_sweep  # noqa: E402
+from measure.tables import rst_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build/offset_diagnosis"
@@ -185,13 +186,6 @@ def record(step, ratio, table, samples, command):
     lines += ["", "Command", "-------", "", "::", "", f"   {command}", ""]
     RECORD.write_text("\n".join(lines))
     say(f"record in {RECORD.relative_to(ROOT)}")
-
-
-def rst_table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    return [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule,
-            *["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows], rule]
 
 
 def main():

@@ -9,6 +9,11 @@ import sys
 import time
 from pathlib import Path
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.tables import rst_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/boostif.toml"
 FOLDER = ROOT / "build/population"
@@ -131,13 +136,6 @@ def record(results, seed):
         lines += ["::", "", f"   {found['command']}", ""]
     RECORD.write_text("\n".join(lines).rstrip() + "\n")
     say(f"record in {RECORD.relative_to(ROOT)}")
-
-
-def rst_table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    return [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule,
-            *["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows], rule]
 
 
 def main():

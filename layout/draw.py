@@ -27,10 +27,6 @@ BRIDGE = 1.4
 
 
 def draw_inpair_core(drawing):
-    # Draw the end dummies without the emitter window. A zero-biased npn13G2 made the trim
-    # bench's operating points 2.5 times slower, and a dummy needs only the surroundings.
-    npn = drawing.fixed("npn13G2")
-    dummy = drawing.without(npn, "npn13G2_dummy", [(33, 0)])
     resistor = drawing.pcell("rppd", w=f"{DEGENERATION_W}u", l=f"{DEGENERATION_L}u")
     half_l = DEGENERATION_L / 2
     count = len(PAIR_UNITS)
@@ -53,20 +49,7 @@ def draw_inpair_core(drawing):
     drawing.port("m1", "vss", left, bottom_rail - 0.5, right, bottom_rail)
 
     # Place the HBT row, dummies at the ends
-    for x in centres + dummies:
-        drawing.place(npn if x in centres else dummy, x, 0)
-        drawing.cuts("cont", x - 3.0, 3.13, x + 3.0, 3.53, CONT, 0.2, 0.08)
-
-    # Tie the dummies' terminals to the substrate frame; with no device around them, their
-    # contact bars need the plain Metal1 enclosure
-    for x in dummies:
-        drawing.box("m1", x - 0.81, -1.27, x + 0.81, -1.01)
-        drawing.box("m1", x - 0.875, 1.0, x + 0.875, 1.26)
-        drawing.box("m2", x - 0.975, -1.26, x + 0.975, 1.25)
-        drawing.box("m2", x - 0.6, 1.0, x + 0.6, 3.53)
-        drawing.via1(x - 0.9, -1.26, x + 0.9, -1.02)
-        drawing.via1(x - 0.85, 1.01, x + 0.85, 1.25)
-        drawing.via1(x - 0.6, 3.13, x + 0.6, 3.53)
+    npn = drawing.hbt_row(centres, dummies)
 
     # Wire every active unit the same way: collector up, base and emitter down
     leads = []

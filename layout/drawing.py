@@ -122,6 +122,29 @@ class Drawing:
             copy.shapes(self.layout.layer(*layer)).clear()
         return copy
 
+    def hbt_row(self, centres, dummies):
+        """The kit's npn13G2 at each centre and an emitterless copy at each dummy, with the substrate
+        contacts over their ring tops and the dummies' terminals tied to that strap; returns the npn cell."""
+        # Draw the end dummies without the emitter window. A zero-biased npn13G2 made the trim
+        # bench's operating points 2.5 times slower, and a dummy needs only the surroundings.
+        npn = self.fixed("npn13G2")
+        dummy = self.without(npn, "npn13G2_dummy", [(33, 0)])
+        for x in centres + dummies:
+            self.place(npn if x in centres else dummy, x, 0)
+            self.cuts("cont", x - 3.0, 3.13, x + 3.0, 3.53, CONT, 0.2, 0.08)
+
+        # Tie the dummies' terminals to the strap; with no device around them, their contact bars
+        # need the plain Metal1 enclosure
+        for x in dummies:
+            self.box("m1", x - 0.81, -1.27, x + 0.81, -1.01)
+            self.box("m1", x - 0.875, 1.0, x + 0.875, 1.26)
+            self.box("m2", x - 0.975, -1.26, x + 0.975, 1.25)
+            self.box("m2", x - 0.6, 1.0, x + 0.6, 3.53)
+            self.via1(x - 0.9, -1.26, x + 0.9, -1.02)
+            self.via1(x - 0.85, 1.01, x + 0.85, 1.25)
+            self.via1(x - 0.6, 3.13, x + 0.6, 3.53)
+        return npn
+
     def write(self, path):
         self.layout.write(path)
         print(f"wrote {path}")

@@ -1,6 +1,6 @@
 """boostif gain pair core layout"""
 
-from drawing import CONT, HBT_PITCH, TOPVIA, UNIT_CURRENT, VIA, VIA_SPACE, Lead, report_leads
+from drawing import HBT_PITCH, TOPVIA, UNIT_CURRENT, VIA, VIA_SPACE, Lead, report_leads
 
 # Device values, kept equal to cells/boostif_gain2_core.spice
 UNITS = ["a", "b", "b", "a"]
@@ -38,26 +38,6 @@ def stack(drawing, lower, upper, x1, y1, x2, y2):
 def head_pad(drawing, x1, y1, x2, y2, upper="m3"):
     """A Metal1 pad over a resistor head, stacked up to upper; returns the Via1 count."""
     return stack(drawing, "m1", upper, x1, y1, x2, y2)["via1"]
-
-
-def hbt_row(drawing, centres, dummies, left, right):
-    """The kit's npn13G2 row with emitterless dummies, the substrate strap over the ring tops and the
-    dummies' terminals tied to it."""
-    npn = drawing.fixed("npn13G2")
-    dummy = drawing.without(npn, "npn13G2_dummy", [(33, 0)])
-    drawing.port("m1", "vss", left, 3.13, right, 3.53)
-    for x in centres + dummies:
-        drawing.place(npn if x in centres else dummy, x, 0)
-        drawing.cuts("cont", x - 3.0, 3.13, x + 3.0, 3.53, CONT, 0.2, 0.08)
-    for x in dummies:
-        drawing.box("m1", x - 0.81, -1.27, x + 0.81, -1.01)
-        drawing.box("m1", x - 0.875, 1.0, x + 0.875, 1.26)
-        drawing.box("m2", x - 0.975, -1.26, x + 0.975, 1.25)
-        drawing.box("m2", x - 0.6, 1.0, x + 0.6, 3.53)
-        drawing.via1(x - 0.9, -1.26, x + 0.9, -1.02)
-        drawing.via1(x - 0.85, 1.01, x + 0.85, 1.25)
-        drawing.via1(x - 0.6, 3.13, x + 0.6, 3.53)
-    return npn
 
 
 def split_tracks(drawing, centres, units, names, y, height, reach, bridge):
@@ -135,7 +115,8 @@ def draw_gain2_core(drawing):
     centres = [(index - (count - 1) / 2) * HBT_PITCH for index in range(count)]
     dummies = [centres[0] - HBT_PITCH, centres[-1] + HBT_PITCH]
     left, right = dummies[0] - 3.35, dummies[1] + 3.35
-    hbt_row(drawing, centres, dummies, left, right)
+    drawing.port("m1", "vss", left, 3.13, right, 3.53)
+    drawing.hbt_row(centres, dummies)
 
     # Collectors and bases
     collector_cuts = [collector_and_base(drawing, x) for x in centres]

@@ -1,7 +1,7 @@
 """boostif output pair core layout"""
 
 from drawing import HBT_PITCH, TOPVIA, UNIT_CURRENT, VIA, VIA_SPACE, Lead, report_leads
-from gain2_core import hbt_row, stack
+from gain2_core import stack
 
 # Device values, kept equal to cells/boostif_outbuf_core.spice
 UNITS = ["a", "b", "a", "b", "a", "b"]
@@ -129,7 +129,8 @@ def draw_outbuf_core(drawing):
     centres = [(index - (count - 1) / 2) * HBT_PITCH for index in range(count)]
     dummies = [centres[0] - HBT_PITCH, centres[-1] + HBT_PITCH]
     left, right = dummies[0] - 3.35, dummies[1] + 3.35
-    hbt_row(drawing, centres, dummies, left, right)
+    drawing.port("m1", "vss", left, 3.13, right, 3.53)
+    drawing.hbt_row(centres, dummies)
     sides = {side: [x for x, unit in zip(centres, UNITS) if unit == side] for side in "ab"}
 
     # Collectors, bases and their tracks

@@ -8,7 +8,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import ngspice  # noqa: E402
-from measure.bench import corner_header, leaf_netlist, work_folder  # noqa: E402
+from measure.bench import corner_header, dc_netlist, leaf_netlist, work_folder  # noqa: E402
 from measure.operating import SEARCH_CORNER, SEARCH_VCM, Macro, say, temperature_sweep  # noqa: E402
 from trim.search import TrimError, judge, search  # noqa: E402
 
@@ -26,7 +26,8 @@ def main():
     folder = work_folder(root, "trim")
     header = corner_header(root, folder)
     typical = folder / "header_search.spice"
-    macro = Macro(root, folder, leaf_netlist(root, folder), typical)
+    # Every run of this bench is a DC analysis, so the wiring capacitors are left out
+    macro = Macro(root, folder, dc_netlist(leaf_netlist(root, folder), folder), typical)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     say(f"trim bench at {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}, in {folder}")
 

@@ -45,6 +45,25 @@ def leaf_netlist(root, folder):
     return path
 
 
+
+def dc_netlist(netlist, folder):
+    """A copy of a leaf netlist without its capacitor cards, for benches that run only DC analyses.
+
+    The extracted cells carry thousands of wiring capacitors, which carry no current at DC but
+    cost every operating point about a quarter of its time."""
+    kept, dropping = [], False
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = line[:1] in ("C", "c")
+        if not dropping:
+            kept.append(line)
+    path = Path(folder) / "cells_dc.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
 def work_folder(root, bench):
     folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/bench" / bench)
     folder.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import density, trim as trim_bench
-from measure import ft, ngspice, operating, p1db, steps, tones
+from measure import bench, ft, ngspice, operating, p1db, steps, tones
 
 
 def parabola_ft(currents, peak_current=2.7e-3, peak_ghz=350.0, curvature=60.0):
@@ -32,6 +32,25 @@ class Tones(unittest.TestCase):
         print("tones: a window shorter than a period of the lowest tone fails", flush=True)
         with self.assertRaises(ValueError):
             tones.phasors(self.time, np.sin(2 * np.pi * 20e6 * self.time), (20e6,), start=130e-9)
+
+
+class DcNetlist(unittest.TestCase):
+    def test_capacitors_dropped_and_the_rest_kept(self):
+        print("dc netlist: capacitor cards and their continuations dropped, devices kept")
+        text = ("* cells\n.subckt cell a b vss\nX0 a b vss rppd l=0.5u\n+ w=10u\nCw0 a b 4.5e-16\n"
+                "c1 a vss\n+ 2e-15\nRfloat0 n 0 1e15\nxcw a vss cparasitic c=20f\n.ends\n")
+        with tempfile.TemporaryDirectory() as folder:
+            source = Path(folder) / "cells.spice"
+            source.write_text(text)
+            lines = bench.dc_netlist(source, folder).read_text().splitlines()
+        self.assertEqual(lines, ["* cells", ".subckt cell a b vss", "X0 a b vss rppd l=0.5u", "+ w=10u",
+                                 "Rfloat0 n 0 1e15", "xcw a vss cparasitic c=20f", ".ends"])
+
+    def test_missing_netlist_fails(self):
+        print("dc netlist: a missing netlist fails")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                bench.dc_netlist(Path(folder) / "none.spice", folder)
 
 
 class DbmHelpers(unittest.TestCase):

@@ -116,6 +116,17 @@ Magic leaves each poly resistor's body as a net of its own, tied to ground by 1e
 
 `make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-4 design. Both crossings hold at tt. With hbt wcs and the passives at bcs the least gain falls to 17.59 dB and the output compresses at -10.03 dBm at the cold crossing, and the band ends at 1.437 GHz at the hot one. The slow process at the hot crossing has 1.400 GHz of band at vcm 1.7 V. These cases are listed in signoff/pending with their analysis and attempts.
 
+## Trimmed offset over a population
+
+`make population` runs the trim bench at slow_cold and fast_hot over a population with its own seed (17, so sample seeds 170001 and up, none of the sign-off's), and benches/population.py writes doc/population.rst from the runs. It is not part of CI. Its last run took 60 samples a corner, not the 300 of the design target, because a sample costs about 1.6 to 2.1 core-minutes on the release-5 design and 600 samples would take about 17 core-hours. It ran on the release-5 circuits of commit 323e01a, started on 21 December 2026 at 6 cores beside `make box`; the trim bench's capacitor-free DC netlist (commit fc1f277, the same figures to six digits) landed while it ran, so the later samples used it.
+
+| corner | samples | worst trimmed | over 1.0 mV | over 0.5 mV | worst drift | untrimmed sigma |
+|---|---|---|---|---|---|---|
+| slow_cold | 60 | 0.915 mV | 0 | 19 | 4.61 uV/C | 6.50 mV |
+| fast_hot | 60 | 0.647 mV | 0 | 2 | 5.43 uV/C | 5.90 mV |
+
+No sample exceeds the 1.5 mV limit or the 1.2 mV target, but 60 samples cannot show the one-in-300 tail that the review found on release 4 (1.689 mV at slow_cold), and one fast_hot sample drifts 5.43 uV/C against the 5 uV/C stretch row. A diagnosis with mismatch in one device group at a time (benches/offset_diagnosis.py, doc/offset_carriers.rst, release-4 cells as schematics, 8 samples a group) puts about 90 % of the offset that the correction does not follow in the gain pair's HBT area mismatch. The three cures tried are in doc/design_notes.rst; none was adopted, and the targets stand in signoff/pending.
+
 ## Use
 
 You need the sign-off command `signoff` on the PATH; the project uses it as its sign-off tool, and only a last line of `SIGNOFF PASS` from it is signed off. You also need ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, OpenVAF, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts (FLOW_HOME), KLayout with a Python that has the klayout module (named by PYTHON_EXE), Magic and netgen, GNU make and Python 3 with NumPy. `make plots` also needs matplotlib.

@@ -30,7 +30,7 @@ copy of the configuration to ``build/box/boostif.toml`` with the crossed corners
 ``signoff sim`` on it once for each case, and prints the figures as it goes. Each case leaves
 its run folder and log under ``build/box/``, and ``build/box/results.rst`` tabulates every case
 on record. ``-j`` sets the cores of each run (2 by default), and ``--corner`` and ``--crossing``
-pick cases. The whole box took about 14 minutes on three cores in its last run. It is not part of CI.
+pick cases. The whole box took about 47 minutes on two cores in its last run. It is not part of CI.
 
 ======================  =======  ========  ==============
 corner                  process  hbt       res and cap
@@ -49,48 +49,43 @@ search, needs mismatch samples and is left out.
 Results
 -------
 
-The figures below are from the release-4 design (input-pair collector resistors fed by the
-make-up sources, the peaking branch across the input pair's degeneration, 121 ohm rppd
-output-pair collector resistors, the 430 ohm ladder and the bus wire sized from the switch
-pitch) with the core extracted, from one run of ``python3 benches/box.py -j 3`` on
-20 December 2026, with the release-3 drawing of the input pair core, because the core's
-release-4 mends (current densities, mirrored tracks) were not yet merged; that run was not
-repeated. The ac figures come from the true response: the DC gain from a dc sweep,
-20 and 100 MHz from a transient, AC only from 500 MHz. The limits are the specification's.
+The figures below are from the release-5 design (thin-oxide tap switches driven from the tap
+drive's rail, and every drawn cell extracted: the input pair core, the DAC units, the ladder,
+the gain pair core and the output pair core), from one run of ``python3 benches/box.py -j 2`` on
+21 December 2026 on the circuits of commit 323e01a, beside the population run. The ac figures
+come from the true response: the DC gain from a dc sweep, 20 and 100 MHz from a transient, AC
+only from 500 MHz. The limits are the specification's, and the switch's gate oxide is held to
+the kit's 1.65 V.
 
 ==========================  =======  =======  =========  =========  =========  =========
 figure                      tt       tt       hbt wcs,   hbt wcs,   hbt bcs,   hbt bcs,
-                            cold     hot      pass. bcs  pass. bcs  pass. wcs  pass. wcs
-                                              cold       hot        cold       hot
+                                              pass. bcs  pass. bcs  pass. wcs  pass. wcs
+                            cold     hot      cold       hot        cold       hot
 ==========================  =======  =======  =========  =========  =========  =========
-density.ft_fraction         0.934    0.945    0.937      0.951      0.931      0.936
-cmloop.d1_error_mv          11.9     8.3      -14.1      -15.7      38.8       33.2
-cmloop.phase_margin_deg     66.5     78.4     67.4       80.0       65.5       76.9
-ac.gain_least_db            23.05    22.85    17.59      18.02      28.46      27.29
-ac.bw3_ghz                  2.172    1.750    1.703      1.437      2.543      1.960
-ac.flatness_db              1.55     0.89     1.86       1.80       1.55       0.51
-steps.step_error_db         0.027    0.015    0.041      0.043      0.042      0.015
-p1db.op1db_dbm              -9.10    -8.12    -10.03     -8.79      -8.27      -7.66
-headroom.vce_max_v          1.459    1.214    1.490      1.181      1.485      1.252
-function.gain_db            22.96    22.75    17.56      17.98      28.16      26.78
+density.ft_fraction         0.936    0.946    0.939      0.953      0.932      0.937
+cmloop.d1_error_mv          11.9     8.4      -14.1      -15.5      38.9       33.3
+cmloop.phase_margin_deg     66.4     78.7     67.4       80.3       65.5       77.0
+ac.gain_least_db            23.08    23.05    17.74      18.50      28.41      27.32
+ac.bw3_ghz                  2.984    2.470    2.595      2.163      3.078      2.485
+ac.flatness_db              1.57     0.43     1.78       0.84       2.00       1.10
+steps.step_error_db         0.040    0.029    0.036      0.036      0.052      0.039
+p1db.op1db_dbm              -9.10    -8.16    -10.14     -8.80      -8.37      -7.61
+headroom.vce_max_v          1.460    1.216    1.487      1.182      1.488      1.255
+headroom.switch_oxide_v     1.502    1.396    1.472      1.373      1.528      1.415
+function.gain_db            23.01    22.96    17.72      18.46      28.12      26.80
 function.settle_ns          0        0        0          0          0          0
 ==========================  =======  =======  =========  =========  =========  =========
 
 Both crossings hold at the typical corner, where they are own rows of the sign-off
-configuration. With hbt wcs and the passives at bcs the least gain is 17.59 dB at the cold
-crossing (under 18 dB; 19.33 dB at DC, the rest is the droop), the band at the hot crossing
-1.437 GHz (under 1.5 GHz) and compression at the cold crossing -10.03 dBm (under -10 dBm).
-With hbt bcs and the passives at wcs the common-mode loop bench first found no operating point
-at the cold crossing (gmin and source stepping failed), because its starting point had no
-values for the make-up gates, the error amplifier and the collectors behind the new input-pair
-collector resistors. With those starting values it converges there with 65.5 degrees of margin
-and a stage-1 drop 38.8 mV above its rule (``signoff sim build/box/boostif.toml cmloop --corner
-hbt_bcs_passives_wcs --at vdd=2.75 --at temp=-40 --at vcm=1.7``, 20 December 2026); the other
-figures of the table are from the box run and were not rerun.
+configuration. The band now holds in every case: with hbt wcs and the passives at bcs the hot
+crossing reaches 2.163 GHz (1.437 GHz in release 4), because the thin-oxide switches keep their
+drive there. Two limits are still missed with hbt wcs and the passives at bcs at the cold
+crossing: the least gain is 17.74 dB (19.51 dB at DC, the rest is the droop; 17.59 dB in
+release 4) and compression comes at -10.14 dBm (-10.03 dBm in release 4). Both are listed in
+signoff/pending with their analysis and attempts. The largest Vce of the box is 1.488 V (hbt bcs
+with the passives at wcs, cold), over the 1.47 V design target and under the 1.5 V limit.
 
-The release-3 run of the same script (AC response, 100 ohm output-pair collector resistors,
-the p1db sweep from 1 mV) read, in the same order: least gain 21.74, 23.36, 16.27, 18.21, 27.21
-and 28.23 dB; band 1.984, 1.543, 1.964, 1.4993, 1.977 and 1.551 GHz; flatness 2.99, 0.92, 2.51,
-1.15, 3.51 and 0.83 dB; p1db -9.17, -8.20, -10.14, -8.81, -8.44 and -7.90 dBm; vce_max 1.435,
-1.228, 1.478, 1.176, 1.491 and 1.284 V. Its gain and band figures came from the AC analysis,
-which reverses the electrothermal loop, so they are not comparable below 500 MHz.
+The release-4 run of the same script read, in the same order: least gain 23.05, 22.85, 17.59,
+18.02, 28.46 and 27.29 dB; band 2.172, 1.750, 1.703, 1.437, 2.543 and 1.960 GHz; p1db -9.10,
+-8.12, -10.03, -8.79, -8.27 and -7.66 dBm; vce_max 1.459, 1.214, 1.490, 1.181, 1.485 and
+1.252 V.

@@ -493,9 +493,9 @@ Limitations
   simulate the macro's transistors, take gains below 500 MHz from a dc sweep or a transient
   (doc/electrothermal.rst). The behavioural model has no self-heating of its own, so its AC
   is its true response.
-* The crossed process and passives corners of the box (HBT at its worst with the resistors at
-  their best, and the slow process at 2.25 V and 125 C) miss some limits. The figures and
-  their analysis are in doc/box.rst.
+* With the HBT at its worst and the resistors at their best, at 2.75 V, -40 C and vcm 1.7 V,
+  the least gain (17.74 dB) and the output compression (-10.14 dBm) miss their limits. The
+  band holds in every crossed case. The figures and their analysis are in doc/box.rst.
 * The output 1 dB compression and the transient figures come from transistor runs with the
   five drawn cells extracted (capacitance only) and the other blocks as schematics. The pads and
   the run to them are not drawn; they are an estimated 30 fF a side.

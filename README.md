@@ -114,7 +114,7 @@ Magic leaves each poly resistor's body as a net of its own, tied to ground by 1e
 
 ## Supply, temperature and common-mode box
 
-`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-4 design. Both crossings hold at tt. With hbt wcs and the passives at bcs the least gain falls to 17.59 dB and the output compresses at -10.03 dBm at the cold crossing, and the band ends at 1.437 GHz at the hot one. The slow process at the hot crossing has 1.400 GHz of band at vcm 1.7 V. These cases are listed in signoff/pending with their analysis and attempts.
+`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-5 design with every drawn cell extracted. Both crossings hold at tt, and the band now holds in every case (2.163 GHz at the hot crossing with hbt wcs and the passives at bcs, 1.437 GHz in release 4). With hbt wcs and the passives at bcs the least gain is 17.74 dB and the output compresses at -10.14 dBm at the cold crossing, both under their limits. These two cases are listed in signoff/pending with their analysis and attempts.
 
 ## Trimmed offset over a population
 

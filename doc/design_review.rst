@@ -499,9 +499,9 @@ five drawn cells extracted, unless another run is named; the sign-off figures ar
      - The tap switches are thin-oxide pMOS (sg13_lv_pmos, 16 um, L 0.13 um)
        driven by boostif_tapdrive between vdd and a rail hung under the
        stage-1 common mode. The ladder is drawn and runs extracted. The band
-       at the slow, hot, low-supply point is 2.15 GHz in the attenuator's
-       own run and holds its own row; the crossed hot case of make box is
-       recorded in doc/box.rst.
+       at the slow, hot, low-supply point is 2.106 GHz with 0.045 dB of step
+       error (release-5 CI run, own rows), and the crossed hot case of make
+       box reaches 2.163 GHz (doc/box.rst).
      - bandwidth_slow_hot and step_error_slow_hot rows; make box
    * - 42
      - One of 300 trim samples at slow_cold exceeded 1.5 mV, eleven exceeded

@@ -9,7 +9,7 @@ if __package__ in (None, ""):
 
 from measure import ngspice  # noqa: E402
 from measure.bench import corner_header, dc_netlist, leaf_netlist, work_folder  # noqa: E402
-from measure.operating import SEARCH_CORNER, SEARCH_VCM, Macro, say, temperature_sweep  # noqa: E402
+from measure.operating import SEARCH_CORNER, SEARCH_VCM, Macro, say, temperature_point  # noqa: E402
 from trim.search import TrimError, judge, search  # noqa: E402
 
 DRIFT_TEMPS = (-40.0, 125.0)
@@ -54,27 +54,28 @@ def main():
     say(f"  step to magnitude {verdict.neighbour}: {verdict.step * 1e3:.4f} mV, "
         + ("accepted" if verdict.accepted else f"refused: {verdict.reason}"))
 
-    # Solve the corner's process and supply at 27 C once, where every sweep below starts; from the
-    # typical solution each sweep's first point needed gmin stepping at slow_cold
+    # Solve the corner's process and supply at 27 C once, where the drift starts and from whose
+    # nodesets every point below is solved; from the typical solution gmin stepping was needed at slow_cold
+    warm = found.residual
     if not at_search:
         start = folder / "header_corner_27c.spice"
         start.write_text(ngspice.retarget(header.read_text(), temp=27))
-        macro.offset(start, 0, *held)
+        warm = macro.offset(start, 0, *held)[1]
 
-    # Hold the code from 27 C to each end and at each common mode at the corner, one run for all
+    # Hold the code at each end of the temperature range and at each common mode at the corner, one run for all
     ends = sorted({*DRIFT_TEMPS, temperature} - {27.0})
-    cases = [(f"end{index}", temperature_sweep(end), 0, *held, SEARCH_VCM) for index, end in enumerate(ends)]
+    cases = [(f"end{index}", temperature_point(end), 0, *held, SEARCH_VCM) for index, end in enumerate(ends)]
     others = [vcm for vcm in COMMON_MODES if vcm != SEARCH_VCM]
-    cases += [(f"vcm{index}", temperature_sweep(temperature), 0, *held, vcm) for index, vcm in enumerate(others)]
+    cases += [(f"vcm{index}", temperature_point(temperature), 0, *held, vcm) for index, vcm in enumerate(others)]
     if not at_search:
-        cases.append(("untrimmed", temperature_sweep(temperature), 0, 0, 0, SEARCH_VCM))
+        cases.append(("untrimmed", temperature_point(temperature), 0, 0, 0, SEARCH_VCM))
 
     # At the search corner, add both crossings of the box, supply and common mode moving with temperature
     for index, (vdd, celsius, vcm) in enumerate(CROSSINGS if at_search else ()):
         slopes = ((vcm - SEARCH_VCM) / (vdd - SEARCH_CORNER["vdd"]), (vdd - SEARCH_CORNER["vdd"]) / (celsius - 27))
-        cases.append((f"cross{index}", temperature_sweep(celsius), 0, *held, SEARCH_VCM, slopes))
+        cases.append((f"cross{index}", temperature_point(celsius), 0, *held, SEARCH_VCM, slopes))
     held_readings = macro.series(header, cases)
-    offsets = {27.0: held_readings["end0"][0]}
+    offsets = {27.0: warm}
     for index, end in enumerate(ends):
         offsets[end] = held_readings[f"end{index}"][1]
         say(f"  trimmed offset at {end:g} C: {offsets[end] * 1e3:+.4f} mV (27 C: {offsets[27.0] * 1e3:+.4f} mV)")
@@ -90,7 +91,7 @@ def main():
 
     # Read the output offset at the gain codes that bound it, one run for all
     codes = range(16) if every_code else BOUNDING_CODES
-    cases = [(f"gain{gain}", temperature_sweep(temperature), gain, *held, SEARCH_VCM) for gain in codes]
+    cases = [(f"gain{gain}", temperature_point(temperature), gain, *held, SEARCH_VCM) for gain in codes]
     output_readings = macro.series(header, cases, servo=False)
     outputs = {gain: output_readings[f"gain{gain}"][1] for gain in codes}
     for gain, value in outputs.items():

@@ -9,7 +9,7 @@
 @NODESET@
 
 * supplies and reference current into the pin. The analog supply moves with temperature by
-* v(vddslope) V/K, so that one temperature sweep from 27 C reaches a crossing of the box; a
+* v(vddslope) V/K, so that one temperature point (or a sweep from 27 C) reaches a crossing of the box; a
 * supply sweep nested in a temperature sweep fell back to gmin stepping at every reset.
 vvddslope vddslope 0 @VDDSLOPE@
 bvdd vdd 0 v = {vdd} + v(vddslope) * (temper - 27)

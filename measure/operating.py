@@ -17,6 +17,7 @@ INPUT_LIMIT = 0.15
 SEARCH_CORNER = dict(process="tt", res="typ", cap="typ", hbt="typ", temp=27, vdd=2.5, params={"vddd": 1.2})
 SEARCH_VCM = 1.8
 MAX_TEMPERATURE_STEP = 7.0
+WARMING_STEP = 25.0
 
 # Node voltages near the rest point, for a header's first run; the self-heating HBTs can run away from zero
 START = """.nodeset v(xdut.tailgate)=0.9 v(xdut.xbias.rep)=1.74 v(null)=0 v(xdut.makeup)={vdd-0.61}
@@ -49,6 +50,42 @@ def temperature_sweep(end, start=27.0):
         return "op"
     count = max(1, math.ceil(abs(end - start) / MAX_TEMPERATURE_STEP))
     return f"dc temp {start:g} {end:g} {(end - start) / count:.6g}"
+
+
+def temperature_point(end, start=27.0):
+    """The analysis that reads one temperature from the nodesets of a solution at start: a point
+    solved directly when it is colder, a sweep in steps of at most 25 K when it is warmer, or an op
+    when they are equal.
+
+    Measured on a slow_cold sample from its 27 C solution: -40 C directly takes 18 Newton
+    iterations, where a 7 K sweep down falls into gmin stepping and takes about 50 a point; 125 C
+    directly fails Newton and needs gmin stepping (about 500 iterations), where a sweep up takes
+    about 8 a point. series() falls back to the 7 K sweep when the analysis does not converge.
+    """
+    if abs(end - start) < 1e-9:
+        return "op"
+    if end < start:
+        return f"dc temp {end:g} {end:g} 1"
+    count = max(1, math.ceil((end - start) / WARMING_STEP))
+    return f"dc temp {start:g} {end:g} {(end - start) / count:.6g}"
+
+
+def swept(analysis):
+    """The 7 K temperature sweep from 27 C in place of a temperature_point() analysis, or None when
+    the analysis is no such point or is that sweep already."""
+    words = analysis.split()
+    if words[:2] != ["dc", "temp"] or len(words) != 5:
+        return None
+    sweep = temperature_sweep(float(words[3]))
+    return None if sweep == analysis.strip() else sweep
+
+
+def single(analysis):
+    """True for an analysis of one point, whose vectors ngspice keeps as scalars."""
+    if analysis == "op":
+        return True
+    words = analysis.split()
+    return words[:2] == ["dc", "temp"] and len(words) == 5 and words[2] == words[3]
 
 
 Reading = namedtuple("Reading", "first last vcm vdd")
@@ -85,7 +122,7 @@ class Macro:
         fill = {"HEADER": str(header), "NETLIST": str(self.netlist), "ROOT": str(self.root),
                 "SERVO": f"{SERVO_GAIN:g}" if servo else "0", "PRINTS": prints, "STEP": str(self.step),
                 "NODESET": start, "ANALYSIS": analysis,
-                "READ": OP_READ if last_analysis(analysis) == "op" else SWEEP_READ,
+                "READ": OP_READ if single(last_analysis(analysis)) else SWEEP_READ,
                 "CMSLOPE": f"{cm_slope:.6g}", "VDDSLOPE": f"{vdd_slope:.6g}", "SOURCE": "rsp sp inp 50",
                 "SAVE": f"wrnodev {save}" if save else "", "VCM": f"{vcm:.6g}",
                 "SIGN": high if sign else low}
@@ -188,17 +225,18 @@ class Macro:
         """Several readings in one ngspice run, which saves its start-up for each reading after the first.
 
         Each case is (name, analysis, gain, sign, magnitude, vcm), optionally followed by the
-        (common-mode, supply) slopes of a sweep to a crossing; the sources are altered between
-        the analyses. A case's analysis is 'op' or a sweep that starts at 27 C, so each starts
-        from the same nodesets as a run of its own. Returns a Reading of each case: its first and
-        last point (the input-referred offset with the servo, the differential output without
-        it) and the common mode and supply at its last point.
+        (common-mode, supply) slopes that move the sources with temperature to a crossing; the
+        sources are altered between the analyses. A case's analysis is 'op', one point of
+        temperature_point() or a sweep that starts at 27 C, so each starts from the same nodesets
+        as a run of its own. Returns a Reading of each case: its first and last point (the
+        input-referred offset with the servo, the differential output without it; the same point
+        for a one-point analysis) and the common mode and supply at its last point.
         """
         match = re.search(r"(?im)^\.param\s+vddd\s*=\s*(\S+)[ \t]*$", Path(header).read_text())
         if not match:
             raise ngspice.SimulationError(f"{header} sets no vddd")
         high = float(match[1])
-        lines, names, state = [], [], None
+        steps, names, state = [], [], None
         for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
             if not (0 <= gain <= 15 and sign in (0, 1) and 0 <= magnitude <= 31):
                 raise ValueError(f"no such code: gain {gain}, sign {sign}, magnitude {magnitude}")
@@ -210,26 +248,41 @@ class Macro:
             levels.update({f"vsel{tap}": high if tap == gain else 0.0 for tap in range(15)})
             levels.update({f"vmag{bit}": high if magnitude >> bit & 1 else 0.0 for bit in range(5)})
             if state:
-                lines += [f"alter {source} dc = {value:.6g}" for source, value in levels.items()
-                          if value != state[source]]
+                steps.append([f"alter {source} dc = {value:.6g}" for source, value in levels.items()
+                              if value != state[source]])
             else:
+                steps.append([])
                 first = (gain, sign, magnitude, vcm, cm_slope, vdd_slope)
             state = levels
-
-            # Run the case and print its first and last point
-            reading = "v(null)" if servo else "(v(outp) - v(outn))"
-            index = "" if analysis == "op" else "[last]"
-            lines.append(analysis)
-            if analysis != "op":
-                lines.append("let last = length(v(null)) - 1")
-            lines += [f"let {name}_first = {reading}{'' if analysis == 'op' else '[0]'}",
-                      f"let {name} = {reading}{index}", f"let {name}_vcm = v(cm){index}",
-                      f"let {name}_vdd = v(vdd){index}", f"print {name}_first {name} {name}_vcm {name}_vdd"]
             names += [f"{name}_first", name, f"{name}_vcm", f"{name}_vdd"]
 
+        def script(direct):
+            """The control lines of every case: each runs its analysis (or, when not direct, the sweep
+            in place of a one-point analysis) and prints its first and last point."""
+            lines = []
+            reading = "v(null)" if servo else "(v(outp) - v(outn))"
+            for alters, (name, analysis, *_) in zip(steps, cases):
+                analysis = analysis if direct else swept(analysis) or analysis
+                first, index = ("", "") if single(analysis) else ("[0]", "[last]")
+                lines += alters + [analysis]
+                if index:
+                    lines.append("let last = length(v(null)) - 1")
+                lines += [f"let {name}_first = {reading}{first}", f"let {name} = {reading}{index}",
+                          f"let {name}_vcm = v(cm){index}", f"let {name}_vdd = v(vdd){index}",
+                          f"print {name}_first {name} {name}_vcm {name}_vdd"]
+            return "\n".join(lines)
+
         gain, sign, magnitude, vcm, cm_slope, vdd_slope = first
-        found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis="\n".join(lines),
-                         slopes=(cm_slope, vdd_slope), vcm=vcm)
+        try:
+            found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis=script(True),
+                             slopes=(cm_slope, vdd_slope), vcm=vcm)
+        except ngspice.SimulationError as error:
+            # Reach each point that failed directly by a temperature sweep from 27 C instead
+            if script(False) == script(True):
+                raise
+            say(f"  step {self.step}: the direct points failed ({error}); sweeping from 27 C instead")
+            found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis=script(False),
+                             slopes=(cm_slope, vdd_slope), vcm=vcm)
         readings = {}
         for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
             if not slopes and abs(found[f"{name}_vcm"] - vcm) > 1e-6:

@@ -272,6 +272,24 @@ class TrimSweeps(unittest.TestCase):
 
     def test_no_sweep_at_27(self):
         self.assertEqual(operating.temperature_sweep(27.0), "op")
+        self.assertEqual(operating.temperature_point(27.0), "op")
+
+    def test_points_cold_directly_and_hot_by_coarse_sweep(self):
+        cold = operating.temperature_point(-40)
+        self.assertEqual(cold, "dc temp -40 -40 1")
+        self.assertTrue(operating.single(cold))
+        start, end, step, count = self.steps(operating.temperature_point(125))
+        self.assertEqual((start, end, count), (27.0, 125.0, 4))
+        self.assertLessEqual(step, operating.WARMING_STEP)
+        self.assertFalse(operating.single(operating.temperature_point(125)))
+        self.assertTrue(operating.single("op"))
+
+    def test_fallback_is_the_fine_sweep(self):
+        self.assertEqual(operating.swept(operating.temperature_point(-40)), operating.temperature_sweep(-40))
+        self.assertEqual(operating.swept(operating.temperature_point(125)), operating.temperature_sweep(125))
+        self.assertIsNone(operating.swept(operating.temperature_sweep(125)))
+        for other in ("op", "alter vcmset dc = 1.7", "dc vcmset 1.7 1.9 0.1"):
+            self.assertIsNone(operating.swept(other))
 
     def test_search_header_recognised(self):
         typical = ngspice.kit_header("tt", 2.5, 27, params={"vddd": 1.2}, seed=4)

@@ -8,7 +8,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from measure import ngspice
+from measure import ngspice, operating
 from measure.operating import Macro, last_analysis
 from trim import search as trim
 from trim.__main__ import volts
@@ -322,6 +322,23 @@ class Series(unittest.TestCase):
         self.assertIn("alter vcmslope dc = 0", lines)
         self.fake({"held_vcm": 1.8, "again_vcm": 1.8, "cold_vcm": 1.7, "cold_vdd": 2.75})
         self.assertEqual(self.macro.series(self.header, cases)["cold"].vdd, 2.75)
+
+    def test_direct_point_read_as_scalar_and_swept_when_it_fails(self):
+        asked = []
+
+        def run(header, gain, sign, magnitude, servo, names, analysis, vcm, slopes):
+            asked.append(analysis)
+            if len(asked) == 1:
+                raise ngspice.SimulationError("no start converged")
+            return {name: (1.8 if name.endswith("_vcm") else 0.0) for name in names}
+        self.macro.run = run
+        cases = [("cold", operating.temperature_point(-40), 0, 0, 4, 1.8)]
+        self.macro.series(self.header, cases)
+        direct, slow = (analysis.splitlines() for analysis in asked)
+        self.assertEqual(direct[0], "dc temp -40 -40 1")
+        self.assertIn("let cold = v(null)", direct)
+        self.assertEqual(slow[0], operating.temperature_sweep(-40))
+        self.assertIn("let cold = v(null)[last]", slow)
 
     def test_false_null_and_wrong_common_mode_fail(self):
         cases = [("held", "op", 0, 0, 4, 1.8)]

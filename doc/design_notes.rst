@@ -633,6 +633,26 @@ extracted: 128 finger-split thin-oxide pMOS, 1960 capacitors and 182 floating re
 An operating point of the trim bench took 9.0 s against 4.7 s with the ladder's schematic
 (6.5 s with the extracted ladder but without its capacitors, the same offset to ten digits), and
 the trim bench's 90 samples took 59 % of the simulation time. ngspice's KLU solver gained 8 % on
-an operating point and lost 6 % on the ac bench, so it was not kept. The remedies not yet made
-are a capacitor-free copy of the netlist for the trim bench's DC runs and a ladder drawn with
-fewer, longer shunt segments and fewer switch fingers; ci_time in signoff/pending keeps the miss.
+an operating point and lost 6 % on the ac bench, so it was not kept. The trim bench now runs its
+operating points on a copy of the netlist without capacitor cards (the same figures to six digits
+at tt, seeds 1 and 2). The second release-5 CI run, with that copy, took 2432 s. A ladder drawn
+with fewer, longer shunt segments and fewer switch fingers is not yet made; ci_time in
+signoff/pending keeps the miss.
+
+The trim bench's temperature sweeps fell into gmin stepping
+-----------------------------------------------------------
+
+The trim bench reached every reading away from 27 C by a temperature sweep from the 27 C
+solution in steps of 7 K, because a hot operating point solved directly had needed gmin stepping.
+Profiled with ngspice's rusage on slow_cold sample 6 (release-5 design, 21 December 2026), the run
+that holds the code at -40 and 125 C and at each common mode took 99 s and 2331 Newton iterations
+for about 54 points, 43 a point, and 95 % of it was the models' load time. The cause is the
+direction: a sweep down from 27 C falls into dynamic gmin stepping at some of its points (about 50
+iterations a point), while -40 C solved directly from the 27 C nodesets takes 18 iterations; up to
+125 C it is the other way round, gmin stepping directly (about 500 iterations) and about 8 a point
+by a sweep, which converges in steps of 25 or even 49 K. The sweeps also lag: a sweep ends up to
+0.1 uV away from the direct solution, inside the simulator's 1 uV node tolerance. The fix reads
+cold points directly and hot points by a sweep in steps of at most 25 K, with the 7 K sweep as a
+fallback; the same run now takes 30 s. What is left of a sample's time is mostly gmin stepping
+wherever the trim or gain code changes from the nodesets' code (about 500 iterations, 14 to 25 s,
+four to six times a sample) and about 3 s of netlist expansion for each of its ten ngspice runs.

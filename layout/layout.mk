@@ -31,9 +31,16 @@ build/gds/boostif_atten.gds: $(LAYOUT_SOURCES) | build/gds/boostif_outbuf_core.g
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/draw.py boostif_atten $@
 
-# Sign off each drawn cell on its own
+# Sign off each drawn cell on its own, all at once, each into its own log and build folder; the
+# logs are printed in turn and any cell that does not pass fails the target
 layout-signoff: gds
-	@for config in $(LAYOUT_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/layout-signoff; pids=""; \
+	for config in $(LAYOUT_CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/layout-signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(LAYOUT_CONFIGS); do echo "signoff run $$config"; cat build/layout-signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # The macro's benches simulate the extracted cells, so everything that runs them needs the GDS
 signoff: gds layout-signoff

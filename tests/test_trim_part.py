@@ -3,6 +3,7 @@
 import tempfile
 import time
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from trim.procedure import trim_part
@@ -43,20 +44,31 @@ class KnownOffset(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory(prefix="trim_part_")
         cls.parts = {}
-        for offset in (OFFSET, -OFFSET, NEAR_FULL_SCALE, AT_FULL_SCALE):
-            started = time.monotonic()
-            say(f"\n  trim of {offset * 1e3:+g} mV")
-            folder = Path(cls.folder.name) / f"part{offset * 1e3:+g}"
-            part = SimulatedPart(folder, offset=offset, code_file=folder / "code.txt")
-            result = trim_part(part, say)
 
-            # Read the input-referred residual and one LSB around the code with the servo
-            other = result.magnitude + 1 if result.magnitude < 31 else result.magnitude - 1
-            residual = part.input_offset(result.sign, result.magnitude)
-            lsb = abs(residual - part.input_offset(result.sign, other))
-            say(f"  code {result.code}, input-referred residual {residual * 1e3:+.4f} mV, LSB {lsb * 1e3:.4f} mV, "
-                f"{time.monotonic() - started:.0f} s")
-            cls.parts[offset] = (part, result, residual, lsb)
+        # The four parts are trimmed at once, each in its own folder, and their logs printed in turn
+        offsets = (OFFSET, -OFFSET, NEAR_FULL_SCALE, AT_FULL_SCALE)
+        with ThreadPoolExecutor(max_workers=len(offsets)) as pool:
+            for offset, found, lines in pool.map(cls.trimmed, offsets):
+                for line in lines:
+                    say(line)
+                cls.parts[offset] = found
+
+    @classmethod
+    def trimmed(cls, offset):
+        """Trim one part; returns its offset, (part, result, residual, LSB) and its log lines."""
+        started = time.monotonic()
+        lines = [f"\n  trim of {offset * 1e3:+g} mV"]
+        folder = Path(cls.folder.name) / f"part{offset * 1e3:+g}"
+        part = SimulatedPart(folder, offset=offset, code_file=folder / "code.txt")
+        result = trim_part(part, lines.append)
+
+        # Read the input-referred residual and one LSB around the code with the servo
+        other = result.magnitude + 1 if result.magnitude < 31 else result.magnitude - 1
+        residual = part.input_offset(result.sign, result.magnitude)
+        lsb = abs(residual - part.input_offset(result.sign, other))
+        lines.append(f"  code {result.code}, input-referred residual {residual * 1e3:+.4f} mV, "
+                     f"LSB {lsb * 1e3:.4f} mV, {time.monotonic() - started:.0f} s")
+        return offset, (part, result, residual, lsb), lines
 
     @classmethod
     def tearDownClass(cls):

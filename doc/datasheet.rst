@@ -313,41 +313,39 @@ droop from DC to about 100 MHz. A signal that steps or that holds a DC level the
 to 1.57 dB more gain than a tone above 100 MHz, which settles with a time constant of about
 13 ns. At slow_cold the top of the band also rises up to 0.54 dB over the DC gain (vcm 1.9 V).
 
-The gain-code table and the curves below are from the release-4 design (``make plots``,
-20 December 2026) and were not made again for release 5. Release 5 leaves every gain and
-attenuation in place and changes the response above about 1 GHz, where its band is 0.6 to
-0.8 GHz wider (see the table above).
+The gain-code table and the curves below are from the release-5 design (``make plots``,
+21 December 2026, every drawn cell extracted).
 
 Gain codes
 ----------
 
 The table gives the gain of each code at tt with vcm 1.8 V, from one run of the ac bench over
 every code (``signoff sim signoff/boostif.toml ac --corner tt --at code=0,...,15 --at vcm=1.8``
-in ``make plots``, 20 December 2026, release-4 design, drawn core extracted). The DC gain comes
+in ``make plots``, 21 December 2026, release-5 design, every drawn cell extracted). The DC gain comes
 from a dc sweep and the 20 and 100 MHz gains from a transient, because ngspice's AC analysis
 reverses the HBTs' self-heating below a few hundred MHz. The 1.5 GHz gain and the band come from
 AC, which agrees with a transient within 0.025 dB from 500 MHz. The gain falls from DC to about
-100 MHz by the self-heating droop and then rises by the peaking towards 800 MHz.
+100 MHz by the self-heating droop and then rises by the peaking to about 1.1 GHz.
 
 =====  ==============  ==============  ===============  ===============  ===========
 code   DC (dB)         20 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GHz)
 =====  ==============  ==============  ===============  ===============  ===========
-0      24.58           23.90           23.59            22.93            1.996
-1      23.58           22.89           22.59            21.96            2.007
-2      22.57           21.89           21.58            20.98            2.014
-3      21.57           20.88           20.57            20.00            2.017
-4      20.56           19.87           19.57            19.00            2.018
-5      19.55           18.87           18.56            18.00            2.016
-6      18.54           17.85           17.55            17.00            2.014
-7      17.53           16.84           16.54            15.99            2.011
-8      16.52           15.83           15.53            14.98            2.007
-9      15.51           14.82           14.52            13.96            2.003
-10     14.50           13.81           13.51            12.95            1.999
-11     13.49           12.80           12.50            11.93            1.995
-12     12.48           11.79           11.48            10.92            1.991
-13     11.47           10.77           10.47            9.91             1.988
-14     10.45           9.76            9.46             8.89             1.986
-15     9.44            8.74            8.44             7.88             1.984
+0      24.69           24.00           23.69            24.24            2.733
+1      23.69           22.99           22.68            23.32            2.774
+2      22.68           21.99           21.68            22.37            2.800
+3      21.68           20.98           20.67            21.41            2.814
+4      20.67           19.98           19.66            20.44            2.818
+5      19.66           18.97           18.66            19.45            2.816
+6      18.66           17.95           17.65            18.46            2.804
+7      17.64           16.95           16.64            17.46            2.790
+8      16.64           15.94           15.63            16.45            2.775
+9      15.62           14.93           14.62            15.45            2.759
+10     14.61           13.91           13.61            14.43            2.744
+11     13.60           12.90           12.59            13.42            2.729
+12     12.59           11.89           11.58            12.40            2.716
+13     11.58           10.88           10.57            11.38            2.705
+14     10.57           9.86            9.55             10.37            2.699
+15     9.55            8.85            8.54             9.37             2.698
 =====  ==============  ==============  ===============  ===============  ===========
 
 .. image:: gain_codes_tt.png
@@ -355,13 +353,14 @@ code   DC (dB)         20 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GH
 .. image:: step_error_tt.png
 
 The left plot is the quantity that the step error row judges. The right one shows that each
-section of the 430 ohm ladder attenuates about 1.01 dB below 100 MHz, so code 15 lies 0.17 dB
-under its nominal 15 dB there, and that the deeper taps lose a little more towards 1 GHz,
-because the ladder's deeper sections add capacitance ahead of the bus.
+section of the 430 ohm ladder attenuates about 1.01 dB below 100 MHz, so code 15 lies about
+0.17 dB under its nominal 15 dB there (0.14 dB from the DC gains in the table), and that towards
+1 GHz every code attenuates up to about 0.12 dB less than its nominal, the deeper taps a little
+less than the shallow ones; each step stays within 0.05 dB of 1 dB.
 
 .. image:: compression_tt.png
 
-All three plots are made by ``make plots`` from runs at tt with the drawn core extracted
+All three plots are made by ``make plots`` from runs at tt with every drawn cell extracted
 (the ac bench over every code, and ``signoff sim signoff/boostif.toml steps p1db --corner tt``).
 
 Offset trim
@@ -420,8 +419,8 @@ not have, is printed only with ``--input-referred``.
 .. image:: offset_trim_tt.png
 
 The histogram is from 30 mismatch samples of the trim bench at tt
-(``signoff sim signoff/boostif.toml trim --corner tt --samples 30``, drawn core extracted, made
-by ``make plots``). The trim bench uses the same search and the same acceptance rule as the
+(``signoff sim signoff/boostif.toml trim --corner tt --samples 30``, every drawn cell extracted,
+made by ``make plots``, 21 December 2026). The trim bench uses the same search and the same acceptance rule as the
 procedure, with input-referred readings from a servo, and holds each code at 1.7, 1.8 and 1.9 V
 input common mode.
 

@@ -653,6 +653,21 @@ iterations a point), while -40 C solved directly from the 27 C nodesets takes 18
 by a sweep, which converges in steps of 25 or even 49 K. The sweeps also lag: a sweep ends up to
 0.1 uV away from the direct solution, inside the simulator's 1 uV node tolerance. The fix reads
 cold points directly and hot points by a sweep in steps of at most 25 K, with the 7 K sweep as a
-fallback; the same run now takes 30 s. What is left of a sample's time is mostly gmin stepping
-wherever the trim or gain code changes from the nodesets' code (about 500 iterations, 14 to 25 s,
-four to six times a sample) and about 3 s of netlist expansion for each of its ten ngspice runs.
+fallback; the same run now takes 30 s.
+
+What was left of a sample's time was mostly gmin stepping wherever the trim or gain code changed
+from the code of the nodesets (about 500 iterations, 5 to 25 s, four to six times a sample), and
+about 3 s of netlist expansion for each of its ten ngspice runs. Two causes were found on the same
+samples. The nodesets hold the level shifters, tap gates and DAC switches in the old code's state,
+so gain code 15 from code 0's nodesets needed gmin stepping (566 iterations for codes 0 and 15 at
+-40 C) and without those nodes took 138; a run that keeps its code is faster with them (11
+iterations against 55), so only runs that change the code leave them out. And a search step of
+eight or more trim codes is too far for Newton: magnitude 8 from the solution at 16 needed gmin
+stepping (508 iterations), and from node voltages interpolated between the solutions at 0 and 16
+it took 93, to the same reading within 3 nV. A new trim code now starts from such an interpolation
+when solutions lie on both sides. Against the CI run before these changes, the gmin steppings of
+slow_cold samples 1 to 4 fell from 6, 6, 7 and 6 to 3, 3, 9 and 3, and of tt samples 1 to 4 from
+7, 4, 5 and 4 to 2, 2, 4 and 2, with the same codes and every input-referred figure within 1 uV.
+Sample 3 at slow_cold is worse: each of its points at -40 C solved directly falls into gmin
+stepping, where its sweeps down had not. What remains in most samples is the first reading from
+the rest point, the search's first step and the move from typical to the corner's process.

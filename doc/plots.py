@@ -16,7 +16,7 @@ from measure.p1db import compression  # noqa: E402
 
 SIZE = (6, 3.6)
 DPI = 100
-NOTE = "tt, 2.5 V, 27 C, vcm 1.8 V, drawn core extracted"
+NOTE = "tt, 2.5 V, 27 C, vcm 1.8 V, drawn cells extracted"
 
 # Gains that the ac bench takes below 500 MHz, where ngspice's AC analysis reverses the self-heating
 RESPONSE_POINTS = ((1e6, "gain_dc_db"), (20e6, "gain_tran_20m_db"), (100e6, "gain_tran_100m_db"),

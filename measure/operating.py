@@ -26,6 +26,8 @@ START = """.nodeset v(xdut.tailgate)=0.9 v(xdut.xbias.rep)=1.74 v(null)=0 v(xdut
 .nodeset v(xdut.xcmloop.error)={vdd-0.8} v(xdut.xoutbuf.ka)={vdd-0.78} v(xdut.xoutbuf.kb)={vdd-0.78}"""
 
 NOMINAL = "nominal"
+# Nodes that the gain and trim codes set: the code inputs, the level shifters and what they drive
+CODE_NODES = re.compile(r"^(d?sel\d+|d?mag\d|d?sign|xdut\.(xls\d+\..*|dx?\d+|tx?\d|tsignb?|g\d+|xdac\.[dc]\d))$")
 OP_READ = """let vin = v(null)
 let vout = v(outp) - v(outn)
 let vin_first = v(null)
@@ -157,15 +159,30 @@ class Macro:
         self.solve(path, 0, 0, 0, False, "", (), START, "op", (0.0, 0.0))
         return f".include {self.latest}"
 
+    def loosened(self, start):
+        """A start without the nodesets of the nodes that the codes set, for a run whose analyses
+        change the code. From the nodesets of code 0, gain code 15 at slow_cold and -40 C needed gmin
+        stepping (566 Newton iterations for codes 0 and 15); without those nodes it took 138. A run
+        that keeps its code converges faster with them (11 iterations against 55), so only runs that
+        change the code leave them out."""
+        path = Path(start.split(None, 1)[1])
+        loose = path.with_name(path.stem + "_loose.spice")
+        if not loose.exists():
+            lines = [line for line in path.read_text().splitlines(keepends=True)
+                     if not CODE_NODES.match(re.match(r"\.nodeset v\(([^)]+)\)", line)[1]
+                                             if line.startswith(".nodeset v(") else "")]
+            loose.write_text("".join(lines))
+        return f".include {loose}"
+
     def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=(), analysis="op",
-            slopes=(0.0, 0.0), offset=0.0, vcm=SEARCH_VCM):
-        """One operating point, or the last point of a DC sweep that starts at 27 C.
+            slopes=(0.0, 0.0), offset=0.0, vcm=SEARCH_VCM, loose=False):
+        """One operating point, or the last point of the analyses given.
 
         Each try starts from a converged solution of the same header, or one at 27 C, when there is
-        one. A servo run from the rest point is preceded by one with the servo off, because from far
-        away Newton often fails, or finds the false null, while the servo already demands a null. A hot operating point found
-        directly needs gmin stepping and takes four times as long as a temperature sweep from 27 C,
-        so readings away from 27 C are sweeps. Only a run that fails from every start is a failure.
+        one, without the nodes that the codes set when loose. A servo run from the rest point is
+        preceded by one with the servo off, because from far away Newton often fails, or finds the
+        false null, while the servo already demands a null. Readings away from 27 C are the analyses
+        of temperature_point(). Only a run that fails from every start is a failure.
         """
         header = Path(header).resolve()
         code = (gain, sign, magnitude)
@@ -173,6 +190,8 @@ class Macro:
         for start in self.starts(code, header):
             try:
                 far = start in (START, NOMINAL)
+                if loose and not far:
+                    start = self.loosened(start)
                 if start == NOMINAL:
                     start = self.nominal_start(header)
                 if far and servo:
@@ -273,16 +292,17 @@ class Macro:
             return "\n".join(lines)
 
         gain, sign, magnitude, vcm, cm_slope, vdd_slope = first
+        loose = len({tuple(case[2:5]) for case in cases}) > 1
         try:
             found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis=script(True),
-                             slopes=(cm_slope, vdd_slope), vcm=vcm)
+                             slopes=(cm_slope, vdd_slope), vcm=vcm, loose=loose)
         except ngspice.SimulationError as error:
             # Reach each point that failed directly by a temperature sweep from 27 C instead
             if script(False) == script(True):
                 raise
             say(f"  step {self.step}: the direct points failed ({error}); sweeping from 27 C instead")
             found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis=script(False),
-                             slopes=(cm_slope, vdd_slope), vcm=vcm)
+                             slopes=(cm_slope, vdd_slope), vcm=vcm, loose=loose)
         readings = {}
         for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
             if not slopes and abs(found[f"{name}_vcm"] - vcm) > 1e-6:

@@ -287,8 +287,9 @@ class Series(unittest.TestCase):
         self.macro = Macro(ROOT, self.folder.name, "cells.spice")
 
     def fake(self, values):
-        def run(header, gain, sign, magnitude, servo, names, analysis, vcm, slopes):
-            self.asked = dict(code=(gain, sign, magnitude), servo=servo, analysis=analysis, vcm=vcm, slopes=slopes)
+        def run(header, gain, sign, magnitude, servo, names, analysis, vcm, slopes, loose):
+            self.asked = dict(code=(gain, sign, magnitude), servo=servo, analysis=analysis, vcm=vcm, slopes=slopes,
+                              loose=loose)
             return {name: values.get(name, 0.0) for name in names}
         self.macro.run = run
 
@@ -326,7 +327,7 @@ class Series(unittest.TestCase):
     def test_direct_point_read_as_scalar_and_swept_when_it_fails(self):
         asked = []
 
-        def run(header, gain, sign, magnitude, servo, names, analysis, vcm, slopes):
+        def run(header, gain, sign, magnitude, servo, names, analysis, vcm, slopes, loose):
             asked.append(analysis)
             if len(asked) == 1:
                 raise ngspice.SimulationError("no start converged")
@@ -339,6 +340,27 @@ class Series(unittest.TestCase):
         self.assertIn("let cold = v(null)", direct)
         self.assertEqual(slow[0], operating.temperature_sweep(-40))
         self.assertIn("let cold = v(null)[last]", slow)
+
+    def test_code_nodes_left_out_only_when_the_code_changes(self):
+        self.fake({"low_vcm": 1.7, "high_vcm": 1.8, "out15_vcm": 1.8})
+        self.macro.series(self.header, [("high", "op", 0, 1, 5, 1.8), ("low", "op", 0, 1, 5, 1.7)])
+        self.assertFalse(self.asked["loose"])
+        self.macro.series(self.header, [("high", "op", 0, 1, 5, 1.8), ("out15", "op", 15, 1, 5, 1.8)])
+        self.assertTrue(self.asked["loose"])
+
+    def test_loosened_start(self):
+        nodeset = Path(self.folder.name) / "op001_nodeset.spice"
+        kept = [".nodeset v(xdut.s1p)=1.77", ".nodeset v(outp)=2.04", ".nodeset v(xdut.xatten.tapp8)=1.77",
+                ".nodeset v(xdut.xdac.sum)=0.97"]
+        dropped = [".nodeset v(sel0)=1.08", ".nodeset v(dsel15)=1.08", ".nodeset v(xdut.d0)=2.2",
+                   ".nodeset v(xdut.dx15)=2.2", ".nodeset v(xdut.xls3.inb)=1.08", ".nodeset v(xdut.g0)=0.62",
+                   ".nodeset v(xdut.t4)=2.2", ".nodeset v(xdut.tsignb)=2.25", ".nodeset v(xdut.xdac.c4)=0.78",
+                   ".nodeset v(mag4)=1.08", ".nodeset v(dsign)=0"]
+        nodeset.write_text("* node voltages of step 1\n" + "\n".join(kept + dropped) + "\n")
+        start = self.macro.loosened(f".include {nodeset}")
+        loose = Path(start.split()[1])
+        self.assertEqual(loose.name, "op001_nodeset_loose.spice")
+        self.assertEqual(loose.read_text().splitlines(), ["* node voltages of step 1"] + kept)
 
     def test_false_null_and_wrong_common_mode_fail(self):
         cases = [("held", "op", 0, 0, 4, 1.8)]

@@ -93,6 +93,17 @@ def single(analysis):
 Reading = namedtuple("Reading", "first last vcm vdd")
 
 
+def signed(sign, magnitude):
+    """The trim code as one signed number, in which the correction is about linear."""
+    return magnitude if sign else -magnitude
+
+
+def node_voltages(path):
+    """The node voltages of a nodeset file by node name."""
+    return {node: float(value) for node, value in
+            re.findall(r"(?m)^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)\s*$", Path(path).read_text())}
+
+
 def last_analysis(analysis):
     """The last analysis command of a control block's lines."""
     commands = [line.strip() for line in analysis.splitlines() if line.strip().split()[:1] in (["op"], ["dc"])]
@@ -112,6 +123,7 @@ class Macro:
         self.nodesets = {}
         self.latest = None
         self.recent = {}
+        self.solved = {}
 
     def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START,
              analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0, vcm=SEARCH_VCM):
@@ -142,14 +154,40 @@ class Macro:
 
         return re.sub(r"@(\w+)@", lambda match: fill[match[1]], self.template)
 
-    def starts(self, code, header=None):
-        """Starting points to try in turn: the 27 C solution of this code, the latest one of this header,
-        the latest one at 27 C, the rest point, and last the solution without mismatch."""
+    def starts(self, code, header=None, servo=True, offset=0.0):
+        """Starting points to try in turn: the 27 C solution of this code, one interpolated between
+        the solutions of the nearest trim codes either side, the latest one of this header, the
+        latest one at 27 C, the rest point, and last the solution without mismatch."""
         found = []
-        for nodeset in (self.nodesets.get(code), self.recent.get(header), self.latest):
+        between = self.between(code, header, servo, offset)
+        for nodeset in (self.nodesets.get(code), between, self.recent.get(header), self.latest):
             if nodeset and f".include {nodeset}" not in found:
                 found.append(f".include {nodeset}")
         return found + [START, NOMINAL]
+
+    def between(self, code, header, servo, offset):
+        """Node voltages interpolated in the signed trim code between the operating points of the same
+        header, gain code, servo and input offset at the nearest trim codes below and above this
+        one, without the nodes that the codes set; None when either side has no solution yet.
+
+        The analog node voltages move nearly in proportion to the trim current. In the search at tt,
+        magnitude 8 from the solution at 16 needed gmin stepping (508 Newton iterations), and from
+        the mean of the solutions at 0 and 16 it took 93 iterations, to the same reading within 3 nV.
+        """
+        gain, sign, magnitude = code
+        known = self.solved.get((header, gain, servo, offset), {})
+        target = signed(sign, magnitude)
+        below = max((value for value in known if value < target), default=None)
+        above = min((value for value in known if value > target), default=None)
+        if below is None or above is None:
+            return None
+        share = (target - below) / (above - below)
+        low, high = node_voltages(known[below]), node_voltages(known[above])
+        path = self.folder / f"op{self.step + 1:03d}_between.spice"
+        path.write_text(f"* node voltages {share:.4g} of the way from trim code {below} to {above}\n" + "".join(
+            f".nodeset v({node})={value + share * (high[node] - value):.9g}\n" for node, value in low.items()
+            if node in high and not CODE_NODES.match(node)))
+        return path
 
     def nominal_start(self, header):
         """Node voltages of the circuit without mismatch at 27 C, a start for a sample whose own
@@ -187,7 +225,7 @@ class Macro:
         header = Path(header).resolve()
         code = (gain, sign, magnitude)
         errors = []
-        for start in self.starts(code, header):
+        for start in self.starts(code, header, servo, offset):
             try:
                 far = start in (START, NOMINAL)
                 if loose and not far:
@@ -224,6 +262,7 @@ class Macro:
         nodeset = self.folder / f"{name}_nodeset.spice"
         nodeset.write_text(f"* node voltages of step {self.step}\n" + "".join(f".nodeset {node}={value}\n" for node, value in lines))
         self.recent[header] = nodeset
+        self.solved.setdefault((header, gain, servo, offset), {})[signed(sign, magnitude)] = nodeset
         if ngspice.header_temperature(header.read_text()) != 27.0:
             return found
         self.latest = nodeset

@@ -362,6 +362,19 @@ class Series(unittest.TestCase):
         self.assertEqual(loose.name, "op001_nodeset_loose.spice")
         self.assertEqual(loose.read_text().splitlines(), ["* node voltages of step 1"] + kept)
 
+    def test_start_between_trim_codes(self):
+        folder = Path(self.folder.name)
+        low, high = folder / "op001_nodeset.spice", folder / "op002_nodeset.spice"
+        low.write_text(".nodeset v(xdut.s1p)=1.70\n.nodeset v(xdut.t4)=0\n.nodeset v(null)=-0.010\n")
+        high.write_text(".nodeset v(xdut.s1p)=1.80\n.nodeset v(xdut.t4)=2.2\n.nodeset v(null)=0.010\n")
+        self.macro.solved[self.header, 0, True, 0.0] = {0: low, 16: high}
+        self.assertIsNone(self.macro.between((0, 1, 20), self.header, True, 0.0))
+        self.assertIsNone(self.macro.between((0, 1, 8), self.header, False, 0.0))
+        path = self.macro.between((0, 1, 4), self.header, True, 0.0)
+        self.assertEqual(operating.node_voltages(path), {"xdut.s1p": 1.725, "null": -0.005})
+        self.assertIn(f".include {path}", self.macro.starts((0, 1, 4), self.header, True, 0.0))
+        self.assertEqual(operating.signed(0, 4), -4)
+
     def test_false_null_and_wrong_common_mode_fail(self):
         cases = [("held", "op", 0, 0, 4, 1.8)]
         self.fake({"held_vcm": 1.8, "held": 0.3})

@@ -26,6 +26,8 @@ START = """.nodeset v(xdut.tailgate)=0.9 v(xdut.xbias.rep)=1.74 v(null)=0 v(xdut
 .nodeset v(xdut.xcmloop.error)={vdd-0.8} v(xdut.xoutbuf.ka)={vdd-0.78} v(xdut.xoutbuf.kb)={vdd-0.78}"""
 
 NOMINAL = "nominal"
+# Nodes that the gain and trim codes set: the code inputs, the level shifters and what they drive
+CODE_NODES = re.compile(r"^(d?sel\d+|d?mag\d|d?sign|xdut\.(xls\d+\..*|dx?\d+|tx?\d|tsignb?|g\d+|xdac\.[dc]\d))$")
 OP_READ = """let vin = v(null)
 let vout = v(outp) - v(outn)
 let vin_first = v(null)
@@ -91,6 +93,17 @@ def single(analysis):
 Reading = namedtuple("Reading", "first last vcm vdd")
 
 
+def signed(sign, magnitude):
+    """The trim code as one signed number, in which the correction is about linear."""
+    return magnitude if sign else -magnitude
+
+
+def node_voltages(path):
+    """The node voltages of a nodeset file by node name."""
+    return {node: float(value) for node, value in
+            re.findall(r"(?m)^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)\s*$", Path(path).read_text())}
+
+
 def last_analysis(analysis):
     """The last analysis command of a control block's lines."""
     commands = [line.strip() for line in analysis.splitlines() if line.strip().split()[:1] in (["op"], ["dc"])]
@@ -110,6 +123,7 @@ class Macro:
         self.nodesets = {}
         self.latest = None
         self.recent = {}
+        self.solved = {}
 
     def deck(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", save=None, start=START,
              analysis="op", cm_slope=0.0, vdd_slope=0.0, offset=0.0, vcm=SEARCH_VCM):
@@ -140,14 +154,40 @@ class Macro:
 
         return re.sub(r"@(\w+)@", lambda match: fill[match[1]], self.template)
 
-    def starts(self, code, header=None):
-        """Starting points to try in turn: the 27 C solution of this code, the latest one of this header,
-        the latest one at 27 C, the rest point, and last the solution without mismatch."""
+    def starts(self, code, header=None, servo=True, offset=0.0):
+        """Starting points to try in turn: the 27 C solution of this code, one interpolated between
+        the solutions of the nearest trim codes either side, the latest one of this header, the
+        latest one at 27 C, the rest point, and last the solution without mismatch."""
         found = []
-        for nodeset in (self.nodesets.get(code), self.recent.get(header), self.latest):
+        between = self.between(code, header, servo, offset)
+        for nodeset in (self.nodesets.get(code), between, self.recent.get(header), self.latest):
             if nodeset and f".include {nodeset}" not in found:
                 found.append(f".include {nodeset}")
         return found + [START, NOMINAL]
+
+    def between(self, code, header, servo, offset):
+        """Node voltages interpolated in the signed trim code between the operating points of the same
+        header, gain code, servo and input offset at the nearest trim codes below and above this
+        one, without the nodes that the codes set; None when either side has no solution yet.
+
+        The analog node voltages move nearly in proportion to the trim current. In the search at tt,
+        magnitude 8 from the solution at 16 needed gmin stepping (508 Newton iterations), and from
+        the mean of the solutions at 0 and 16 it took 93 iterations, to the same reading within 3 nV.
+        """
+        gain, sign, magnitude = code
+        known = self.solved.get((header, gain, servo, offset), {})
+        target = signed(sign, magnitude)
+        below = max((value for value in known if value < target), default=None)
+        above = min((value for value in known if value > target), default=None)
+        if below is None or above is None:
+            return None
+        share = (target - below) / (above - below)
+        low, high = node_voltages(known[below]), node_voltages(known[above])
+        path = self.folder / f"op{self.step + 1:03d}_between.spice"
+        path.write_text(f"* node voltages {share:.4g} of the way from trim code {below} to {above}\n" + "".join(
+            f".nodeset v({node})={value + share * (high[node] - value):.9g}\n" for node, value in low.items()
+            if node in high and not CODE_NODES.match(node)))
+        return path
 
     def nominal_start(self, header):
         """Node voltages of the circuit without mismatch at 27 C, a start for a sample whose own
@@ -157,22 +197,39 @@ class Macro:
         self.solve(path, 0, 0, 0, False, "", (), START, "op", (0.0, 0.0))
         return f".include {self.latest}"
 
+    def loosened(self, start):
+        """A start without the nodesets of the nodes that the codes set, for a run whose analyses
+        change the code. From the nodesets of code 0, gain code 15 at slow_cold and -40 C needed gmin
+        stepping (566 Newton iterations for codes 0 and 15); without those nodes it took 138. A run
+        that keeps its code converges faster with them (11 iterations against 55), so only runs that
+        change the code leave them out."""
+        path = Path(start.split(None, 1)[1])
+        loose = path.with_name(path.stem + "_loose.spice")
+        if not loose.exists():
+            lines = [line for line in path.read_text().splitlines(keepends=True)
+                     if not CODE_NODES.match(re.match(r"\.nodeset v\(([^)]+)\)", line)[1]
+                                             if line.startswith(".nodeset v(") else "")]
+            loose.write_text("".join(lines))
+        return f".include {loose}"
+
     def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=(), analysis="op",
-            slopes=(0.0, 0.0), offset=0.0, vcm=SEARCH_VCM):
-        """One operating point, or the last point of a DC sweep that starts at 27 C.
+            slopes=(0.0, 0.0), offset=0.0, vcm=SEARCH_VCM, loose=False):
+        """One operating point, or the last point of the analyses given.
 
         Each try starts from a converged solution of the same header, or one at 27 C, when there is
-        one. A servo run from the rest point is preceded by one with the servo off, because from far
-        away Newton often fails, or finds the false null, while the servo already demands a null. A hot operating point found
-        directly needs gmin stepping and takes four times as long as a temperature sweep from 27 C,
-        so readings away from 27 C are sweeps. Only a run that fails from every start is a failure.
+        one, without the nodes that the codes set when loose. A servo run from the rest point is
+        preceded by one with the servo off, because from far away Newton often fails, or finds the
+        false null, while the servo already demands a null. Readings away from 27 C are the analyses
+        of temperature_point(). Only a run that fails from every start is a failure.
         """
         header = Path(header).resolve()
         code = (gain, sign, magnitude)
         errors = []
-        for start in self.starts(code, header):
+        for start in self.starts(code, header, servo, offset):
             try:
                 far = start in (START, NOMINAL)
+                if loose and not far:
+                    start = self.loosened(start)
                 if start == NOMINAL:
                     start = self.nominal_start(header)
                 if far and servo:
@@ -205,6 +262,7 @@ class Macro:
         nodeset = self.folder / f"{name}_nodeset.spice"
         nodeset.write_text(f"* node voltages of step {self.step}\n" + "".join(f".nodeset {node}={value}\n" for node, value in lines))
         self.recent[header] = nodeset
+        self.solved.setdefault((header, gain, servo, offset), {})[signed(sign, magnitude)] = nodeset
         if ngspice.header_temperature(header.read_text()) != 27.0:
             return found
         self.latest = nodeset
@@ -273,16 +331,17 @@ class Macro:
             return "\n".join(lines)
 
         gain, sign, magnitude, vcm, cm_slope, vdd_slope = first
+        loose = len({tuple(case[2:5]) for case in cases}) > 1
         try:
             found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis=script(True),
-                             slopes=(cm_slope, vdd_slope), vcm=vcm)
+                             slopes=(cm_slope, vdd_slope), vcm=vcm, loose=loose)
         except ngspice.SimulationError as error:
             # Reach each point that failed directly by a temperature sweep from 27 C instead
             if script(False) == script(True):
                 raise
             say(f"  step {self.step}: the direct points failed ({error}); sweeping from 27 C instead")
             found = self.run(header, gain, sign, magnitude, servo=servo, names=names, analysis=script(False),
-                             slopes=(cm_slope, vdd_slope), vcm=vcm)
+                             slopes=(cm_slope, vdd_slope), vcm=vcm, loose=loose)
         readings = {}
         for name, analysis, gain, sign, magnitude, vcm, *slopes in cases:
             if not slopes and abs(found[f"{name}_vcm"] - vcm) > 1e-6:

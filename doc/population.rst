@@ -13,29 +13,29 @@ Results
 =========  =======  =============  ===========  ===========  ===========  ===============  =================  ======
 corner     samples  worst trimmed  over 1.0 mV  over 0.5 mV  worst drift  untrimmed sigma  untrimmed largest  failed
 =========  =======  =============  ===========  ===========  ===========  ===============  =================  ======
-slow_cold  60       0.915 mV       0            19           4.61 uV/C    6.50 mV          21.98 mV           0
-fast_hot   60       0.647 mV       0            2            5.43 uV/C    5.90 mV          19.83 mV           0
+slow_cold  300      1.328 mV       9            84           8.08 uV/C    7.04 mV          21.98 mV           0
+fast_hot   300      0.850 mV       0            36           5.43 uV/C    6.37 mV          19.83 mV           0
 =========  =======  =============  ===========  ===========  ===========  ===============  =================  ======
 
 slow_cold
 ~~~~~~~~~
 
-The worst sample is 170013, at sign 0, magnitude 3, with -1.91 mV untrimmed. It leaves 0.781, 0.840 and 0.915 mV at common modes of 1.7, 1.8 and 1.9 V. The largest drift is in sample 170019. The untrimmed offset has a mean of -0.40 mV.
+The worst sample is 170145, at sign 1, magnitude 5, with +5.64 mV untrimmed. It leaves 1.029, 1.173 and 1.328 mV at common modes of 1.7, 1.8 and 1.9 V. The largest drift is in sample 170150. The untrimmed offset has a mean of +0.15 mV.
 
-The run took 21 minutes on 6 cores, about 2.06 core-minutes a sample. signoff sim exited with 1. Note that away from tt it always ends non-zero, because the row on the crossings of the box (offset_trimmed_cross) is read only at the search corner and so has no value here, and the drift row is missed by any sample over 5 uV/C.
+The run took 80 minutes on 8 cores, about 2.13 core-minutes a sample. signoff sim exited with 1. Note that away from tt it always ends non-zero, because the row on the crossings of the box (offset_trimmed_cross) is read only at the search corner and so has no value here, and the drift row is missed by any sample over 5 uV/C.
 
 ::
 
-   signoff sim signoff/boostif.toml trim --corner slow_cold --samples 60 --seed 17 -j 6 --out build/population/slow_cold
+   signoff sim signoff/boostif.toml trim --corner slow_cold --samples 300 --seed 17 -j 8 --out build/population/slow_cold
 
 
 fast_hot
 ~~~~~~~~
 
-The worst sample is 170036, at sign 1, magnitude 3, with +1.94 mV untrimmed. It leaves 0.647, 0.573 and 0.498 mV at common modes of 1.7, 1.8 and 1.9 V. The largest drift is in sample 170019. The untrimmed offset has a mean of -0.38 mV.
+The worst sample is 170078, at sign 0, magnitude 2, with -2.50 mV untrimmed. It leaves 0.850, 0.805 and 0.754 mV at common modes of 1.7, 1.8 and 1.9 V. The largest drift is in sample 170019. The untrimmed offset has a mean of +0.11 mV.
 
-The run took 16 minutes on 6 cores, about 1.59 core-minutes a sample. signoff sim exited with 1. Note that away from tt it always ends non-zero, because the row on the crossings of the box (offset_trimmed_cross) is read only at the search corner and so has no value here, and the drift row is missed by any sample over 5 uV/C.
+The run took 51 minutes on 8 cores, about 1.37 core-minutes a sample. signoff sim exited with 1. Note that away from tt it always ends non-zero, because the row on the crossings of the box (offset_trimmed_cross) is read only at the search corner and so has no value here, and the drift row is missed by any sample over 5 uV/C.
 
 ::
 
-   signoff sim signoff/boostif.toml trim --corner fast_hot --samples 60 --seed 17 -j 6 --out build/population/fast_hot
+   signoff sim signoff/boostif.toml trim --corner fast_hot --samples 300 --seed 17 -j 8 --out build/population/fast_hot

@@ -88,7 +88,7 @@ signoff/pending holds the tool rows for ngspice's reversed AC and for resistance
 
 ![Gain of every code at tt](doc/gain_codes_tt.png)
 
-The curves in doc/ are made by `make plots` from runs at tt with the drawn core extracted; the [datasheet](doc/datasheet.rst) lists them with their runs.
+The curves in doc/ are made by `make plots` from runs at tt with every drawn cell extracted (21 December 2026, release-5 design); the [datasheet](doc/datasheet.rst) lists them with their runs.
 
 ## Drawn cells
 
@@ -118,14 +118,14 @@ Magic leaves each poly resistor's body as a net of its own, tied to ground by 1e
 
 ## Trimmed offset over a population
 
-`make population` runs the trim bench at slow_cold and fast_hot over a population with its own seed (17, so sample seeds 170001 and up, none of the sign-off's), and benches/population.py writes doc/population.rst from the runs. It is not part of CI. Its last run took 60 samples a corner, not the 300 of the design target, because a sample costs about 1.6 to 2.1 core-minutes on the release-5 design and 600 samples would take about 17 core-hours. It ran on the release-5 circuits of commit 323e01a, started on 21 December 2026 at 6 cores beside `make box`; the trim bench's capacitor-free DC netlist (commit fc1f277, the same figures to six digits) landed while it ran, so the later samples used it.
+`make population` runs the trim bench at slow_cold and fast_hot over a population with its own seed (17, so sample seeds 170001 and up, none of the sign-off's), and benches/population.py writes doc/population.rst from the runs. It is not part of CI. Its last run took 300 samples a corner on the release-5 circuits at commit 5412eae (the trim bench reading cold points directly), on 21 December 2026 from 04:56 to 07:06 on 8 cores; `make plots` shared the cores for about 45 minutes of the slow_cold run, so its time per sample is high.
 
-| corner | samples | worst trimmed | over 1.0 mV | over 0.5 mV | worst drift | untrimmed sigma |
-|---|---|---|---|---|---|---|
-| slow_cold | 60 | 0.915 mV | 0 | 19 | 4.61 uV/C | 6.50 mV |
-| fast_hot | 60 | 0.647 mV | 0 | 2 | 5.43 uV/C | 5.90 mV |
+| corner | samples | worst trimmed | over 1.0 mV | over 0.5 mV | worst drift | over 5 uV/C | untrimmed sigma |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 300 | 1.328 mV | 9 | 84 | 8.08 uV/C | 10 | 7.04 mV |
+| fast_hot | 300 | 0.850 mV | 0 | 36 | 5.43 uV/C | 1 | 6.37 mV |
 
-No sample exceeds the 1.5 mV limit or the 1.2 mV target, but 60 samples cannot show the one-in-300 tail that the review found on release 4 (1.689 mV at slow_cold), and one fast_hot sample drifts 5.43 uV/C against the 5 uV/C stretch row. A diagnosis with mismatch in one device group at a time (benches/offset_diagnosis.py, doc/offset_carriers.rst, release-4 cells as schematics, 8 samples a group) puts about 90 % of the offset that the correction does not follow in the gain pair's HBT area mismatch. The three cures tried are in doc/design_notes.rst; none was adopted, and the targets stand in signoff/pending.
+No sample of the 600 exceeds the specification's 1.5 mV, and none failed or was refused. At slow_cold the worst sample (1.328 mV, at vcm 1.9 V) leaves 0.17 mV to the limit, not the 0.3 mV that the design target asks for, three samples lie over 1.2 mV, and ten drift more than the 5 uV/C of the stretch row (up to 8.08 uV/C); fast_hot meets both targets but for one sample at 5.43 uV/C. The spread is that of release 4, whose 300 review samples at slow_cold (another draw) gave 1.689 mV worst, 11 over 1.0 mV and 91 over 0.5 mV: no cure has been adopted. A diagnosis with mismatch in one device group at a time (benches/offset_diagnosis.py, doc/offset_carriers.rst, release-4 cells as schematics, 8 samples a group) puts about 90 % of the offset that the correction does not follow in the gain pair's HBT area mismatch. The three cures tried are in doc/design_notes.rst, and the targets stand in signoff/pending.
 
 ## Use
 

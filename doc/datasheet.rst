@@ -117,7 +117,7 @@ hot cross   tt       2.25   125 C   typical, vcm 1.9 V       1.2 V
 Electrical characteristics
 --------------------------
 
-Every figure below is from the release-5 CI sign-off run (``signoff run signoff/boostif.toml``
+Every figure below is from the release-5 CI sign-off run of commit 4cd90a8 (``signoff run signoff/boostif.toml``
 from ``make test`` in a clean clone, 21 December 2026) unless its source says otherwise. Those
 runs simulate the transistor macro with the five drawn cells extracted (capacitance only, with
 the drawn leads' resistance estimated at their ports) and the bias, the common-mode loop, the

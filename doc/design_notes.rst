@@ -622,7 +622,10 @@ at 0.321 mV and cost 76 MHz there. Four gain-pair units a side at half the unit 
 0.08 to 0.10 mV, because less high injection leaves less of the device slope that moves with
 process and temperature, but they put the pair under 0.9 of peak fT at fast_hot, and four units a
 side at the full unit current would cost about 12.75 mW against 0.2 mW of power left. No cure
-was adopted, and the targets stand in signoff/pending.
+was adopted, and the targets stand in signoff/pending. make population then ran 300 samples a
+corner on the release-5 design with its own seed: 1.328 mV worst at slow_cold, 9 samples over
+1.0 mV and 10 drifting more than 5 uV/C (up to 8.08), and 0.850 mV worst at fast_hot, the same
+spread as the review's draw on release 4.
 
 CI grew past its 30 minutes with the signal path drawn
 -------------------------------------------------------
@@ -635,9 +638,11 @@ An operating point of the trim bench took 9.0 s against 4.7 s with the ladder's 
 the trim bench's 90 samples took 59 % of the simulation time. ngspice's KLU solver gained 8 % on
 an operating point and lost 6 % on the ac bench, so it was not kept. The trim bench now runs its
 operating points on a copy of the netlist without capacitor cards (the same figures to six digits
-at tt, seeds 1 and 2). The second release-5 CI run, with that copy, took 2432 s. A ladder drawn
-with fewer, longer shunt segments and fewer switch fingers is not yet made; ci_time in
-signoff/pending keeps the miss.
+at tt, seeds 1 and 2). The second release-5 CI run, with that copy, took 2432 s. With the
+solver changes of the next note, and with the unit tests' four trims and the five drawn-cell
+sign-offs run at once, CI took 2200 s for commit 4cd90a8. A ladder drawn with fewer, longer
+shunt segments and fewer switch fingers is not yet made; ci_time in signoff/pending keeps the
+miss.
 
 The trim bench's temperature sweeps fell into gmin stepping
 -----------------------------------------------------------

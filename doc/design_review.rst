@@ -513,9 +513,11 @@ five drawn cells extracted, unless another run is named; the sign-off figures ar
        the gain pair's HBT area mismatch, whose input-referred share moves
        1.27 times from tt to slow_cold against the correction's 1.08. Three
        cures were tried and none adopted (design notes). make population runs
-       the trim bench at slow_cold and fast_hot with its own seed; its last
-       run took 60 samples a corner, not 300 (worst 0.915 and 0.647 mV,
-       doc/population.rst). Pending.
+       the trim bench over 300 samples at slow_cold and fast_hot with its own
+       seed: worst 1.328 and 0.850 mV, none over 1.5 mV, 9 and 0 over
+       1.0 mV, drift up to 8.08 and 5.43 uV/C (doc/population.rst). The
+       0.3 mV of spare and the drift stretch row are missed at slow_cold.
+       Pending.
      - trim bench over 30 samples in CI; make population
    * - 43
      - Six of eight leaf cells, among them the ladder and bus, the gain pair

@@ -47,7 +47,7 @@ The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, 
 
 ## Results
 
-The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit 9f626a3 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 36 rows met and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), and the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V.
+The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit 4cd90a8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 36 rows met and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), and the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V.
 
 Every gain below 500 MHz comes from the DC and transient response: the DC gain from a dc sweep of the differential input, and the 20, 100 and 300 MHz gains from one transient with three small tones after 100 ns of settling. AC is read only from 500 MHz up, where it agrees with a transient within 0.024 dB (`make agreement`), because ngspice's AC analysis reverses the HBTs' self-heating below that.
 
@@ -74,7 +74,7 @@ Every gain below 500 MHz comes from the DC and transient response: the DC gain f
 | untrimmed input offset (reported) | | 13.2 mV | 14.2 mV | 13.2 mV | | | | reported |
 | output offset over codes 0 to 15 (reported) | | 45.6 mV | 43.6 mV | 47.4 mV | | | | reported |
 | input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.14 | 2.20 | 2.20 | | | | met |
-| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 4.34 | 3.85 | | | | met |
+| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 4.34 | 3.87 | | | | met |
 | flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.09 dB | 1.18 dB | 1.22 dB | 1.57 dB | 0.43 dB | 0.38 dB | target missed (pending) |
 | droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.09 dB | 0.92 dB | 1.19 dB | 1.57 dB | 0.40 dB | 0.36 dB | |
 
@@ -82,7 +82,7 @@ The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29
 
 The planted faults are a decade slip in a ladder arm and a decade slip in the gain pair's peaking capacitor, both typed into the layout script now that those cells run extracted (caught by step_error and by bandwidth; the peaking slip moves the gain pair's zero that the model fits from 0.90 to 4.15 GHz), a degeneration width slip in the input pair core's drawing (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations each end in SIGNOFF PASS, DRC clean and LVS matched with one row on the cell alone.
 
-The whole of CI took 2742 s (45.7 minutes) on 8 cores, over the 30 minutes that CI aims at. The extracted ladder makes every run of the macro slower (each ac case about 85 s against about 50 s in release 4, each trim sample about 100 s against about 35 s), and the trim bench's 90 samples take 59 % of the simulation time. The cause and the next steps are in signoff/pending (ci_time).
+The whole of CI took 2200 s (36.7 minutes) on 8 cores for commit 4cd90a8 (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
 
 signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the flatness target, the trimmed-offset targets over 30 and over 300 samples, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.89 mV at slow_cold, is lower than release 4's 1.33 mV because the drawn ladder's extra devices change every later device's mismatch draw, not because its spread changed (see the population record).
 

@@ -28,6 +28,8 @@ START = """.nodeset v(xdut.tailgate)=0.9 v(xdut.xbias.rep)=1.74 v(null)=0 v(xdut
 NOMINAL = "nominal"
 # Nodes that the gain and trim codes set: the code inputs, the level shifters and what they drive
 CODE_NODES = re.compile(r"^(d?sel\d+|d?mag\d|d?sign|xdut\.(xls\d+\..*|dx?\d+|tx?\d|tsignb?|g\d+|xdac\.[dc]\d))$")
+# One line of a nodeset file that solve() writes: the node's name and its voltage
+NODESET_LINE = re.compile(r"^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.M)
 OP_READ = """let vin = v(null)
 let vout = v(outp) - v(outn)
 let vin_first = v(null)
@@ -100,8 +102,7 @@ def signed(sign, magnitude):
 
 def node_voltages(path):
     """The node voltages of a nodeset file by node name."""
-    return {node: float(value) for node, value in
-            re.findall(r"(?m)^\.nodeset v\(([^)]+)\)\s*=\s*(\S+)\s*$", Path(path).read_text())}
+    return {node: float(value) for node, value in NODESET_LINE.findall(Path(path).read_text())}
 
 
 def last_analysis(analysis):
@@ -206,10 +207,12 @@ class Macro:
         path = Path(start.split(None, 1)[1])
         loose = path.with_name(path.stem + "_loose.spice")
         if not loose.exists():
-            lines = [line for line in path.read_text().splitlines(keepends=True)
-                     if not CODE_NODES.match(re.match(r"\.nodeset v\(([^)]+)\)", line)[1]
-                                             if line.startswith(".nodeset v(") else "")]
-            loose.write_text("".join(lines))
+            kept = []
+            for line in path.read_text().splitlines(keepends=True):
+                found = NODESET_LINE.match(line)
+                if not (found and CODE_NODES.match(found[1])):
+                    kept.append(line)
+            loose.write_text("".join(kept))
         return f".include {loose}"
 
     def run(self, header, gain=0, sign=0, magnitude=0, servo=True, prints="", names=(), analysis="op",

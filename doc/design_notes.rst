@@ -640,7 +640,8 @@ an operating point and lost 6 % on the ac bench, so it was not kept. The trim be
 operating points on a copy of the netlist without capacitor cards (the same figures to six digits
 at tt, seeds 1 and 2). The second release-5 CI run, with that copy, took 2432 s. With the
 solver changes of the next note, and with the unit tests' four trims and the five drawn-cell
-sign-offs run at once, CI took 2200 s for commit 4cd90a8. A ladder drawn with fewer, longer
+sign-offs run at once, CI took 2200 s for commit 4cd90a8, and 2561 s for commit 0e39213 with
+the same figures, so two runs of the same work differ by about 15 %. A ladder drawn with fewer, longer
 shunt segments and fewer switch fingers is not yet made; ci_time in signoff/pending keeps the
 miss.
 

@@ -82,7 +82,7 @@ The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29
 
 The planted faults are a decade slip in a ladder arm and a decade slip in the gain pair's peaking capacitor, both typed into the layout script now that those cells run extracted (caught by step_error and by bandwidth; the peaking slip moves the gain pair's zero that the model fits from 0.90 to 4.15 GHz), a degeneration width slip in the input pair core's drawing (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations each end in SIGNOFF PASS, DRC clean and LVS matched with one row on the cell alone.
 
-The whole of CI took 2200 s (36.7 minutes) on 8 cores for commit 4cd90a8 (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
+The whole of CI took 2200 s (36.7 minutes) on 8 cores for commit 4cd90a8 and 2561 s (42.7 minutes) for commit 0e39213, with the same figures (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
 
 signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the flatness target, the trimmed-offset targets over 30 and over 300 samples, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.89 mV at slow_cold, is lower than release 4's 1.33 mV because the drawn ladder's extra devices change every later device's mismatch draw, not because its spread changed (see the population record).
 

@@ -677,3 +677,35 @@ slow_cold samples 1 to 4 fell from 6, 6, 7 and 6 to 3, 3, 9 and 3, and of tt sam
 Sample 3 at slow_cold is worse: each of its points at -40 C solved directly falls into gmin
 stepping, where its sweeps down had not. What remains in most samples is the first reading from
 the rest point, the search's first step and the move from typical to the corner's process.
+
+Output pair compressed at the fast process when cold
+----------------------------------------------------
+
+The fast process and passives (ff, bcs) at -40 C, which no locked corner pairs, compressed at
+-10.60 dBm at 2.25 V and vcm 1.9 V and at -9.92 dBm at 2.75 V and vcm 1.7 V. The output pair's
+split tails carried a fixed current, and its swing at compression is that current times a
+back-termination in parallel with half the load. One rsil back-termination reads 32.9 ohm there
+against 48.0 ohm at tt, so each side saw about 19.9 ohm instead of 24.5 ohm. The 0.7 dB
+between the supplies is the tails' own output conductance: with the emitters 0.46 V higher at
+2.75 V, each tail carried 1.387 mA against 1.287 mA.
+
+Four changes were tried first at 2.25 V and vcm 1.9 V, each on the schematic core (-10.53 dBm
+there). A 50.0 ohm back-termination in place of 48.0 ohm gave -10.32 dBm. 60 ohm collector
+resistors, for 0.19 V more Vce, gave -10.54 dBm, and 12 pF bypass MIMs -10.52 dBm. Four units a
+side on the same six tails gave -10.62 dBm. Only the current and the load moved the figure, so
+the pair is limited by its tail current and not by its Vce or its own slope. A fourth unit a
+side at the unit current would cost 6.4 mW, against 0.72 mW of power left.
+
+Each tail's source now runs through a 48 ohm rsil, a copy of a back-termination, and the tails
+are 600 um wide so that they carry the same current at tt (the power bench reads 49.283 mW
+there, as before). Where the rsil falls, the source drop falls and the tail current rises. Against the
+tail-reference unit, one tail with 1.0 V on its drain carries 10 % more at ff with bcs passives
+at -40 C, 11 % more at ss with bcs passives at -40 C, the same at slow_cold, and 8 to 9 % less
+with wcs passives at 125 C. The output now compresses at -9.58 and -9.62 dBm at 2.25 V (vcm 1.9
+and 1.7 V), at -9.33 dBm at 2.5 V and at -9.10 dBm at 2.75 V. At the locked corners it
+compresses at -8.47 (tt), -8.93 (slow_cold) and -8.18 dBm (fast_hot), at -8.32 dBm at the hot
+crossing (-8.16 dBm before) and at -8.17 dBm with the slow process at 2.25 V, 125 C and vcm
+1.9 V. The output pair's fT is 0.95 to 0.97 of its peak at the three corners. The least gain moved
+by at most 0.13 dB (hot crossing), the band by at most 26 MHz and vce_max by at most 24 mV
+(hot crossing, lower). Figures are from signoff sim runs of the p1db, power, ac, headroom and
+density benches with every drawn cell extracted.

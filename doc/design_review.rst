@@ -580,3 +580,10 @@ five drawn cells extracted, unless another run is named; the sign-off figures ar
        was adopted; the thin-oxide switches leave that point far over its
        target.
      - bandwidth_slow_hot row
+   * - 49
+     - Fast process and passives at -40 C and 2.25 V: the output compressed
+       at -10.60 dBm, its back-terminations at 33 ohm.
+     - moderate
+     - Each output tail runs through an rsil copy of a back-termination:
+       -9.62 dBm, same power at tt.
+     - p1db_fast_cold row

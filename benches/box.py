@@ -15,9 +15,10 @@ FOLDER = ROOT / "build/box"
 # output pair (p1db), DAC at full scale and every HBT (headroom), logic and level shifters (function)
 BENCHES = ("density", "cmloop", "ac", "steps", "p1db", "headroom", "function")
 
+# The logic supply stays at its nominal 1.2 V, also for rows whose own point sets another
 CROSSINGS = {
-    "cold": {"vdd": 2.75, "temp": -40, "vcm": 1.7},
-    "hot": {"vdd": 2.25, "temp": 125, "vcm": 1.9},
+    "cold": {"vdd": 2.75, "temp": -40, "vcm": 1.7, "vddd": 1.2},
+    "hot": {"vdd": 2.25, "temp": 125, "vcm": 1.9, "vddd": 1.2},
 }
 
 # Process and passives crossed, each with the MOS process that goes with its HBT corner

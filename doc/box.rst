@@ -30,7 +30,8 @@ copy of the configuration to ``build/box/boostif.toml`` with the crossed corners
 ``signoff sim`` on it once for each case, and prints the figures as it goes. Each case leaves
 its run folder and log under ``build/box/``, and ``build/box/results.rst`` tabulates every case
 on record. ``-j`` sets the cores of each run (2 by default), and ``--corner`` and ``--crossing``
-pick cases. The whole box took about 47 minutes on two cores in its last run. It is not part of CI.
+pick cases. Its last run, the three corners at once with three cores each, took about 20 minutes
+on 8 cores. It is not part of CI.
 
 ======================  =======  ========  ==============
 corner                  process  hbt       res and cap
@@ -49,13 +50,15 @@ search, needs mismatch samples and is left out.
 Results
 -------
 
-The figures below are from the release-5 design (thin-oxide tap switches driven from the tap
-drive's rail, and every drawn cell extracted: the input pair core, the DAC units, the ladder,
-the gain pair core and the output pair core), from one run of ``python3 benches/box.py -j 2`` on
-21 December 2026 on the circuits of commit 323e01a, beside the population run. The ac figures
-come from the true response: the DC gain from a dc sweep, 20 and 100 MHz from a transient, AC
-only from 500 MHz. The limits are the specification's, and the switch's gate oxide is held to
-the kit's 1.65 V.
+The figures below are from the release-5 design with the output pair's tails running through
+rsil copies of its back-terminations (thin-oxide tap switches driven from the tap drive's rail,
+and every drawn cell extracted: the input pair core, the DAC units, the ladder, the gain pair
+core and the output pair core), from runs of ``python3 benches/box.py -j 3 --corner CORNER``
+for each corner at once, on 21 December 2026, on the circuits of commit d33b768. The cold
+crossing was run a second time with ``--crossing cold``, because the logic's simulation had not
+been built for the first run's function bench. The ac figures come from the true response: the
+DC gain from a dc sweep, 20 and 100 MHz from a transient, AC only from 500 MHz. The limits are
+the specification's, and the switch's gate oxide is held to the kit's 1.65 V.
 
 ==========================  =======  =======  =========  =========  =========  =========
 figure                      tt       tt       hbt wcs,   hbt wcs,   hbt bcs,   hbt bcs,
@@ -64,28 +67,28 @@ figure                      tt       tt       hbt wcs,   hbt wcs,   hbt bcs,   h
 ==========================  =======  =======  =========  =========  =========  =========
 density.ft_fraction         0.936    0.946    0.939      0.953      0.932      0.937
 cmloop.d1_error_mv          11.9     8.4      -14.1      -15.5      38.9       33.3
-cmloop.phase_margin_deg     66.4     78.7     67.4       80.3       65.5       77.0
-ac.gain_least_db            23.08    23.05    17.74      18.50      28.41      27.32
-ac.bw3_ghz                  2.984    2.470    2.595      2.163      3.078      2.485
-ac.flatness_db              1.57     0.43     1.78       0.84       2.00       1.10
+cmloop.phase_margin_deg     66.8     78.8     67.7       80.4       65.9       77.2
+ac.gain_least_db            23.20    22.92    17.98      18.61      28.36      26.90
+ac.bw3_ghz                  3.010    2.470    2.654      2.174      3.079      2.494
+ac.flatness_db              1.50     0.44     1.65       0.81       2.00       1.11
 steps.step_error_db         0.040    0.029    0.036      0.036      0.052      0.039
-p1db.op1db_dbm              -9.10    -8.16    -10.14     -8.80      -8.37      -7.61
-headroom.vce_max_v          1.460    1.216    1.487      1.182      1.488      1.255
-headroom.switch_oxide_v     1.502    1.396    1.472      1.373      1.528      1.415
-function.gain_db            23.01    22.96    17.72      18.46      28.12      26.80
+p1db.op1db_dbm              -8.72    -8.32    -9.20      -8.62      -8.54      -8.29
+headroom.vce_max_v          1.460    1.192    1.473      1.205      1.488      1.225
+headroom.switch_oxide_v     1.502    1.396    1.472      1.373      1.528      1.417
+function.gain_db            23.12    22.83    17.97      18.56      28.05      26.65
 function.settle_ns          0        0        0          0          0          0
 ==========================  =======  =======  =========  =========  =========  =========
 
 Both crossings hold at the typical corner, where they are own rows of the sign-off
-configuration. The band now holds in every case: with hbt wcs and the passives at bcs the hot
-crossing reaches 2.163 GHz (1.437 GHz in release 4), because the thin-oxide switches keep their
-drive there. Two limits are still missed with hbt wcs and the passives at bcs at the cold
-crossing: the least gain is 17.74 dB (19.51 dB at DC, the rest is the droop; 17.59 dB in
-release 4) and compression comes at -10.14 dBm (-10.03 dBm in release 4). Both are listed in
-signoff/pending with their analysis and attempts. The largest Vce of the box is 1.488 V (hbt bcs
-with the passives at wcs, cold), over the 1.47 V design target and under the 1.5 V limit.
+configuration, and the band and the compression hold in every case. One limit is still missed,
+with hbt wcs and the passives at bcs at the cold crossing: the least gain is 17.98 dB (19.62 dB
+at DC, the rest is the droop). It is listed in signoff/pending with its analysis and attempts.
+There the output pair's tails carry about 11 % more than the unit current, because their rsil
+source resistors are at their lowest, so the compression comes at -9.20 dBm. The largest Vce
+of the box is 1.488 V (hbt bcs with the passives at wcs, cold), over the 1.47 V design target
+and under the 1.5 V limit.
 
-The release-4 run of the same script read, in the same order: least gain 23.05, 22.85, 17.59,
-18.02, 28.46 and 27.29 dB; band 2.172, 1.750, 1.703, 1.437, 2.543 and 1.960 GHz; p1db -9.10,
--8.12, -10.03, -8.79, -8.27 and -7.66 dBm; vce_max 1.459, 1.214, 1.490, 1.181, 1.485 and
-1.252 V.
+The run before the output pair's tails had their source resistors (release 5, commit 323e01a)
+read, in the same order: least gain 23.08, 23.05, 17.74, 18.50, 28.41 and 27.32 dB; band 2.984,
+2.470, 2.595, 2.163, 3.078 and 2.485 GHz; p1db -9.10, -8.16, -10.14, -8.80, -8.37 and -7.61 dBm;
+vce_max 1.460, 1.216, 1.487, 1.182, 1.488 and 1.255 V.

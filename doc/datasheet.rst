@@ -9,7 +9,10 @@ that the input-referred offset at maximum gain stays under 1.5 mV over supply an
 
 Every npn13G2 differential pair runs at a fixed fraction of the kit's own peak-fT current
 density. A replica HBT, fed from the 100 uA reference current, sets the gate line of every tail,
-so the density holds at every corner without trimming.
+so the density holds at every corner without trimming. The output pair's tails each run through
+an rsil copy of a back-termination, so its current rises where the rsil falls (up to 11 % at
+-40 C with the passives at bcs) and falls where it rises (up to 9 % at 125 C with the passives
+at wcs). Its swing at compression then follows less of the rsil's spread.
 
 Block diagram
 -------------
@@ -90,7 +93,8 @@ Operating conditions
 --------------------
 
 The macro is specified over the whole box below, in any combination. Signed-off runs cover
-three corners and the two crossings of the box that the corners do not pair.
+three corners, the two crossings of the box that the corners do not pair, and two points that
+pair the slow and fast processes with the other end of the temperature range.
 
 =====================  ===========================================================
 condition              range
@@ -112,6 +116,8 @@ slow_cold   ss       2.25   -40 C   worst case               1.08 V
 fast_hot    ff       2.75   125 C   best case                1.32 V
 cold cross  tt       2.75   -40 C   typical, vcm 1.7 V       1.2 V
 hot cross   tt       2.25   125 C   typical, vcm 1.9 V       1.2 V
+slow, hot   ss       2.25   125 C   worst case, vcm 1.7 V    1.08 V
+fast, cold  ff       2.25   -40 C   best case                1.08 V
 ==========  =======  =====  ======  =======================  ===========
 
 Electrical characteristics
@@ -313,15 +319,15 @@ droop from DC to about 100 MHz. A signal that steps or that holds a DC level the
 to 1.57 dB more gain than a tone above 100 MHz, which settles with a time constant of about
 13 ns. At slow_cold the top of the band also rises up to 0.54 dB over the DC gain (vcm 1.9 V).
 
-The gain-code table and the curves below are from the release-5 design (``make plots``,
-21 December 2026, every drawn cell extracted).
+The gain-code table and the curves below are from the release-5 design on the circuits of commit
+d33b768 (``make plots``, 21 December 2026, every drawn cell extracted).
 
 Gain codes
 ----------
 
 The table gives the gain of each code at tt with vcm 1.8 V, from one run of the ac bench over
 every code (``signoff sim signoff/boostif.toml ac --corner tt --at code=0,...,15 --at vcm=1.8``
-in ``make plots``, 21 December 2026, release-5 design, every drawn cell extracted). The DC gain comes
+in ``make plots``, 21 December 2026, circuits of commit d33b768, every drawn cell extracted). The DC gain comes
 from a dc sweep and the 20 and 100 MHz gains from a transient, because ngspice's AC analysis
 reverses the HBTs' self-heating below a few hundred MHz. The 1.5 GHz gain and the band come from
 AC, which agrees with a transient within 0.025 dB from 500 MHz. The gain falls from DC to about
@@ -330,22 +336,22 @@ AC, which agrees with a transient within 0.025 dB from 500 MHz. The gain falls f
 =====  ==============  ==============  ===============  ===============  ===========
 code   DC (dB)         20 MHz (dB)     100 MHz (dB)     1.5 GHz (dB)     bw3 (GHz)
 =====  ==============  ==============  ===============  ===============  ===========
-0      24.69           24.00           23.69            24.24            2.733
-1      23.69           22.99           22.68            23.32            2.774
-2      22.68           21.99           21.68            22.37            2.800
-3      21.68           20.98           20.67            21.41            2.814
-4      20.67           19.98           19.66            20.44            2.818
-5      19.66           18.97           18.66            19.45            2.816
-6      18.66           17.95           17.65            18.46            2.804
-7      17.64           16.95           16.64            17.46            2.790
-8      16.64           15.94           15.63            16.45            2.775
-9      15.62           14.93           14.62            15.45            2.759
-10     14.61           13.91           13.61            14.43            2.744
-11     13.60           12.90           12.59            13.42            2.729
+0      24.69           24.00           23.68            24.24            2.734
+1      23.69           22.99           22.68            23.32            2.775
+2      22.68           21.99           21.68            22.37            2.801
+3      21.68           20.98           20.67            21.41            2.815
+4      20.67           19.97           19.66            20.44            2.819
+5      19.66           18.96           18.65            19.46            2.817
+6      18.65           17.95           17.64            18.46            2.805
+7      17.64           16.94           16.64            17.46            2.791
+8      16.63           15.93           15.62            16.46            2.776
+9      15.62           14.92           14.62            15.45            2.760
+10     14.61           13.91           13.60            14.43            2.744
+11     13.60           12.90           12.59            13.42            2.730
 12     12.59           11.89           11.58            12.40            2.716
-13     11.58           10.88           10.57            11.38            2.705
-14     10.57           9.86            9.55             10.37            2.699
-15     9.55            8.85            8.54             9.37             2.698
+13     11.58           10.88           10.57            11.39            2.706
+14     10.56           9.86            9.55             10.38            2.699
+15     9.55            8.84            8.54             9.37             2.699
 =====  ==============  ==============  ===============  ===============  ===========
 
 .. image:: gain_codes_tt.png
@@ -420,7 +426,7 @@ not have, is printed only with ``--input-referred``.
 
 The histogram is from 30 mismatch samples of the trim bench at tt
 (``signoff sim signoff/boostif.toml trim --corner tt --samples 30``, every drawn cell extracted,
-made by ``make plots``, 21 December 2026). The trim bench uses the same search and the same acceptance rule as the
+made by ``make plots``, 21 December 2026, circuits of commit d33b768). The trim bench uses the same search and the same acceptance rule as the
 procedure, with input-referred readings from a servo, and holds each code at 1.7, 1.8 and 1.9 V
 input common mode.
 
@@ -493,8 +499,8 @@ Limitations
   (doc/electrothermal.rst). The behavioural model has no self-heating of its own, so its AC
   is its true response.
 * With the HBT at its worst and the resistors at their best, at 2.75 V, -40 C and vcm 1.7 V,
-  the least gain (17.74 dB) and the output compression (-10.14 dBm) miss their limits. The
-  band holds in every crossed case. The figures and their analysis are in doc/box.rst.
+  the least gain (17.98 dB) misses its limit. The band and the output compression hold in
+  every crossed case. The figures and their analysis are in doc/box.rst.
 * The output 1 dB compression and the transient figures come from transistor runs with the
   five drawn cells extracted (capacitance only) and the other blocks as schematics. The pads and
   the run to them are not drawn; they are an estimated 30 fF a side.

@@ -1,6 +1,6 @@
 # boostif
 
-boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair.
+boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair. The output pair's tails each run through an rsil copy of a back-termination, so its current rises where the rsil falls (up to 11 % at -40 C with the passives at bcs) and its swing at compression follows less of the rsil's spread.
 
 This is the fifth release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the whole signal path is drawn: the input pair core, the offset DAC's unit array, the attenuator with its tap switches and bus, the gain pair core and the output pair core are DRC clean, LVS matched and simulated extracted in every bench of the macro. The tap switches are thin-oxide pMOS driven from a rail under the stage-1 common mode, which holds the band at the slow process's hot, low-supply end. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
 
@@ -26,7 +26,7 @@ The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, 
 |---|---|
 | boostif | boostif_analog and the control logic (d_cosim with Icarus) |
 | boostif_analog | every analog block, the 22 level shifters, the tap drive, the bus run as wire resistors and the estimated wire loads of the switch lines |
-| boostif_bias | IREF mirror, replica npn13G2 at an eighth of I_u on an eighth of a tail-reference unit; every tail carries I_u = 1.275 mA |
+| boostif_bias | IREF mirror, replica npn13G2 at an eighth of I_u on an eighth of a tail-reference unit; every tail of the input and gain pairs carries I_u = 1.275 mA |
 | boostif_inpair | 380 ohm rppd loads, 52 ohm rhigh collector resistors (bypassed by 9.6 pF) fed at their device end by the thin-oxide pMOS make-up sources, a 3.3 ohm and 9.6 pF peaking branch across the core's degeneration, replica-biased clamp, split hv nMOS tails |
 | boostif_inpair_core (drawn) | four npn13G2 in an ABBA row with dummy ends, 10 ohm rppd degeneration split and interleaved |
 | boostif_cmloop | vcm sense (20 kohm rppd), reference divider, error amplifier, current-limited drive of the make-up gates |
@@ -36,7 +36,7 @@ The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, 
 | boostif_tapdrive | rail one drop under the sensed stage-1 common mode, 16 hv inverters that drive each tap's gates between vdd (off) and the rail (on) |
 | boostif_gain2 | replica-biased clamp, split hv nMOS tails, the drawn core's port leads as wire resistors |
 | boostif_gain2_core (drawn) | four npn13G2 in an ABBA row with dummy ends, 176 ohm rppd loads side by side, 45 ohm rppd degeneration with 38 ohm of it bypassed by a 4.54 pF MIM |
-| boostif_outbuf | split hv nMOS tails, the drawn core's port leads as wire resistors, the run to the pads |
+| boostif_outbuf | split hv nMOS tails, each through a 48 ohm rsil copy of a back-termination (I_u at tt), the drawn core's port leads as wire resistors, the run to the pads |
 | boostif_outbuf_core (drawn) | six npn13G2 interleaved with dummy ends, 121 ohm rppd collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
 | boostif_lvlshift | 1.2 V to 2.5 V latch with a keeper that gives a defined state without the 1.2 V supply |
 | boostif_ctrl (rtl/) | gain and trim registers, 4-to-16 decoder; placed and routed by the kit's stock OpenROAD flow (flow/) |
@@ -47,36 +47,36 @@ The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, 
 
 ## Results
 
-The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit 4cd90a8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 36 rows met and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), and the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V.
+The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit 4cd90a8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 36 rows met and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V, and the fast, cold point is fast_hot's process and passives at 2.25 V, -40 C (the worse of vcm 1.7 and 1.9 V).
 
 Every gain below 500 MHz comes from the DC and transient response: the DC gain from a dc sweep of the differential input, and the 20, 100 and 300 MHz gains from one transient with three small tones after 100 ns of settling. AC is read only from 500 MHz up, where it agrees with a transient within 0.024 dB (`make agreement`), because ngspice's AC analysis reverses the HBTs' self-heating below that.
 
-| row | limit | tt | slow_cold | fast_hot | cold crossing | hot crossing | slow, hot point | status |
-|---|---|---|---|---|---|---|---|---|
-| least gain at code 0, DC to 100 MHz | at least 18 dB | 23.64 dB | 21.09 dB | 24.73 dB | 23.08 dB | 23.05 dB | | met |
-| bandwidth, 3 dB under the largest gain (DC included) | at least 1.5 GHz | 2.664 GHz | 2.585 GHz | 2.553 GHz | 2.984 GHz | 2.470 GHz | 2.106 GHz | met |
-| step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.043 dB | 0.057 dB | 0.036 dB | | | 0.045 dB | met |
-| trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.47 mV | 0.89 mV | 0.60 mV | 0.78 mV (worse of the two) | | | met |
-| output 1 dB compression, 1 GHz | at least -10 dBm | -8.50 dBm | -9.16 dBm | -8.21 dBm | | -8.16 dBm | | met |
-| power, trim at full scale, gain code 0 | at most 50 mW | 49.28 mW | | | | | | met |
-| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.429 V | 1.351 V | 1.460 V | 1.216 V | | met |
-| largest tap-switch gate to source or drain (same cases) | at most 1.65 V | 1.479 V | 1.398 V | 1.552 V | 1.502 V | 1.396 V | 1.385 V | met |
-| fT at the operating density against peak fT | at least 0.9 | 0.925 | 0.938 | 0.913 | | | | met |
-| stage-1 common-mode loop phase margin | at least 45 deg | 69.9 deg | 72.1 deg | 69.9 deg | 66.4 deg | 78.7 deg | | met |
-| gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.60 dB | 21.13 dB | 24.59 dB | | | | met |
-| start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | | | | met |
-| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.064 dB | | | | | | met |
-| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.012 dB | 0.037 dB | 0.097 dB | | | | met |
-| trim code accepted by the production rule | 1 | 1 in every sample | | | | | | met |
-| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | | met |
-| logic through d_cosim into the model, failed checks | 0 | 0 | | | | | | met |
-| routed logic: setup slack, hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, 0 ns; 0 | 3.395 ns, 0.197 ns, 0 | | | | | | met |
-| untrimmed input offset (reported) | | 13.2 mV | 14.2 mV | 13.2 mV | | | | reported |
-| output offset over codes 0 to 15 (reported) | | 45.6 mV | 43.6 mV | 47.4 mV | | | | reported |
-| input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.14 | 2.20 | 2.20 | | | | met |
-| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 4.34 | 3.87 | | | | met |
-| flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.09 dB | 1.18 dB | 1.22 dB | 1.57 dB | 0.43 dB | 0.38 dB | target missed (pending) |
-| droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.09 dB | 0.92 dB | 1.19 dB | 1.57 dB | 0.40 dB | 0.36 dB | |
+| row | limit | tt | slow_cold | fast_hot | cold crossing | hot crossing | slow, hot point | fast, cold point | status |
+|---|---|---|---|---|---|---|---|---|---|
+| least gain at code 0, DC to 100 MHz | at least 18 dB | 23.64 dB | 21.09 dB | 24.73 dB | 23.08 dB | 23.05 dB | | | met |
+| bandwidth, 3 dB under the largest gain (DC included) | at least 1.5 GHz | 2.664 GHz | 2.585 GHz | 2.553 GHz | 2.984 GHz | 2.470 GHz | 2.106 GHz | | met |
+| step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.043 dB | 0.057 dB | 0.036 dB | | | 0.045 dB | | met |
+| trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.47 mV | 0.89 mV | 0.60 mV | 0.78 mV (worse of the two) | | | | met |
+| output 1 dB compression, 1 GHz | at least -10 dBm | -8.50 dBm | -9.16 dBm | -8.21 dBm | | -8.16 dBm | | -9.62 dBm | met |
+| power, trim at full scale, gain code 0 | at most 50 mW | 49.28 mW | | | | | | | met |
+| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.429 V | 1.351 V | 1.460 V | 1.216 V | | | met |
+| largest tap-switch gate to source or drain (same cases) | at most 1.65 V | 1.479 V | 1.398 V | 1.552 V | 1.502 V | 1.396 V | 1.385 V | | met |
+| fT at the operating density against peak fT | at least 0.9 | 0.925 | 0.938 | 0.913 | | | | | met |
+| stage-1 common-mode loop phase margin | at least 45 deg | 69.9 deg | 72.1 deg | 69.9 deg | 66.4 deg | 78.7 deg | | | met |
+| gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.60 dB | 21.13 dB | 24.59 dB | | | | | met |
+| start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | | | | | met |
+| sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.064 dB | | | | | | | met |
+| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.012 dB | 0.037 dB | 0.097 dB | | | | | met |
+| trim code accepted by the production rule | 1 | 1 in every sample | | | | | | | met |
+| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | | | met |
+| logic through d_cosim into the model, failed checks | 0 | 0 | | | | | | | met |
+| routed logic: setup slack, hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, 0 ns; 0 | 3.395 ns, 0.197 ns, 0 | | | | | | | met |
+| untrimmed input offset (reported) | | 13.2 mV | 14.2 mV | 13.2 mV | | | | | reported |
+| output offset over codes 0 to 15 (reported) | | 45.6 mV | 43.6 mV | 47.4 mV | | | | | reported |
+| input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.14 | 2.20 | 2.20 | | | | | met |
+| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 4.34 | 3.87 | | | | | met |
+| flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.09 dB | 1.18 dB | 1.22 dB | 1.57 dB | 0.43 dB | 0.38 dB | | target missed (pending) |
+| droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.09 dB | 0.92 dB | 1.19 dB | 1.57 dB | 0.40 dB | 0.36 dB | | |
 
 The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29 and 1.01 dB of flatness at 1.9 V). With the thin-oxide tap switches the bus no longer limits the band, so the peaking zeros, which were sized against the old bus pole, now lift the top of the band above the DC gain by up to 0.54 dB (slow_cold, vcm 1.9 V). The model's DC gain is within 0.042 dB of the transistors at every corner, and its worst error over every code from DC to 2 GHz is 0.38 dB (model bench in the same run; doc/model.rst).
 
@@ -88,7 +88,7 @@ signoff/pending holds the tool rows for ngspice's reversed AC and for resistance
 
 ![Gain of every code at tt](doc/gain_codes_tt.png)
 
-The curves in doc/ are made by `make plots` from runs at tt with every drawn cell extracted (21 December 2026, release-5 design); the [datasheet](doc/datasheet.rst) lists them with their runs.
+The curves in doc/ are made by `make plots` from runs at tt with every drawn cell extracted (21 December 2026, release-5 design, circuits of commit d33b768); the [datasheet](doc/datasheet.rst) lists them with their runs.
 
 ## Drawn cells
 
@@ -114,7 +114,7 @@ Magic leaves each poly resistor's body as a net of its own, tied to ground by 1e
 
 ## Supply, temperature and common-mode box
 
-`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-5 design with every drawn cell extracted. Both crossings hold at tt, and the band now holds in every case (2.163 GHz at the hot crossing with hbt wcs and the passives at bcs, 1.437 GHz in release 4). With hbt wcs and the passives at bcs the least gain is 17.74 dB and the output compresses at -10.14 dBm at the cold crossing, both under their limits. These two cases are listed in signoff/pending with their analysis and attempts.
+`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-5 design with every drawn cell extracted. Both crossings hold at tt, and the band and the compression hold in every case (2.174 GHz at the hot crossing with hbt wcs and the passives at bcs, 1.437 GHz in release 4; -9.20 dBm of compression at the cold crossing there, where the output pair's tails carry about 11 % more than the unit current). With hbt wcs and the passives at bcs the least gain at the cold crossing is 17.98 dB, under its limit; this case is listed in signoff/pending with its analysis and attempts.
 
 ## Trimmed offset over a population
 

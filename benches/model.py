@@ -96,7 +96,7 @@ def stage_droop(name, dc_gain, found, tone_gains):
     shape = model.high_shape(found)
     if np.sign(dc_gain) != np.sign(found["gain"]):
         raise model.FitError(f"the {name}'s DC gain and its AC gain have opposite signs")
-    droop, pole, worst = model.fit_droop(dc_gain, THERMAL_TONES, tone_gains, shape)
+    droop, pole, worst = model.fit_droop(dc_gain, THERMAL_TONES, tone_gains, shape, shape_misfit_db=found["worst_db"])
     tones = ", ".join(f"{db(gain):.3f}" for gain in tone_gains)
     say(f"  {name}: DC {db(dc_gain):.3f} dB, tones {tones} dB, droop {droop:+.3f} dB through "
         f"{pole / 1e6:.2f} MHz, misfit {worst:.3f} dB")

@@ -709,3 +709,16 @@ crossing (-8.16 dBm before) and at -8.17 dBm with the slow process at 2.25 V, 12
 by at most 0.13 dB (hot crossing), the band by at most 26 MHz and vce_max by at most 24 mV
 (hot crossing, lower). Figures are from signoff sim runs of the p1db, power, ac, headroom and
 density benches with every drawn cell extracted.
+
+The model's droop fit read a band residue as a droop
+----------------------------------------------------
+
+The first CI run with the output pair's new tails stopped the model bench at fast_hot. The
+output pair now has almost no droop there, and its tones sat +0.013, +0.004 and -0.053 dB from
+its DC gain once its band shape was divided out. The fall at 300 MHz alone was just over the
+0.05 dB bar, so the search fitted it with a 12 dB droop through 2.6 GHz, ran to the edge of its
+grid and failed. No tone sees a shelf whose pole lies above every tone, and the band shape that
+the tones are divided by carries its own fit's misfit (0.013 dB for this output pair). A fit
+whose pole lies above the highest tone now counts as one on the edge, and the no-droop bar is
+0.05 dB plus the shape's misfit. A 0.3 dB fall at the top tone still fails, with or without a
+misfit (unit tests).

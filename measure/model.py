@@ -152,12 +152,13 @@ def droop_response(frequencies, droop_db, pole):
     return shelf(frequencies, pole * 10 ** (droop_db / 20), pole)
 
 
-def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0):
+def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0, shape_misfit_db=0.0):
     """(droop in dB, pole in Hz, worst misfit in dB) from the DC gain and tone gains of a stage.
 
     shape is the stage's band shape without the droop (from AC, which is right above the
-    thermal corner). The tone gains divided by the DC gain and the shape leave the droop alone,
-    which is fitted with one pole by a coarse grid and then finer ones."""
+    thermal corner), fitted within shape_misfit_db. The tone gains divided by the DC gain and the
+    shape leave the droop alone, which is fitted with one pole by a coarse grid and then finer
+    ones."""
     f = np.asarray(frequencies, dtype=float)
     measured = np.abs(np.asarray(gains, dtype=complex))
     if f.ndim != 1 or f.shape != measured.shape or len(f) < 2:
@@ -182,9 +183,11 @@ def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0):
     for _ in range(2):
         droop, pole = search(np.linspace(droop - 0.01, droop + 0.01, 201), np.geomspace(pole / 1.05, pole * 1.05, 201))
     # Tones that stay within a few hundredths of a dB of DC hold no droop that a pole inside the
-    # grid can fit, and the search then runs to its edge; take them as no droop
-    edge = not 1.1e5 < pole < 2.9e9
-    if edge and np.max(np.abs(target)) < NO_DROOP_DB:
+    # grid can fit, and the search then runs to its edge or puts the pole above every tone, where
+    # no tone sees a shelf; take them as no droop. The shape they were divided by is only as good
+    # as its own fit, so its misfit widens the bar.
+    edge = not 1.1e5 < pole < min(2.9e9, float(f.max()))
+    if edge and np.max(np.abs(target)) < NO_DROOP_DB + abs(shape_misfit_db):
         return 0.0, float(f[0]), float(np.max(np.abs(target)))
 
     # A droop of a few hundredths of a dB leaves its pole loose, so only a real droop may not

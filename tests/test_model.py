@@ -245,6 +245,16 @@ class Droop(unittest.TestCase):
         data = 4.0 * 10 ** (np.array([0.016, 0.016, -0.009]) / 20) * self.shape(self.tones)
         self.assertEqual(model.fit_droop(4.0, self.tones, data, self.shape)[0], 0.0)
 
+    def test_shape_misfit_widens_the_bar(self):
+        say("droop: a 0.053 dB fall at the top tone is no droop behind a shape fitted within 0.013 dB, and fails behind an exact one")
+        data = 4.0 * 10 ** (np.array([0.013, 0.004, -0.053]) / 20) * self.shape(self.tones)
+        self.assertEqual(model.fit_droop(4.0, self.tones, data, self.shape, shape_misfit_db=0.013)[0], 0.0)
+        with self.assertRaises(model.FitError):
+            model.fit_droop(4.0, self.tones, data, self.shape)
+        data = 4.0 * 10 ** (np.array([0.0, 0.0, -0.3]) / 20) * self.shape(self.tones)
+        with self.assertRaises(model.FitError):
+            model.fit_droop(4.0, self.tones, data, self.shape, shape_misfit_db=0.013)
+
     def test_edge_droop_over_the_bar_fails(self):
         say("droop: a 0.3 dB fall at the top tone alone runs to the grid's edge and fails")
         data = 4.0 * 10 ** (np.array([0.0, 0.0, -0.3]) / 20) * self.shape(self.tones)

@@ -123,7 +123,7 @@ fast, cold  ff       2.25   -40 C   best case                1.08 V
 Electrical characteristics
 --------------------------
 
-Every figure below is from the release-5 CI sign-off run of commit 4cd90a8 (``signoff run signoff/boostif.toml``
+Every figure below is from the release-5 CI sign-off run of commit fe1c1f8 (``signoff run signoff/boostif.toml``
 from ``make test`` in a clean clone, 21 December 2026) unless its source says otherwise. Those
 runs simulate the transistor macro with the five drawn cells extracted (capacitance only, with
 the drawn leads' resistance estimated at their ports) and the bias, the common-mode loop, the
@@ -145,32 +145,32 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - source
    * - gain at code 0 (least from DC to 100 MHz)
      - into 100 ohm differential
-     - 21.09
+     - 21.15
      - 23.72
-     - 24.75
+     - 24.74
      - dB
-     - corners, crossings (23.08, 23.05)
+     - corners, crossings (23.20, 22.92)
    * - gain at code 0, DC
      - dc sweep of the differential input
-     - 21.84
-     - 24.81
+     - 21.87
+     - 24.80
      - 25.94
      - dB
      - corners (ac bench)
    * - gain droop, DC to 100 MHz
      - self-heating, code 0
-     - 0.40
+     - 0.44
      - 1.09
-     - 1.57
+     - 1.50
      - dB
      - corners, crossings (ac bench)
    * - -3 dB bandwidth at code 0
      - below the response's largest gain, the DC gain
      - 2.470
-     - 2.664
-     - 2.984
+     - 2.666
+     - 3.010
      - GHz
-     - corners, crossings; 2.106 at the slow, hot point
+     - corners, crossings; 2.093 at the slow, hot point
    * - attenuation range, code 15 against code 0
      - DC
      -
@@ -195,22 +195,22 @@ vcm 1.7 V, or the median of the 30 samples at tt.
    * - input offset, trimmed
      - code found at tt, 2.5 V, 27 C, held at vcm 1.7 to 1.9 V
      -
-     - 0.26
-     - 0.89
+     - 0.27
+     - 0.82
      - mV
-     - corners, crossings (0.78), 30 samples
+     - corners, crossings (0.82), 30 samples
    * - trimmed offset drift
      - 27 C to -40 C and to 125 C
      -
-     - 1.3
-     - 4.34
+     - 1.4
+     - 5.14
      - uV/C
-     - corners, 30 samples
+     - corners, 30 samples; over the 5 uV/C stretch row in one slow_cold sample
    * - output offset, trimmed
      - any of codes 0 to 15
      -
-     - 12.4
-     - 47.4
+     - 12.2
+     - 47.5
      - mV
      - corners, 30 samples
    * - trim step, input-referred
@@ -222,11 +222,11 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - model bench fit at each corner, core extracted (doc/model.rst)
    * - output 1 dB compression
      - 1 GHz, code 0, into 100 ohm
-     - -9.16
-     - -8.50
-     - -8.16
+     - -9.62
+     - -8.47
+     - -8.18
      - dBm
-     - corners, hot crossing (-8.16)
+     - corners, hot crossing (-8.32), fast, cold point (-9.62)
    * - input IIP3, two tones at 995 and 1005 MHz
      - code 0
      -
@@ -271,23 +271,23 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - corners
    * - common-mode loop phase margin
      - loop broken at the make-up gates
-     - 66.4
-     - 69.9
-     - 78.7
+     - 66.8
+     - 70.2
+     - 78.8
      - deg
      - corners, crossings; 72.5 deg from a closed-loop step at tt (``make cmloop-step``)
    * - start-up
      - end of the supply ramp to a settled output common mode
      -
      - 0
-     - 0
+     - 2.7
      - ns
      - corners
    * - gain through the logic after power-up
      - 100 MHz, code 0 loaded after reset
-     - 21.13
+     - 21.19
      - 23.60
-     - 24.59
+     - 24.58
      - dB
      - corners, transistor macro with the logic in d_cosim
    * - register clock
@@ -300,8 +300,8 @@ vcm 1.7 V, or the median of the 30 samples at tt.
    * - model minus transistors, least gain at code 0
      - model fitted from the block benches
      -
-     - 0.012
-     - 0.097
+     - 0.011
+     - 0.035
      - dB
      - corners (model bench in this run)
    * - model minus transistors, DC gain
@@ -312,12 +312,12 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - dB
      - corners (model bench in this run)
 
-The flatness of the gain at code 0 from DC to 1 GHz is 1.09 dB at tt, 1.18 dB at slow_cold,
-1.22 dB at fast_hot (vcm 1.7 V), 1.57 dB at the cold crossing and 0.43 dB at the hot crossing (ac
+The flatness of the gain at code 0 from DC to 1 GHz is 1.09 dB at tt, 1.17 dB at slow_cold,
+1.22 dB at fast_hot (vcm 1.7 V), 1.50 dB at the cold crossing and 0.44 dB at the hot crossing (ac
 bench in the same run). It misses its design target of 0.5 dB, mostly through the self-heating
 droop from DC to about 100 MHz. A signal that steps or that holds a DC level therefore sees up
-to 1.57 dB more gain than a tone above 100 MHz, which settles with a time constant of about
-13 ns. At slow_cold the top of the band also rises up to 0.54 dB over the DC gain (vcm 1.9 V).
+to 1.50 dB more gain than a tone above 100 MHz, which settles with a time constant of about
+13 ns. At slow_cold the top of the band also rises up to 0.57 dB over the DC gain (vcm 1.9 V).
 
 The gain-code table and the curves below are from the release-5 design on the circuits of commit
 d33b768 (``make plots``, 21 December 2026, every drawn cell extracted).
@@ -490,8 +490,8 @@ Limitations
   clock edge with no break-before-make control, so the output can glitch while the taps change.
   Change the gain while the ADC's samples are not used.
 * The trim register is cleared by reset. Reload the stored code after every reset.
-* The gain at DC is higher than the gain at 100 MHz, by 0.39 dB at 2.25 V and 125 C up to
-  1.55 dB at 2.75 V and -40 C, because of the HBTs' self-heating. The droop's pole is near
+* The gain at DC is higher than the gain at 100 MHz, by 0.44 dB at 2.25 V and 125 C up to
+  1.50 dB at 2.75 V and -40 C, because of the HBTs' self-heating. The droop's pole is near
   13 MHz. The gain rows are judged on the least gain from DC to 100 MHz, which is the 100 MHz
   gain, and the bandwidth on the highest frequency within 3 dB of the DC gain.
 * ngspice's AC analysis reverses this self-heating term below a few hundred MHz. If you

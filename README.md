@@ -47,44 +47,44 @@ The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, 
 
 ## Results
 
-The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit 4cd90a8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 36 rows met and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V, and the fast, cold point is fast_hot's process and passives at 2.25 V, -40 C (the worse of vcm 1.7 and 1.9 V).
+The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit fe1c1f8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 37 rows held and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. The stretch row on the trimmed offset drift, which gates nothing, is missed by one sample at slow_cold. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V, and the fast, cold point is fast_hot's process and passives at 2.25 V, -40 C (the worse of vcm 1.7 and 1.9 V).
 
 Every gain below 500 MHz comes from the DC and transient response: the DC gain from a dc sweep of the differential input, and the 20, 100 and 300 MHz gains from one transient with three small tones after 100 ns of settling. AC is read only from 500 MHz up, where it agrees with a transient within 0.024 dB (`make agreement`), because ngspice's AC analysis reverses the HBTs' self-heating below that.
 
 | row | limit | tt | slow_cold | fast_hot | cold crossing | hot crossing | slow, hot point | fast, cold point | status |
 |---|---|---|---|---|---|---|---|---|---|
-| least gain at code 0, DC to 100 MHz | at least 18 dB | 23.64 dB | 21.09 dB | 24.73 dB | 23.08 dB | 23.05 dB | | | met |
-| bandwidth, 3 dB under the largest gain (DC included) | at least 1.5 GHz | 2.664 GHz | 2.585 GHz | 2.553 GHz | 2.984 GHz | 2.470 GHz | 2.106 GHz | | met |
+| least gain at code 0, DC to 100 MHz | at least 18 dB | 23.64 dB | 21.15 dB | 24.72 dB | 23.20 dB | 22.92 dB | | | met |
+| bandwidth, 3 dB under the largest gain (DC included) | at least 1.5 GHz | 2.666 GHz | 2.585 GHz | 2.554 GHz | 3.010 GHz | 2.470 GHz | 2.093 GHz | | met |
 | step error, codes 1 to 15, 10 MHz to 1 GHz | at most 0.25 dB | 0.043 dB | 0.057 dB | 0.036 dB | | | 0.045 dB | | met |
-| trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.47 mV | 0.89 mV | 0.60 mV | 0.78 mV (worse of the two) | | | | met |
-| output 1 dB compression, 1 GHz | at least -10 dBm | -8.50 dBm | -9.16 dBm | -8.21 dBm | | -8.16 dBm | | -9.62 dBm | met |
+| trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.44 mV | 0.82 mV | 0.60 mV | 0.82 mV (worse of the two) | | | | met |
+| output 1 dB compression, 1 GHz | at least -10 dBm | -8.47 dBm | -8.93 dBm | -8.18 dBm | | -8.32 dBm | | -9.62 dBm | met |
 | power, trim at full scale, gain code 0 | at most 50 mW | 49.28 mW | | | | | | | met |
-| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.429 V | 1.351 V | 1.460 V | 1.216 V | | | met |
+| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.428 V | 1.351 V | 1.460 V | 1.192 V | | | met |
 | largest tap-switch gate to source or drain (same cases) | at most 1.65 V | 1.479 V | 1.398 V | 1.552 V | 1.502 V | 1.396 V | 1.385 V | | met |
 | fT at the operating density against peak fT | at least 0.9 | 0.925 | 0.938 | 0.913 | | | | | met |
-| stage-1 common-mode loop phase margin | at least 45 deg | 69.9 deg | 72.1 deg | 69.9 deg | 66.4 deg | 78.7 deg | | | met |
-| gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.60 dB | 21.13 dB | 24.59 dB | | | | | met |
-| start-up after the supply ramp | at most 1000 ns | 0 ns | 0 ns | 0 ns | | | | | met |
+| stage-1 common-mode loop phase margin | at least 45 deg | 70.2 deg | 72.3 deg | 70.1 deg | 66.8 deg | 78.8 deg | | | met |
+| gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.60 dB | 21.19 dB | 24.58 dB | | | | | met |
+| start-up after the supply ramp | at most 1000 ns | 0 ns | 2.7 ns | 0 ns | | | | | met |
 | sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.064 dB | | | | | | | met |
-| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.012 dB | 0.037 dB | 0.097 dB | | | | | met |
+| model minus transistors, least gain at code 0 | at most 0.5 dB | 0.011 dB | 0.035 dB | 0.034 dB | | | | | met |
 | trim code accepted by the production rule | 1 | 1 in every sample | | | | | | | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | | | | met |
 | logic through d_cosim into the model, failed checks | 0 | 0 | | | | | | | met |
 | routed logic: setup slack, hold slack (slow and fast, 5 % derate), route violations | at least 0 ns, 0 ns; 0 | 3.395 ns, 0.197 ns, 0 | | | | | | | met |
 | untrimmed input offset (reported) | | 13.2 mV | 14.2 mV | 13.2 mV | | | | | reported |
-| output offset over codes 0 to 15 (reported) | | 45.6 mV | 43.6 mV | 47.4 mV | | | | | reported |
+| output offset over codes 0 to 15 (reported) | | 45.7 mV | 44.1 mV | 47.5 mV | | | | | reported |
 | input noise at 100 MHz (stretch) | at most 5 nV/rtHz | 2.14 | 2.20 | 2.20 | | | | | met |
-| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 4.34 | 3.87 | | | | | met |
-| flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.09 dB | 1.18 dB | 1.22 dB | 1.57 dB | 0.43 dB | 0.38 dB | | target missed (pending) |
-| droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.09 dB | 0.92 dB | 1.19 dB | 1.57 dB | 0.40 dB | 0.36 dB | | |
+| trimmed offset drift (stretch) | at most 5 uV/C | 3.77 | 5.14 | 3.86 | | | | | missed at slow_cold (pending) |
+| flatness, DC to 1 GHz (ac bench, no row) | 0.5 dB target | 1.09 dB | 1.17 dB | 1.22 dB | 1.50 dB | 0.44 dB | 0.45 dB | | target missed (pending) |
+| droop, DC gain less the 100 MHz gain (ac bench, no row) | | 1.09 dB | 0.88 dB | 1.19 dB | 1.50 dB | 0.44 dB | 0.45 dB | | |
 
-The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29 and 1.01 dB of flatness at 1.9 V). With the thin-oxide tap switches the bus no longer limits the band, so the peaking zeros, which were sized against the old bus pole, now lift the top of the band above the DC gain by up to 0.54 dB (slow_cold, vcm 1.9 V). The model's DC gain is within 0.042 dB of the transistors at every corner, and its worst error over every code from DC to 2 GHz is 0.38 dB (model bench in the same run; doc/model.rst).
+The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29 and 1.01 dB of flatness at 1.9 V). With the thin-oxide tap switches the bus no longer limits the band, so the peaking zeros, which were sized against the old bus pole, now lift the top of the band above the DC gain by up to 0.57 dB (slow_cold, vcm 1.9 V). The model's DC gain is within 0.042 dB of the transistors at every corner, and its worst error over every code from DC to 2 GHz is 0.38 dB (model bench in the same run; doc/model.rst).
 
 The planted faults are a decade slip in a ladder arm and a decade slip in the gain pair's peaking capacitor, both typed into the layout script now that those cells run extracted (caught by step_error and by bandwidth; the peaking slip moves the gain pair's zero that the model fits from 0.90 to 4.15 GHz), a degeneration width slip in the input pair core's drawing (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations each end in SIGNOFF PASS, DRC clean and LVS matched with one row on the cell alone.
 
-The whole of CI took 2200 s (36.7 minutes) on 8 cores for commit 4cd90a8 and 2561 s (42.7 minutes) for commit 0e39213, with the same figures (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
+The whole of CI took 2280 s (38.0 minutes) on 8 cores for commit fe1c1f8 (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; two runs of the same work on the release-5 design before the output pair's tail resistors took 2200 and 2561 s; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
 
-signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the flatness target, the trimmed-offset targets over 30 and over 300 samples, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.89 mV at slow_cold, is lower than release 4's 1.33 mV because the drawn ladder's extra devices change every later device's mismatch draw, not because its spread changed (see the population record).
+signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the flatness target, the trimmed-offset targets over 30 and over 300 samples, the drift stretch row, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.82 mV at slow_cold, is lower than release 4's 1.33 mV, and one slow_cold sample drifts 5.14 uV/C, because the devices added since (the drawn ladder, the output pair's tail resistors) change every later device's mismatch draw, not because the spread changed (see the population record).
 
 ![Gain of every code at tt](doc/gain_codes_tt.png)
 

@@ -194,7 +194,7 @@ def fit_droop(dc_gain, frequencies, gains, shape, largest_db=12.0, shape_misfit_
     # end on the edge of the grid
     if abs(droop) >= largest_db - 0.05 or (abs(droop) >= 0.1 and edge):
         levels = ", ".join(f"{value:+.3f}" for value in target)
-        raise FitError(f"the droop fit ran to the edge of its grid: {droop:.2f} dB, {pole / 1e6:.2f} MHz "
+        raise FitError(f"the droop fit ran to the edge of its grid or above every tone: {droop:.2f} dB, {pole / 1e6:.2f} MHz "
                        f"(tones against DC and band shape: {levels} dB)")
     worst = float(np.max(np.abs(20 * np.log10(np.abs(droop_response(f, droop, pole))) - target)))
     return droop, pole, worst

@@ -83,8 +83,9 @@ Both crossings hold at the typical corner, where they are own rows of the sign-o
 configuration, and the band and the compression hold in every case. One limit is still missed,
 with hbt wcs and the passives at bcs at the cold crossing: the least gain is 17.98 dB (19.62 dB
 at DC, the rest is the droop). It is listed in signoff/pending with its analysis and attempts.
-There the output pair's tails carry about 11 % more than the unit current, because their rsil
-source resistors are at their lowest, so the compression comes at -9.20 dBm. The largest Vce
+There each output pair unit carries 1.49 mA (1.31 mA at tt, density bench), because the rsil
+source resistors of its tails are at their lowest and the supply is high, so the compression
+comes at -9.20 dBm. The largest Vce
 of the box is 1.488 V (hbt bcs with the passives at wcs, cold), over the 1.47 V design target
 and under the 1.5 V limit.
 

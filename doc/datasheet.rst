@@ -10,9 +10,11 @@ that the input-referred offset at maximum gain stays under 1.5 mV over supply an
 Every npn13G2 differential pair runs at a fixed fraction of the kit's own peak-fT current
 density. A replica HBT, fed from the 100 uA reference current, sets the gate line of every tail,
 so the density holds at every corner without trimming. The output pair's tails each run through
-an rsil copy of a back-termination, so its current rises where the rsil falls (up to 11 % at
--40 C with the passives at bcs) and falls where it rises (up to 9 % at 125 C with the passives
-at wcs). Its swing at compression then follows less of the rsil's spread.
+an rsil copy of a back-termination, so its current rises where the rsil falls and falls where
+it rises: 1.31 mA a unit at tt, 1.49 mA with the passives at bcs at 2.75 V and -40 C, and
+1.17 mA with the passives at wcs at 2.25 V and 125 C (density bench in the CI run and in
+``make box``, every drawn cell extracted). Its swing at compression then follows less of the
+rsil's spread.
 
 Block diagram
 -------------

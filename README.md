@@ -1,6 +1,6 @@
 # boostif
 
-boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair. The output pair's tails each run through an rsil copy of a back-termination, so its current rises where the rsil falls (up to 11 % at -40 C with the passives at bcs) and its swing at compression follows less of the rsil's spread.
+boostif is a DC-coupled differential IF variable-gain amplifier, a hard macro on IHP SG13G2. It sits between the Gilbert-cell mixer and the ADC of a 60 GHz FMCW radar receiver and gives at least 18 dB of gain at 1.5 GHz of bandwidth, 0 to 15 dB of attenuation in 1 dB steps, and a 6-bit offset trim that is set once in production. Every npn13G2 differential pair is biased at a fixed fraction of the kit's own peak-fT current density: a replica HBT, fed from the 100 uA reference current, sets the tail gate line of every pair. The output pair's tails each run through an rsil copy of a back-termination, so its current rises where the rsil falls and its swing at compression follows less of the rsil's spread (1.17 to 1.49 mA a unit over the crossed corners of the box, 1.31 mA at tt; density bench, make box and CI).
 
 This is the fifth release. Every block is a transistor circuit, the supply, temperature and input common-mode box is held by a stage-1 common-mode loop, and the whole signal path is drawn: the input pair core, the offset DAC's unit array, the attenuator with its tap switches and bus, the gain pair core and the output pair core are DRC clean, LVS matched and simulated extracted in every bench of the macro. The tap switches are thin-oxide pMOS driven from a rail under the stage-1 common mode, which holds the band at the slow process's hot, low-supply end. A Verilog-A model fitted from the block benches, the logic's self-checking bench around that model, its OpenROAD flow, and the production trim procedure complete it.
 
@@ -114,7 +114,7 @@ Magic leaves each poly resistor's body as a net of its own, tied to ground by 1e
 
 ## Supply, temperature and common-mode box
 
-`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-5 design with every drawn cell extracted. Both crossings hold at tt, and the band and the compression hold in every case (2.174 GHz at the hot crossing with hbt wcs and the passives at bcs, 1.437 GHz in release 4; -9.20 dBm of compression at the cold crossing there, where the output pair's tails carry about 11 % more than the unit current). With hbt wcs and the passives at bcs the least gain at the cold crossing is 17.98 dB, under its limit; this case is listed in signoff/pending with its analysis and attempts.
+`make box` runs the shortest bench of each block at the two crossings of the box (2.75 V, -40 C, vcm 1.7 V and 2.25 V, 125 C, vcm 1.9 V), at tt and with the process and the passives crossed. It is not part of CI; its record is doc/box.rst, from its run on the release-5 design with every drawn cell extracted. Both crossings hold at tt, and the band and the compression hold in every case (2.174 GHz at the hot crossing with hbt wcs and the passives at bcs, 1.437 GHz in release 4; -9.20 dBm of compression at the cold crossing there, where the output pair's units carry 1.49 mA each against 1.31 mA at tt). With hbt wcs and the passives at bcs the least gain at the cold crossing is 17.98 dB, under its limit; this case is listed in signoff/pending with its analysis and attempts.
 
 ## Trimmed offset over a population
 

@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/boostif.toml
 TT_BENCHES = ac steps p1db power headroom noise density trim cmloop function function_tt model cosim logic flow
 
-.PHONY: all tt test unit signoff plots clean box selfheat agreement cmloop-step
+.PHONY: all tt test unit signoff roles plots clean box selfheat agreement cmloop-step
 
 all: rtl
 
@@ -24,8 +24,8 @@ tt: rtl gds
 	  echo "The offset rows are judged over 30 mismatch samples at every corner by make signoff, and are left out here."; \
 	  exit $$status
 
-# Unit tests, the logic test, then the whole sign-off
-test: unit logic-test signoff
+# Unit tests, the logic test, the whole sign-off, then the device roles of its netlists
+test: unit logic-test signoff roles
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -34,6 +34,10 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Tails, switches and DAC cells must be sg13_hv MOS, in the cells and in the extracted netlists
+roles:
+	$(PYTHON) tests/roles.py
 
 clean:
 	rm -rf build spec

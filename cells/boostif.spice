@@ -4,7 +4,7 @@
 + gain0 gain1 gain2 gain3 trim0 trim1 trim2 trim3 trim4 trim5
 
 * analog macro
-* sel15 is active low, so tap 15 stays on while the logic is unpowered
+* sel15 is active low, and the logic's reset selects tap 15
 xanalog vdd vddd vss iref inp inn outp outn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + mag0 mag1 mag2 mag3 mag4 sign

@@ -19,7 +19,8 @@ xoutbuf vdd vss s2p s2n outp outn tailgate boostif_outbuf
 xdac vdd vss tailgate s1p s1n tsign tsignb t0 t1 t2 t3 t4 boostif_dac
 
 * Level shifters, then the tap drive. d15 is the shifter's inverted output, because sel15 is
-* active low and the shifter's power-up keeper must leave tap 15 on.
+* active low. Without vddd the shifters hold no defined state, so vddd and a logic reset must
+* come before the output is used.
 xls0 sel0 d0 dx0 vdd vddd vss boostif_lvlshift
 xls1 sel1 d1 dx1 vdd vddd vss boostif_lvlshift
 xls2 sel2 d2 dx2 vdd vddd vss boostif_lvlshift

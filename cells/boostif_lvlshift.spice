@@ -18,8 +18,9 @@ xpb out outb vdd vdd sg13_hv_pmos w=1u l=0.45u
 xna outb in vss vss sg13_hv_nmos w=15u l=0.45u ng=4
 xnb out inb vss vss sg13_hv_nmos w=15u l=0.45u ng=4
 
-* power-up keeper
-* long and narrow so that a load pMOS overpowers it about 20 times at every corner, and it draws a few microamperes while out is high
+* weak pull-down on out
+* A load pMOS overpowers it about 20 times at every corner, so without vddd it cannot set the
+* latch, which then holds no defined state. It draws a few microamperes while out is high.
 xkeep out vdd vss vss sg13_hv_nmos w=0.3u l=10u
 
 .ends boostif_lvlshift

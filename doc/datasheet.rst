@@ -88,8 +88,11 @@ the next rising edge, and may change at the edge itself (a hold of 0 ns). The ro
 these constraints at the slow corner (1.08 V, 125 C) and at the fast corner (1.32 V, -40 C)
 with a 5 % derate on every cell and wire; see the electrical characteristics for its slack.
 
-While vdd is up and vddd is not, the level shifters hold tap 15 (the least gain) on and the
-trim at 0. vdd can therefore come up before vddd.
+The level shifters hold no defined state without vddd. While vdd is up and vddd is not,
+several taps can be on at once, and after a loss of vddd the last gain and trim codes stay
+applied. Bring vddd up and reset the logic before the output is used. Once vddd is up and the
+logic drives its reset levels, every shifter follows it and the macro sits at gain code 15 and
+trim 0.
 
 Operating conditions
 --------------------
@@ -108,7 +111,11 @@ input common mode      1.7 to 1.9 V
 source                 100 ohm differential
 load                   100 ohm differential plus 200 fF a side
 reference current      100 uA into iref
+vdd ramp               from 0 V in 1 us or longer, also when vdd returns after a loss
 =====================  ===========================================================
+
+A faster vdd ramp takes the input pair's Vce over 1.5 V, because the tails' gate line charges
+from the replica leg more slowly than the collectors rise with vdd.
 
 ==========  =======  =====  ======  =======================  ===========
 corner      process  vdd    temp    HBT, resistors, MIM      vddd
@@ -251,14 +258,14 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - mW
      - tt
    * - largest HBT collector-emitter voltage
-     - rest, -10 dBm swing, 0.3 V overload, supply ramp
+     - rest, -10 dBm swing, 0.3 V overload, vdd ramp from 0 V in 1 us with vddd at 0 V
      -
      - 1.318
      - 1.460
      - V
      - corners, crossings
    * - tap switch gate to source or drain
-     - rest, -10 dBm swing, 0.3 V overload, supply ramp
+     - rest, -10 dBm swing, 0.3 V overload, vdd ramp from 0 V in 1 us with vddd at 0 V
      -
      - 1.479
      - 1.552
@@ -279,7 +286,7 @@ vcm 1.7 V, or the median of the 30 samples at tt.
      - deg
      - corners, crossings; 72.5 deg from a closed-loop step at tt (``make cmloop-step``)
    * - start-up
-     - end of the supply ramp to a settled output common mode
+     - end of a 100 ns ramp of vdd from 1.0 V (vddd with it) to a settled output common mode
      -
      - 0
      - 2.7

@@ -138,11 +138,12 @@ Second review of the plan
      - With vdd up and vddd down no tap is selected, the gain pair's bases
        float and the HBTs reach open-base breakdown.
      - serious
-     - Held for the plan's latch. Each level shifter has a weak keeper that
-       gives out = 0 and outb = vdd without vddd; tap 15 takes an active-low
-       select, so it is on in that state and every other tap is off.
+     - Not held by the latch. The keeper is about 20 times weaker than a
+       load pMOS and cannot set it, so without vddd several taps can be on
+       and the last codes stay applied. The datasheet asks for vddd and a
+       logic reset before the output is used.
      - headroom bench, vdd-first ramp with vddd and every code input at 0 V
-       (part of vce_max); benches/lvlshift.sp
+       (Vce and gate oxide, not the taps that are on)
    * - 3
      - The binding rows marked extracted are never run with the extracted
        core in the chain.
@@ -543,10 +544,9 @@ five drawn cells extracted, unless another run is named; the sign-off figures ar
        put up to 2.75 V across thin oxide, and the overload added 0.15 V.
      - serious
      - The level shifters stay referenced to vss and an hv inverter between
-       vdd and the rail drives each tap's gates. At power-up the keeper
-       leaves tap 15 selected and its inverter holds the gate at the rail,
-       which a 50 kohm resistor to vss keeps at half the sensed level until
-       the bias is up. The drop is (sense + 0.5 V) / 2, 1.05 to 1.3 V over
+       vdd and the rail drives each tap's gates. A selected tap's inverter
+       holds its gate at the rail, which a 50 kohm resistor to vss keeps at
+       half the sensed level until the bias is up. The drop is (sense + 0.5 V) / 2, 1.05 to 1.3 V over
        the box. The largest gate-to-source or gate-to-drain voltage over the
        box, the ramp and the overload is a row against the kit's 1.65 V.
      - switch_oxide rows (headroom bench: rest, 1 GHz swing, overload,
@@ -587,3 +587,9 @@ five drawn cells extracted, unless another run is named; the sign-off figures ar
      - Each output tail runs through an rsil copy of a back-termination:
        -9.62 dBm, same power at tt.
      - p1db_fast_cold row
+   * - 50
+     - The keeper was said to hold tap 15 without vddd; it holds no state.
+       A vdd ramp faster than 1 us can take the input pair over 1.5 V.
+     - moderate
+     - Datasheet states the sequence and ramp.
+     - headroom bench

@@ -38,7 +38,7 @@ The user guide is the [datasheet](doc/datasheet.rst): ports, control interface, 
 | boostif_gain2_core (drawn) | four npn13G2 in an ABBA row with dummy ends, 176 ohm rppd loads side by side, 45 ohm rppd degeneration with 38 ohm of it bypassed by a 4.54 pF MIM |
 | boostif_outbuf | split hv nMOS tails, each through a 48 ohm rsil copy of a back-termination (I_u at tt), the drawn core's port leads as wire resistors, the run to the pads |
 | boostif_outbuf_core (drawn) | six npn13G2 interleaved with dummy ends, 121 ohm rppd collector resistors bypassed by 6 pF, 4 ohm rsil degeneration with a 9.6 pF MIM, 50 ohm rsil back-terminations |
-| boostif_lvlshift | 1.2 V to 2.5 V latch with a keeper that gives a defined state without the 1.2 V supply |
+| boostif_lvlshift | 1.2 V to 2.5 V latch; without the 1.2 V supply it holds no defined state |
 | boostif_ctrl (rtl/) | gain and trim registers, 4-to-16 decoder; placed and routed by the kit's stock OpenROAD flow (flow/) |
 | boostif_model (model/) | Verilog-A model of boostif_analog for OpenVAF, with the same ports |
 | trim/ | production trim procedure (`python3 -m trim`) |
@@ -59,12 +59,12 @@ Every gain below 500 MHz comes from the DC and transient response: the DC gain f
 | trimmed input offset (code found at tt, held at vcm 1.7, 1.8 and 1.9 V) | at most 1.5 mV | 0.44 mV | 0.82 mV | 0.60 mV | 0.82 mV (worse of the two) | | | | met |
 | output 1 dB compression, 1 GHz | at least -10 dBm | -8.47 dBm | -8.93 dBm | -8.18 dBm | | -8.32 dBm | | -9.62 dBm | met |
 | power, trim at full scale, gain code 0 | at most 50 mW | 49.28 mW | | | | | | | met |
-| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, supply ramp) | at most 1.5 V | 1.318 V | 1.428 V | 1.351 V | 1.460 V | 1.192 V | | | met |
+| largest HBT Vce (rest, -10 dBm swing, 0.3 V overload, vdd ramp from 0 V in 1 us with vddd at 0 V) | at most 1.5 V | 1.318 V | 1.428 V | 1.351 V | 1.460 V | 1.192 V | | | met |
 | largest tap-switch gate to source or drain (same cases) | at most 1.65 V | 1.479 V | 1.398 V | 1.552 V | 1.502 V | 1.396 V | 1.385 V | | met |
 | fT at the operating density against peak fT | at least 0.9 | 0.925 | 0.938 | 0.913 | | | | | met |
 | stage-1 common-mode loop phase margin | at least 45 deg | 70.2 deg | 72.3 deg | 70.1 deg | 66.8 deg | 78.8 deg | | | met |
 | gain through the logic, 100 MHz, after power-up | at least 18 dB | 23.60 dB | 21.19 dB | 24.58 dB | | | | | met |
-| start-up after the supply ramp | at most 1000 ns | 0 ns | 2.7 ns | 0 ns | | | | | met |
+| start-up after a 100 ns ramp of vdd from 1.0 V, vddd with it | at most 1000 ns | 0 ns | 2.7 ns | 0 ns | | | | | met |
 | sixteen codes through the logic, error against 1 dB steps | at most 0.5 dB | 0.064 dB | | | | | | | met |
 | model minus transistors, least gain at code 0 | at most 0.5 dB | 0.011 dB | 0.035 dB | 0.034 dB | | | | | met |
 | trim code accepted by the production rule | 1 | 1 in every sample | | | | | | | met |

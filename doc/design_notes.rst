@@ -722,3 +722,36 @@ the tones are divided by carries its own fit's misfit (0.013 dB for this output 
 whose pole lies above the highest tone now counts as one on the edge, and the no-droop bar is
 0.05 dB plus the shape's misfit. A 0.3 dB fall at the top tone still fails, with or without a
 misfit (unit tests).
+
+hv pMOS tap switches missed the band at the slow process when hot
+-----------------------------------------------------------------
+
+The requirement asks for sg13_hv tap switches, which the thin-oxide switches are not. Five
+attempts were made in a scratch tree, each judged by the ac bench at the slow process and passives at
+2.25 V, 125 C and vcm 1.7 V, where the thin-oxide switches give 2.093 GHz. The switch_oxide
+rows hold every tap switch's gate within 1.65 V of its source or drain, overload included, so
+the switches' gates hang about 1.45 V under the stage-1 common mode.
+
+The release-4 switch (16 um, L 0.4 um, n-well at vdd) gave 0.995 GHz, and 1.290 GHz with its
+gates at vss, outside those rows. These two runs used the thin-oxide drawing's extraction with
+the switch models swapped. Wider switches (24 and 32 um), or an input-pair peaking capacitor
+1.9 to 3.5 times larger, gave 1.34 to 1.43 GHz with the gates at vss. Tying every switch's well to the
+ladder's common mode gave 1.21 to 1.30 GHz at the 1.45 V rail, because the off switches' drain
+junctions at zero bias add more bus capacitance than the back bias costs in drive.
+
+Switching each well took the back bias away where it matters. Each 32 um switch sat in its own
+n-well, which a small pMOS tied to its tap while it was selected and another, driven by the
+level shifter, returned to vdd while it was not. The rail's start resistor then left the
+switches off through the vdd-first ramp, and the gain pair reached 1.66 V of Vce at slow_cold;
+a start path that the bias opens restored 1.406 V. Drawn (DRC clean, LVS matched) and
+extracted, with the input pair's peaking branch at 14.4 pF and 1.65 ohm, it gave 1.442 GHz,
+and 1.449 to 1.498 GHz at four more points at 125 C and vcm 1.7 V. With 22.5 pF and 0.83 ohm it
+gave 1.474 GHz, and the typical and fast processes held at 125 C (1.52 to 1.57 GHz). The
+flatness at this point grew from 0.45 to 1.36 dB, and at typical process, 2.25 V and 125 C from
+0.44 to 1.39 dB, because the slower bus takes the top of the band down when hot. With the old drawing's
+wiring the same circuit had given 1.576 GHz; the new drawing's bus carried 94 fF of wiring a
+line.
+
+None of these was kept. The thin-oxide switches stay, listed in signoff/pending as a departure
+from the specification with these figures, and make roles prints them as a listed miss.
+

@@ -593,3 +593,11 @@ five drawn cells extracted, unless another run is named; the sign-off figures ar
      - moderate
      - Datasheet states the sequence and ramp.
      - headroom bench
+   * - 51
+     - The tap switches are thin-oxide, where hv MOS is required.
+     - moderate
+     - hv pMOS within the 1.65 V gate rows reached 1.474 GHz at the slow,
+       hot point and tripled hot flatness. Kept thin-oxide, listed as a
+       departure.
+     - make roles
+

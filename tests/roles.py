@@ -27,6 +27,7 @@ EXTRACTED_ROLES = {"boostif_atten": "switch", "boostif_dac_units": "DAC cell"}
 EXTRACTED_OTHERS = ("boostif_inpair_core", "boostif_gain2_core", "boostif_outbuf_core")
 
 SHOWN = 8
+LISTED = "roles_"
 
 
 class Unreadable(Exception):
@@ -116,11 +117,26 @@ def listing(devices):
     return "; ".join(parts)
 
 
+def read_pending(path):
+    """Return the cells whose failures signoff/pending lists, by their roles_CELL keys."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise Unreadable(f"missing {path}")
+    except (OSError, UnicodeDecodeError) as error:
+        raise Unreadable(f"cannot read {path}: {error}")
+    keys = (line.split()[0] for line in text.splitlines() if line.strip())
+    return {key[len(LISTED):] for key in keys if key.startswith(LISTED)}
+
+
 class Check:
-    def __init__(self):
+    def __init__(self, listed=()):
         self.checked = 0
         self.failing = 0
+        self.listed_failing = 0
         self.errors = 0
+        self.listed = set(listed)
+        self.listed_seen = set()
 
     def error(self, text):
         self.errors += 1
@@ -139,10 +155,15 @@ class Check:
     def report(self, view, cell, role, devices):
         failing = [device for device in devices if not (device.is_mos and device.is_high_voltage)]
         self.checked += len(devices)
-        self.failing += len(failing)
         line = f"{view:<10} {cell:<20} {role:<9} {len(devices):4d} checked, {len(failing):4d} failing"
         if failing:
             line += f" ({listing(failing)})"
+        if failing and cell in self.listed:
+            self.listed_failing += len(failing)
+            self.listed_seen.add(cell)
+            line += f", a listed miss ({LISTED}{cell} in signoff/pending)"
+        else:
+            self.failing += len(failing)
         say(line)
 
     def schematic(self, folder):
@@ -183,6 +204,10 @@ class Check:
             self.report("extracted", cell, "any MOS", [instance for instance in instances if instance.is_mos])
 
     def verdict(self):
+        # Fail on a listed cell under which nothing fails, because its entry must then go
+        for cell in sorted(self.listed - self.listed_seen):
+            say(f"  {LISTED}{cell} is listed in signoff/pending, but nothing fails in {cell}; remove the entry")
+            self.failing += 1
         failures = f"{self.failing} of {self.checked} devices are not sg13_hv MOS"
         if self.errors:
             problems = "1 problem stops" if self.errors == 1 else f"{self.errors} problems stop"
@@ -191,6 +216,10 @@ class Check:
         if self.failing:
             say(f"roles: FAIL, {failures}")
             return 1
+        if self.listed_failing:
+            say(f"roles: OPEN, {self.listed_failing} of {self.checked} devices are not sg13_hv MOS, "
+                f"every one in a cell that signoff/pending lists")
+            return 0
         say(f"roles: PASS, all {self.checked} tail, switch and DAC devices are sg13_hv MOS")
         return 0
 
@@ -200,9 +229,19 @@ def main():
     parser.add_argument("--schematic", type=Path, default=ROOT / "cells", help="folder of the cell netlists")
     parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "signoff" / "boostif" / "netlists",
                         help="folder of the extracted netlists from signoff run")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending",
+                        help="list of open items, whose roles_CELL entries list a cell's failures")
     arguments = parser.parse_args()
 
-    check = Check()
+    try:
+        listed = read_pending(arguments.pending)
+    except Unreadable as problem:
+        say(f"  error: {problem}")
+        say("roles: ERROR, the pending list cannot be read")
+        return 2
+    for cell in sorted(listed):
+        say(f"listed in {arguments.pending}: {LISTED}{cell}")
+    check = Check(listed)
     say(f"schematic from {arguments.schematic}")
     check.schematic(arguments.schematic)
     say(f"extracted from {arguments.extracted}")

@@ -25,9 +25,13 @@ class Roles(unittest.TestCase):
         shutil.copytree(CASES / "cells", self.cells)
         shutil.copytree(CASES / "netlists", self.netlists)
 
+        self.pending = Path(self.folder.name) / "pending"
+        self.pending.write_text("ngspice_ac_electrothermal  tool: an entry of another kind\n")
+
     def run_check(self):
         result = subprocess.run([sys.executable, str(SCRIPT), "--schematic", str(self.cells),
-                                 "--extracted", str(self.netlists)], capture_output=True, text=True)
+                                 "--extracted", str(self.netlists), "--pending", str(self.pending)],
+                                capture_output=True, text=True)
         say("  " + (result.stdout.strip().splitlines() or ["(no output)"])[-1])
         return result
 
@@ -71,6 +75,37 @@ class Roles(unittest.TestCase):
         result = self.run_check()
         self.assertEqual(result.returncode, 2, result.stdout)
         self.assertIn("xswitchp1 has no model", result.stdout)
+
+    def test_listed_switch_is_open(self):
+        say("roles: one attenuator switch is sg13_lv_pmos, and the attenuator is listed")
+        shutil.copy(CASES / "lv_switch.spice", self.cells / "boostif_atten.spice")
+        shutil.copy(CASES / "pending_atten", self.pending)
+        result = self.run_check()
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("roles: OPEN, 1 of 33", result.stdout)
+
+    def test_listed_tail_elsewhere_fails(self):
+        say("roles: one loop tail is sg13_lv_nmos, and only the attenuator is listed")
+        shutil.copy(CASES / "lv_tail.spice", self.cells / "boostif_cmloop.spice")
+        shutil.copy(CASES / "lv_switch.spice", self.cells / "boostif_atten.spice")
+        shutil.copy(CASES / "pending_atten", self.pending)
+        result = self.run_check()
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("roles: FAIL, 1 of 33", result.stdout)
+
+    def test_listed_but_clean_fails(self):
+        say("roles: the attenuator is listed, but its switches are all sg13_hv")
+        shutil.copy(CASES / "pending_atten", self.pending)
+        result = self.run_check()
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("remove the entry", result.stdout)
+
+    def test_missing_pending_fails(self):
+        say("roles: the pending list is missing")
+        self.pending.unlink()
+        result = self.run_check()
+        self.assertEqual(result.returncode, 2, result.stdout)
+        self.assertIn("missing", result.stdout)
 
 
 if __name__ == "__main__":

@@ -502,7 +502,8 @@ Limitations
 * The attenuator's tap switches are thin-oxide pMOS, where the requirement asks for hv MOS
   switches. hv pMOS switches within the same 1.65 V gate limit reached 1.474 GHz at the slow
   process, 2.25 V, 125 C and vcm 1.7 V, under the 1.5 GHz band. The thin-oxide switches' gates
-  stay within 1.65 V of their source and drain over the box, the overload and the ramp.
+  stay within the kit's 1.65 V of their source and drain in every signed-off case (rest, swing,
+  overload and vdd-first ramp).
 * The gain at DC is higher than the gain at 100 MHz, by 0.44 dB at 2.25 V and 125 C up to
   1.50 dB at 2.75 V and -40 C, because of the HBTs' self-heating. The droop's pole is near
   13 MHz. The gain rows are judged on the least gain from DC to 100 MHz, which is the 100 MHz

@@ -68,14 +68,18 @@ def logical_lines(text):
     return lines
 
 
-def read_netlist(path):
-    """Return the subcircuit instances of a netlist and the names of its garbled lines."""
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise Unreadable(f"missing {path}")
     except (OSError, UnicodeDecodeError) as error:
         raise Unreadable(f"cannot read {path}: {error}")
+
+
+def read_netlist(path):
+    """Return the subcircuit instances of a netlist and the names of its garbled lines."""
+    text = read_text(path)
 
     # Collect instance lines and every net
     nets = set()
@@ -119,12 +123,7 @@ def listing(devices):
 
 def read_pending(path):
     """Return the cells whose failures signoff/pending lists, by their roles_CELL keys."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise Unreadable(f"missing {path}")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Unreadable(f"cannot read {path}: {error}")
+    text = read_text(path)
     keys = (line.split()[0] for line in text.splitlines() if line.strip())
     return {key[len(LISTED):] for key in keys if key.startswith(LISTED)}
 

@@ -47,7 +47,7 @@ The stage-1 loop holds the input pair's load drop at 0.225 V + (vdd - vcm) / 2, 
 
 ## Results
 
-The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit fe1c1f8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 37 rows held and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. The stretch row on the trimmed offset drift, which gates nothing, is missed by one sample at slow_cold. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V, and the fast, cold point is fast_hot's process and passives at 2.25 V, -40 C (the worse of vcm 1.7 and 1.9 V).
+The figures below come from the release-5 CI sign-off run (`signoff run signoff/boostif.toml`, from `make test` in `.ci/run` on a clean clone of commit fe1c1f8 with an empty HOME, 21 December 2026). It ended in SIGNOFF PASS for boostif, with all 37 rows held and the four planted faults caught, and in SIGNOFF PASS for each of the five drawn cells. The stretch row on the trimmed offset drift, which gates nothing, is missed by one sample at slow_cold. The CI run of commit e77d38b, on the same circuits, gave every one of the 496 figures of the sign-off's table again to the last digit, and its `make roles` ended OPEN with the thin-oxide tap switches as the one listed miss. In every run of the macro the five drawn cells are the netlists that Magic extracted from their layouts (capacitance only), and the bias, the common-mode loop, the tap drive, the level shifters, the tails and the clamps are schematics. signoff's own table labels these figures "on the schematic" because some blocks still are. Offset rows take the worst of 30 mismatch samples at each corner. Gain, bandwidth, Vce and loop rows take the worse of input common modes 1.7 V and 1.9 V. The two crossings of the box are typical process at 2.75 V, -40 C, vcm 1.7 V (cold) and at 2.25 V, 125 C, vcm 1.9 V (hot), the slow, hot point is slow_cold's process and passives at 2.25 V, 125 C, vcm 1.7 V, and the fast, cold point is fast_hot's process and passives at 2.25 V, -40 C (the worse of vcm 1.7 and 1.9 V).
 
 Every gain below 500 MHz comes from the DC and transient response: the DC gain from a dc sweep of the differential input, and the 20, 100 and 300 MHz gains from one transient with three small tones after 100 ns of settling. AC is read only from 500 MHz up, where it agrees with a transient within 0.024 dB (`make agreement`), because ngspice's AC analysis reverses the HBTs' self-heating below that.
 
@@ -82,7 +82,7 @@ The flatness and droop figures are at vcm 1.7 V at the three corners (0.92, 1.29
 
 The planted faults are a decade slip in a ladder arm and a decade slip in the gain pair's peaking capacitor, both typed into the layout script now that those cells run extracted (caught by step_error and by bandwidth; the peaking slip moves the gain pair's zero that the model fits from 0.90 to 4.15 GHz), a degeneration width slip in the input pair core's drawing (caught by gain_max), and the trim register loading on load_gain (caught by logic_bench). The drawn cells' own configurations each end in SIGNOFF PASS, DRC clean and LVS matched with one row on the cell alone.
 
-The whole of CI took 2280 s (38.0 minutes) on 8 cores for commit fe1c1f8 (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; two runs of the same work on the release-5 design before the output pair's tail resistors took 2200 and 2561 s; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
+The whole of CI took 2280 s (38.0 minutes) on 8 cores for commit fe1c1f8 and 2349 s for commit e77d38b, which adds `make roles` (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; two runs of the same work on the release-5 design before the output pair's tail resistors took 2200 and 2561 s; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
 
 signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the thin-oxide tap switches as a departure from the requirement for hv MOS switches (hv pMOS switches reached 1.474 GHz at the slow, hot point), the flatness target, the trimmed-offset targets over 30 and over 300 samples, the drift stretch row, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.82 mV at slow_cold, is lower than release 4's 1.33 mV, and one slow_cold sample drifts 5.14 uV/C, because the devices added since (the drawn ladder, the output pair's tail resistors) change every later device's mismatch draw, not because the spread changed (see the population record).
 

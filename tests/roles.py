@@ -133,6 +133,7 @@ class Check:
         self.checked = 0
         self.failing = 0
         self.listed_failing = 0
+        self.stale = 0
         self.errors = 0
         self.listed = set(listed)
         self.listed_seen = set()
@@ -206,13 +207,15 @@ class Check:
         # Fail on a listed cell under which nothing fails, because its entry must then go
         for cell in sorted(self.listed - self.listed_seen):
             say(f"  {LISTED}{cell} is listed in signoff/pending, but nothing fails in {cell}; remove the entry")
-            self.failing += 1
+            self.stale += 1
         failures = f"{self.failing} of {self.checked} devices are not sg13_hv MOS"
+        if self.stale:
+            failures += f", and {self.stale} listed cell(s) have nothing failing"
         if self.errors:
             problems = "1 problem stops" if self.errors == 1 else f"{self.errors} problems stop"
             say(f"roles: ERROR, {problems} the check, and {failures}")
             return 2
-        if self.failing:
+        if self.failing or self.stale:
             say(f"roles: FAIL, {failures}")
             return 1
         if self.listed_failing:

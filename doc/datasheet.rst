@@ -501,7 +501,8 @@ Limitations
 * The trim register is cleared by reset. Reload the stored code after every reset.
 * The attenuator's tap switches are thin-oxide pMOS, where the requirement asks for hv MOS
   switches. hv pMOS switches within the same 1.65 V gate limit reached 1.474 GHz at the slow
-  process, 2.25 V, 125 C and vcm 1.7 V, under the 1.5 GHz band. The thin-oxide switches' gates
+  process, 2.25 V, 125 C and vcm 1.7 V, under the 1.5 GHz band (ac bench on a drawn and
+  extracted hv attenuator, run outside CI; the design notes give the attempts). The thin-oxide switches' gates
   stay within the kit's 1.65 V of their source and drain in every signed-off case (rest, swing,
   overload and vdd-first ramp).
 * The gain at DC is higher than the gain at 100 MHz, by 0.44 dB at 2.25 V and 125 C up to

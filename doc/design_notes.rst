@@ -727,14 +727,15 @@ hv pMOS tap switches missed the band at the slow process when hot
 -----------------------------------------------------------------
 
 The requirement asks for sg13_hv tap switches, which the thin-oxide switches are not. Five
-attempts were made in a scratch tree, each judged by the ac bench at the slow process and passives at
+attempts were made in a scratch tree with signoff sim, outside CI, each judged by the ac bench at the slow process and passives at
 2.25 V, 125 C and vcm 1.7 V, where the thin-oxide switches give 2.093 GHz. The switch_oxide
 rows hold every tap switch's gate within 1.65 V of its source or drain, overload included, so
 the switches' gates hang about 1.45 V under the stage-1 common mode.
 
 The release-4 switch (16 um, L 0.4 um, n-well at vdd) gave 0.995 GHz, and 1.290 GHz with its
-gates at vss, outside those rows. These two runs used the thin-oxide drawing's extraction with
-the switch models swapped. Wider switches (24 and 32 um), or an input-pair peaking capacitor
+gates at vss, outside those rows. These runs and the next two groups used the thin-oxide
+drawing's extraction with the switch models swapped, and a behavioural source set the rail in
+them, so they are diagnosis runs. Wider switches (24 and 32 um), or an input-pair peaking capacitor
 1.9 to 3.5 times larger, gave 1.34 to 1.43 GHz with the gates at vss. Tying every switch's well to the
 ladder's common mode gave 1.21 to 1.30 GHz at the 1.45 V rail, because the off switches' drain
 junctions at zero bias add more bus capacitance than the back bias costs in drive.

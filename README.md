@@ -84,7 +84,7 @@ The planted faults are a decade slip in a ladder arm and a decade slip in the ga
 
 The whole of CI took 2280 s (38.0 minutes) on 8 cores for commit fe1c1f8 and 2349 s for commit e77d38b, which adds `make roles` (`.ci/run` on a clean clone, empty HOME, nothing else running), over the 30 minutes that CI aims at; two runs of the same work on the release-5 design before the output pair's tail resistors took 2200 and 2561 s; the first release-5 run took 2742 s and release 4 took 797 s. The extracted ladder makes every run of the macro slower, and the trim bench's 90 samples take about 60 % of the simulation time, most of it now in the ten ngspice runs of each sample, which each spend about 3 s expanding the netlist before they solve. What was tried and what comes next is in signoff/pending (ci_time) and doc/design_notes.rst.
 
-signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the thin-oxide tap switches as a departure from the requirement for hv MOS switches (hv pMOS switches reached 1.474 GHz at the slow, hot point), the flatness target, the trimmed-offset targets over 30 and over 300 samples, the drift stretch row, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.82 mV at slow_cold, is lower than release 4's 1.33 mV, and one slow_cold sample drifts 5.14 uV/C, because the devices added since (the drawn ladder, the output pair's tail resistors) change every later device's mismatch draw, not because the spread changed (see the population record).
+signoff/pending holds the tool rows for ngspice's reversed AC and for resistance extraction, the thin-oxide tap switches as a departure from the requirement for hv MOS switches (hv pMOS switches reached 1.474 GHz at the slow, hot point, ac bench on a drawn and extracted hv attenuator outside CI), the flatness target, the trimmed-offset targets over 30 and over 300 samples, the drift stretch row, the CI time, the crossed corners of the box that the attempts so far did not meet (see below), and items seen but not yet worked. The worst trimmed offset of the 30 sign-off samples, 0.82 mV at slow_cold, is lower than release 4's 1.33 mV, and one slow_cold sample drifts 5.14 uV/C, because the devices added since (the drawn ladder, the output pair's tail resistors) change every later device's mismatch draw, not because the spread changed (see the population record).
 
 ![Gain of every code at tt](doc/gain_codes_tt.png)
 
